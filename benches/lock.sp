@@ -1,0 +1,173 @@
+* Ditlok lock bench
+* ---------------------------------------------------------------------------
+* lock.sp -- enable, calibrate and lock the whole PLL
+* ---------------------------------------------------------------------------
+
+.include spice/ditlok.spice
+
+.param tenable = 230n
+.param trun    = 16u
+.param tstop   = {tenable + trun}
+.param iref    = 5u
+.param vcal    = 0.8
+
+* ---- Supplies ----------------------------------------------------------------
+
+* The PLL has its own supply so that its power is read alone. Bench drivers
+* and loads sit on VDDB.
+vpll  vpllsrc 0   {vdd}
+rpll  vpllsrc vdd 0.5
+cpll  vdd     0   200p
+vbench vddb   0   {vdd}
+
+* ---- Stimulus -----------------------------------------------------------------
+
+vrefsrc refsrc 0 pulse(0 {vdd} 10n 200p 200p 62.3n 125n)
+xrefdrv refsrc 0 0 vddb vddb ref sky130_fd_sc_hd__clkbuf_2
+venable ensrc  0 pwl(0 0 {tenable} 0 {tenable + 200p} {vdd})
+xendrv  ensrc  0 0 vddb vddb en sky130_fd_sc_hd__buf_2
+
+* Reference current from the PLL supply, so it counts in the power figure.
+iref  vdd iref {iref}
+
+vcalsrc vcalsrc 0 {vcal}
+rcal    vcalsrc vcal 200
+ccal    vcal    0    2p
+
+* ---- Device under test --------------------------------------------------------
+
+xpll vdd 0 ref en iref vcal clk64 done band3 band2 band1 band0 ditlok
+
+* ---- Loads --------------------------------------------------------------------
+
+xclkload clk64 0 0 vddb vddb clkload sky130_fd_sc_hd__clkbuf_4
+cclkwire clk64 0 20f
+xdoneload done  0 0 vddb vddb doneload  sky130_fd_sc_hd__buf_1
+xb3load   band3 0 0 vddb vddb band3load sky130_fd_sc_hd__buf_1
+xb2load   band2 0 0 vddb vddb band2load sky130_fd_sc_hd__buf_1
+xb1load   band1 0 0 vddb vddb band1load sky130_fd_sc_hd__buf_1
+xb0load   band0 0 0 vddb vddb band0load sky130_fd_sc_hd__buf_1
+
+* ---- Ip R1 probe --------------------------------------------------------------
+
+* Two spare pumps, one held up and one held down, drive copies of R1 whose far
+* ends follow VCTRL through a bench follower. Their mean drop over the last
+* reference cycles is Ip R1 at the lock voltage of this corner.
+vprobe vddp 0 {vdd}
+vhi    hi   0 {vdd}
+iprobeu vddp irefu {iref}
+iprobed vddp irefd {iref}
+xprobeu hi 0  0 hi irefu outu vtrku ibandu ibaseu vddp 0 ditlok_cp
+xprobed 0  hi hi 0  irefd outd vtrkd ibandd ibased vddp 0 ditlok_cp
+vbandu ibandu 0 0.7
+vbaseu ibaseu 0 0.7
+vbandd ibandd 0 0.7
+vbased ibased 0 0.7
+efollow vfollow 0 xpll.vctrl 0 1
+xr1u outu vfollow 0 sky130_fd_pr__res_high_po w={r1_w} l={r1_l}
+xr1d vfollow outd 0 sky130_fd_pr__res_high_po w={r1_w} l={r1_l}
+
+.save v(ref) v(en) v(clk64) v(band3) v(band2) v(band1) v(band0)
++     v(xpll.refi) v(xpll.fb) v(xpll.vctrl) v(xpll.rstba) v(xpll.up) v(xpll.dn)
++     v(outu) v(outd) v(vfollow) v(vddb) i(vpll)
+
+.tran 0.1n {tstop}
+
+.control
+run
+
+* ---- Edge record --------------------------------------------------------------
+
+let last = length(time) - 1
+let vth  = v(vddb)[last] / 2
+let tend = time[last]
+let twin = tend - 16 * 125n
+echo "stop $&tend" > edges.txt
+meas tran ten when v(en)=$&vth rise=1
+echo "enable $&ten" >> edges.txt
+meas tran trel when v(xpll.rstba)=$&vth rise=1
+echo "release $&trel" >> edges.txt
+
+let k = 1
+dowhile k < 200
+  let tedge = -1
+  meas tran tedge when v(xpll.refi)=$&vth rise=$&k
+  if tedge < 0
+    break
+  end
+  echo "ref $&tedge" >> edges.txt
+  let k = k + 1
+end
+
+let k = 1
+dowhile k < 200
+  let tedge = -1
+  meas tran tedge when v(xpll.fb)=$&vth rise=$&k
+  if tedge < 0
+    break
+  end
+  echo "div $&tedge" >> edges.txt
+  let k = k + 1
+end
+
+let k = 1
+dowhile k < 200
+  let tedge = -1
+  meas tran tedge when v(clk64)=$&vth rise=$&k from=$&twin
+  if tedge < 0
+    break
+  end
+  echo "clk $&tedge" >> edges.txt
+  let k = k + 1
+end
+
+foreach node up dn
+  let tedge = -1
+  meas tran tedge when v(xpll.$node)=$&vth rise=1 from=$&trel
+  if tedge > 0
+    echo "$node-rise $&tedge" >> edges.txt
+    let trise = tedge
+    let tedge = -1
+    meas tran tedge when v(xpll.$node)=$&vth fall=1 from=$&trise
+    if tedge > 0
+      echo "$node-fall $&tedge" >> edges.txt
+    end
+  end
+end
+
+* ---- Control voltage over the last 16 reference cycles -----------------------
+
+let dropup = v(outu) - v(vfollow)
+let dropdn = v(vfollow) - v(outd)
+meas tran ipr1up avg dropup from=$&twin to=$&tend
+meas tran ipr1dn avg dropdn from=$&twin to=$&tend
+echo "ipr1_up_v = $&ipr1up"
+echo "ipr1_dn_v = $&ipr1dn"
+meas tran ipll avg i(vpll) from=$&twin to=$&tend
+let power = -ipll * v(vddb)[last] * 1e3
+echo "power_mw = $&power"
+
+let code = (v(band3)[last] > vth) * 8 + (v(band2)[last] > vth) * 4
+let code = code + (v(band1)[last] > vth) * 2 + (v(band0)[last] > vth)
+echo "band = $&code"
+
+let lo = 0
+let hi = last
+dowhile hi - lo > 1
+  let mid = floor((lo + hi) / 2)
+  if time[mid] < twin
+    let lo = mid
+  else
+    let hi = mid
+  end
+end
+let wtime  = time[lo, last]
+let wvctrl = v(xpll.vctrl)[lo, last]
+setplot new
+let wtime  = tran1.wtime
+let wvctrl = tran1.wvctrl
+setscale wtime
+wrdata vctrl.dat wvctrl
+.endc
+
+.end

@@ -1,0 +1,433 @@
+# ---------------------------------------------------------------------------
+# ditlok_meas.tcl -- measurements behind the Ditlok bench figures
+# ---------------------------------------------------------------------------
+
+package require Tcl 8.6
+package provide ditlok_meas 1.0
+
+namespace eval ::ditlok::meas {
+    namespace export *
+    variable lock_tolerance 1e-9
+    variable window_cycles  16
+}
+
+# ---- Input files ------------------------------------------------------------
+
+proc ::ditlok::meas::read_lines {path} {
+    if {![file readable $path]} {
+        error "ditlok_meas: cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line ne ""} {lappend lines $line}
+    }
+    if {[llength $lines] == 0} {
+        error "ditlok_meas: $path is empty"
+    }
+    return $lines
+}
+
+proc ::ditlok::meas::number {text where} {
+    if {![string is double -strict $text]} {
+        error "ditlok_meas: '$text' is not a number ($where)"
+    }
+    return [expr {double($text)}]
+}
+
+# Edge records are lines of a kind and a time in seconds, e.g. "ref 1.25e-07".
+proc ::ditlok::meas::read_edges {path} {
+    set edges [dict create]
+    set row 0
+    foreach line [read_lines $path] {
+        incr row
+        if {[llength $line] != 2} {
+            error "ditlok_meas: $path line $row is not 'kind time': $line"
+        }
+        lassign $line kind value
+        dict lappend edges $kind [number $value "$path line $row"]
+    }
+    foreach kind [dict keys $edges] {
+        dict set edges $kind [lsort -real [dict get $edges $kind]]
+    }
+    return $edges
+}
+
+# Rows of numbers with at least the given number of columns.
+proc ::ditlok::meas::read_table {path columns} {
+    set rows {}
+    set row 0
+    foreach line [read_lines $path] {
+        incr row
+        if {[llength $line] < $columns} {
+            error "ditlok_meas: $path line $row has fewer than $columns columns"
+        }
+        set values {}
+        foreach field $line {
+            lappend values [number $field "$path line $row"]
+        }
+        lappend rows $values
+    }
+    return $rows
+}
+
+proc ::ditlok::meas::single {edges kind} {
+    if {![dict exists $edges $kind]} {
+        error "ditlok_meas: no '$kind' record"
+    }
+    return [lindex [dict get $edges $kind] 0]
+}
+
+proc ::ditlok::meas::series {edges kind} {
+    if {![dict exists $edges $kind]} {
+        return {}
+    }
+    return [dict get $edges $kind]
+}
+
+# ---- Lock ---------------------------------------------------------------------
+
+proc ::ditlok::meas::median_spacing {times} {
+    if {[llength $times] < 3} {
+        error "ditlok_meas: too few reference edges to find the period"
+    }
+    set gaps {}
+    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
+        lappend gaps [expr {$b - $a}]
+    }
+    set gaps [lsort -real $gaps]
+    return [lindex $gaps [expr {[llength $gaps] / 2}]]
+}
+
+proc ::ditlok::meas::nearest {times t} {
+    set best ""
+    foreach x $times {
+        set gap [expr {abs($x - $t)}]
+        if {$best eq "" || $gap < $best} {set best $gap}
+    }
+    return $best
+}
+
+# Reference edges after enable and at least half a period before the stop.
+proc ::ditlok::meas::judged_refs {edges} {
+    set enable [single $edges enable]
+    set stop   [single $edges stop]
+    set refs   [series $edges ref]
+    set period [median_spacing $refs]
+    set judged {}
+    foreach t $refs {
+        if {$t >= $enable && $t <= $stop - $period / 2.0} {
+            lappend judged $t
+        }
+    }
+    if {[llength $judged] == 0} {
+        error "ditlok_meas: no reference edge lies between enable and the stop"
+    }
+    return [list $judged $period]
+}
+
+# Lock time in seconds from enable to the last judged reference edge whose
+# nearest divider edge is more than the tolerance away, or that has none
+# within half a period. Calibration has no divider edges, so it counts as
+# unlocked.
+proc ::ditlok::meas::lock_time {edges} {
+    variable lock_tolerance
+    lassign [judged_refs $edges] judged period
+    set enable [single $edges enable]
+    set divs   [series $edges div]
+    set last_unlocked ""
+    foreach t $judged {
+        set gap [nearest $divs $t]
+        if {$gap eq "" || $gap > $period / 2.0 || $gap > $lock_tolerance} {
+            set last_unlocked $t
+        }
+    }
+    if {$last_unlocked eq ""} {
+        return 0.0
+    }
+    return [expr {$last_unlocked - $enable}]
+}
+
+# Mean absolute reference-to-divider offset over the last judged cycles.
+proc ::ditlok::meas::static_offset {edges} {
+    variable window_cycles
+    lassign [judged_refs $edges] judged period
+    if {[llength $judged] < $window_cycles} {
+        error "ditlok_meas: fewer than $window_cycles judged reference edges"
+    }
+    set divs [series $edges div]
+    set sum 0.0
+    foreach t [lrange $judged end-[expr {$window_cycles - 1}] end] {
+        set gap [nearest $divs $t]
+        if {$gap eq "" || $gap > $period / 2.0} {
+            error "ditlok_meas: reference edge at $t has no divider edge within half a period"
+        }
+        set sum [expr {$sum + $gap}]
+    }
+    return [expr {$sum / $window_cycles}]
+}
+
+# Mean output frequency from the clock edges of the last window.
+proc ::ditlok::meas::mean_frequency {edges} {
+    variable window_cycles
+    lassign [judged_refs $edges] judged period
+    set stop  [single $edges stop]
+    set start [expr {$stop - $window_cycles * $period}]
+    set clocks {}
+    foreach t [series $edges clk] {
+        if {$t >= $start && $t <= $stop} {lappend clocks $t}
+    }
+    if {[llength $clocks] < 2 * $window_cycles} {
+        error "ditlok_meas: only [llength $clocks] clock edges in the last $window_cycles cycles"
+    }
+    set span [expr {[lindex $clocks end] - [lindex $clocks 0]}]
+    return [expr {([llength $clocks] - 1) / $span}]
+}
+
+# Width of the first UP or DN pulse after release, whichever rises first.
+proc ::ditlok::meas::first_pulse {edges} {
+    set release [single $edges release]
+    set first ""
+    foreach name {up dn} {
+        set rises [series $edges $name-rise]
+        set falls [series $edges $name-fall]
+        if {[llength $rises] == 0} continue
+        set rise [lindex $rises 0]
+        if {$rise < $release} {
+            error "ditlok_meas: $name rises before release"
+        }
+        set fall ""
+        foreach t $falls {
+            if {$t > $rise} {set fall $t; break}
+        }
+        if {$fall eq ""} {
+            error "ditlok_meas: $name pulse at $rise never ends"
+        }
+        if {$first eq "" || $rise < [lindex $first 0]} {
+            set first [list $rise [expr {$fall - $rise}]]
+        }
+    }
+    if {$first eq ""} {
+        error "ditlok_meas: no UP or DN pulse after release"
+    }
+    return [lindex $first 1]
+}
+
+# ---- Control voltage ------------------------------------------------------------
+
+proc ::ditlok::meas::check_samples {samples} {
+    if {[llength $samples] < 3} {
+        error "ditlok_meas: too few control-voltage samples"
+    }
+    set previous ""
+    foreach sample $samples {
+        set t [lindex $sample 0]
+        if {$previous ne "" && $t < $previous} {
+            error "ditlok_meas: control-voltage samples are out of time order"
+        }
+        set previous $t
+    }
+}
+
+proc ::ditlok::meas::ripple {samples} {
+    check_samples $samples
+    set low  [lindex $samples 0 1]
+    set high $low
+    foreach sample $samples {
+        set v [lindex $sample 1]
+        if {$v < $low}  {set low $v}
+        if {$v > $high} {set high $v}
+    }
+    return [expr {$high - $low}]
+}
+
+# Time-weighted mean, because the simulator's steps are uneven.
+proc ::ditlok::meas::mean_level {samples} {
+    check_samples $samples
+    set area 0.0
+    foreach a [lrange $samples 0 end-1] b [lrange $samples 1 end] {
+        lassign $a ta va
+        lassign $b tb vb
+        set area [expr {$area + ($tb - $ta) * ($va + $vb) / 2.0}]
+    }
+    set span [expr {[lindex $samples end 0] - [lindex $samples 0 0]}]
+    if {$span <= 0} {
+        error "ditlok_meas: control-voltage samples span no time"
+    }
+    return [expr {$area / $span}]
+}
+
+# ---- Pump ------------------------------------------------------------------------
+
+# Worst up-to-down mismatch in percent of their mean over the output range.
+# Rows are "vout iup vout idn" as ngspice's wrdata writes them.
+proc ::ditlok::meas::mismatch {rows {low 0.45} {high 1.15}} {
+    set worst ""
+    set used 0
+    foreach row $rows {
+        lassign $row vout up vout_again down
+        if {$vout < $low - 1e-6 || $vout > $high + 1e-6} continue
+        if {$up <= 0 || $down <= 0} {
+            error "ditlok_meas: pump current not positive at $vout V"
+        }
+        set value [expr {200.0 * abs($up - $down) / ($up + $down)}]
+        if {$worst eq "" || $value > $worst} {set worst $value}
+        incr used
+    }
+    if {$used < 10} {
+        error "ditlok_meas: only $used sweep points between $low and $high V"
+    }
+    return $worst
+}
+
+# ---- Bands -----------------------------------------------------------------------
+
+# Records are "band CODE VCTRL FREQ". Returns a dict code -> {vctrl freq ...}.
+proc ::ditlok::meas::band_table {lines} {
+    set table [dict create]
+    foreach line $lines {
+        if {[lindex $line 0] ne "band"} continue
+        if {[llength $line] != 4} {
+            error "ditlok_meas: band record is not 'band code vctrl freq': $line"
+        }
+        lassign $line tag code vctrl freq
+        if {![string is integer -strict $code]} {
+            error "ditlok_meas: band code '$code' is not an integer"
+        }
+        dict lappend table [expr {int($code)}] \
+            [number $vctrl "band record"] [number $freq "band record"]
+    }
+    if {[dict size $table] == 0} {
+        error "ditlok_meas: no band records"
+    }
+    return $table
+}
+
+proc ::ditlok::meas::band_ends {table code} {
+    if {![dict exists $table $code]} {
+        error "ditlok_meas: band $code has no record"
+    }
+    set points [lsort -real -index 0 -stride 2 [dict get $table $code]]
+    if {[llength $points] < 4} {
+        error "ditlok_meas: band $code needs records at two control voltages"
+    }
+    return [list [lindex $points 1] [lindex $points end]]
+}
+
+proc ::ditlok::meas::band_at {table code vctrl} {
+    foreach {v f} [dict get $table $code] {
+        if {abs($v - $vctrl) < 1e-6} {return $f}
+    }
+    error "ditlok_meas: band $code has no record at $vctrl V"
+}
+
+# Least overlap of adjacent bands in counts of the search, whose count is
+# one edge in four reference cycles of 125 ns (2 MHz).
+proc ::ditlok::meas::overlap_counts {table {count_hz 2e6}} {
+    set codes [lsort -integer [dict keys $table]]
+    set least ""
+    foreach code [lrange $codes 0 end-1] next [lrange $codes 1 end] {
+        if {$next != $code + 1} {
+            error "ditlok_meas: band [expr {$code + 1}] has no record"
+        }
+        set top    [lindex [band_ends $table $code] 1]
+        set bottom [lindex [band_ends $table $next] 0]
+        set overlap [expr {($top - $bottom) / $count_hz}]
+        if {$least eq "" || $overlap < $least} {set least $overlap}
+    }
+    if {$least eq ""} {
+        error "ditlok_meas: overlap needs at least two bands"
+    }
+    return $least
+}
+
+# ---- Loop ----------------------------------------------------------------------
+
+# Filter values from its impedance at a low and a high frequency.
+# Rows are "freq re im" in ohms.
+proc ::ditlok::meas::filter_values {rows} {
+    set rows [lsort -real -index 0 $rows]
+    if {[llength $rows] < 10} {
+        error "ditlok_meas: too few filter impedance points"
+    }
+    lassign [lindex $rows 0]   f_low  re_low  im_low
+    lassign [lindex $rows end] f_high re_high im_high
+    if {$im_low >= 0 || $im_high >= 0} {
+        error "ditlok_meas: filter impedance is not capacitive at the ends"
+    }
+    set pi 3.141592653589793
+    set total [expr {-1.0 / (2 * $pi * $f_low * $im_low)}]
+    set c2    [expr {-1.0 / (2 * $pi * $f_high * $im_high)}]
+    set c1    [expr {$total - $c2}]
+    if {$c1 <= 0} {
+        error "ditlok_meas: filter impedance gives no C1"
+    }
+    set r1 [expr {$re_low * ($total / $c1) ** 2}]
+    return [dict create r1 $r1 c1 $c1 c2 $c2]
+}
+
+# Linearized phase margin in degrees for one band, from the simulated filter
+# impedance: G = Ip Kvco Z / (j w N).
+proc ::ditlok::meas::phase_margin {rows ip kvco {divide 8}} {
+    if {$ip <= 0 || $kvco <= 0} {
+        error "ditlok_meas: pump current and VCO gain must be positive"
+    }
+    set pi 3.141592653589793
+    set previous ""
+    foreach row [lsort -real -index 0 $rows] {
+        lassign $row f re im
+        set w [expr {2 * $pi * $f}]
+        set gain [expr {$ip * $kvco * hypot($re, $im) / ($w * $divide)}]
+        set phase [expr {atan2($im, $re) * 180 / $pi - 90}]
+        if {$previous ne "" && [lindex $previous 1] >= 1.0 && $gain < 1.0} {
+            lassign $previous f0 g0 p0
+            set fraction [expr {log($g0) / (log($g0) - log($gain))}]
+            set crossing [expr {$p0 + $fraction * ($phase - $p0)}]
+            return [expr {180.0 + $crossing}]
+        }
+        set previous [list $f $gain $phase]
+    }
+    error "ditlok_meas: loop gain does not cross unity in the impedance table"
+}
+
+# Room left in the control window after the search residual, in volts:
+# (0.35 V - Ip R1) - max(step, one count) / Kvco_min.
+proc ::ditlok::meas::window_margin {ipr1 step kvco_min {count_hz 2e6} {half_window 0.35}} {
+    if {$kvco_min <= 0} {
+        error "ditlok_meas: VCO gain must be positive"
+    }
+    set residual [expr {max($step, $count_hz)}]
+    return [expr {$half_window - $ipr1 - $residual / $kvco_min}]
+}
+
+# ---- Command-line use ---------------------------------------------------------
+
+# Runs a bench script's body in the run folder given as an argument or by
+# SIGNOFF_DIR, and exits non-zero with the reason when anything fails.
+proc ::ditlok::meas::run_script {name arguments body} {
+    if {[llength $arguments]} {
+        set folder [lindex $arguments 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        puts stderr "$name: give the run folder or set SIGNOFF_DIR"
+        exit 2
+    }
+    if {[catch {uplevel 1 [list apply [list folder $body] $folder]} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+}
+
+# Value of a "name = number" line of a log.
+proc ::ditlok::meas::logged {lines name} {
+    foreach line $lines {
+        if {[regexp "^$name\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
+            return [number $value "log line $name"]
+        }
+    }
+    error "ditlok_meas: the log has no '$name'"
+}
