@@ -4,15 +4,18 @@
 
 SHELL        := /bin/bash
 CORNER       ?= tt_1v80_27
+CORNERS      := tt_1v80_27 ss_1v62_m40 ff_1v98_125
 CONFIG       := signoff/ditlok.toml
 LEAVES       := ditlok_pfd ditlok_cp ditlok_lf ditlok_vco ditlok_div8
 SCHEMATICS   := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 NETLISTS     := $(LEAVES:%=build/xschem/%.spice)
+SEARCH_RTL   := rtl/ditlok_bandcal.sv rtl/ditlok_bandcal_cosim.sv
+COSIM        := build/cosim/ditlok_bandcal.so
 XSCHEM_HOME  := $(CURDIR)/build/home
 
-.PHONY: all netlist
+.PHONY: all netlist cosim lock cal-sweep test layout lock-pex model-compare clean
 
-all: netlist
+all: netlist cosim
 
 # ---- Leaf netlists ---------------------------------------------------------
 
@@ -24,3 +27,46 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATICS)
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+# ---- Band search for d_cosim -------------------------------------------------
+
+cosim: $(COSIM)
+
+# vlnggen names its library after a .v source, so the .sv sources leave a bare
+# ".so" that is renamed here.
+$(COSIM): $(SEARCH_RTL)
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module ditlok_bandcal_cosim \
+	  $(abspath $(SEARCH_RTL)) < /dev/null > vlnggen.log 2>&1 \
+	  || { tail -20 vlnggen.log; exit 1; }
+	@test -s build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+# ---- Simulation ----------------------------------------------------------------
+
+lock: netlist cosim
+	signoff sim $(CONFIG) lock --corner $(CORNER)
+
+cal-sweep: netlist
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) bands --corner $$corner || exit 1; \
+	done
+
+# ---- Tests -----------------------------------------------------------------------
+
+test:
+	tclsh tests/all.tcl
+
+# ---- Later work ------------------------------------------------------------------
+
+layout:
+	@echo "layout: the core (ditlok_vco with ditlok_cp) is not drawn yet" >&2; exit 1
+
+lock-pex:
+	@echo "lock-pex: there is no extracted core yet, because it is not drawn" >&2; exit 1
+
+model-compare:
+	@echo "model-compare: the event-driven model is not written yet" >&2; exit 1
+
+clean:
+	rm -rf build

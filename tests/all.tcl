@@ -6,12 +6,17 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
-set failed 0
+
+array set totals {Passed 0 Failed 0 Skipped 0}
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
-    set ::failed [expr {$::failed + $numTests(Failed)}]
+    foreach key {Passed Failed Skipped} {
+        set ::totals($key) $numTests($key)
+    }
 }
 runAllTests
-if {$failed > 0} {
+
+puts "$totals(Passed) passed, $totals(Failed) failed, $totals(Skipped) skipped"
+if {$totals(Failed) > 0 || $totals(Passed) == 0} {
     exit 1
 }

@@ -1,0 +1,122 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# pm.tcl -- loop phase margin and window margin from block benches
+# ---------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas ditlok_meas.tcl]
+namespace import ::ditlok::meas::*
+
+# ---- Deck runs ----------------------------------------------------------------
+
+# Runs a bench deck of the project at this corner, with the corner's header
+# and cells in front of it, and returns its log lines.
+proc run_deck {name} {
+    global root env
+    set folder $env(SIGNOFF_DIR)
+    set source [read_lines [file join $root benches $name.sp]]
+    set deck [file join $folder $name.sp]
+    set handle [open $deck w]
+    puts $handle [lindex $source 0]
+    puts $handle ".include $env(SIGNOFF_HEADER)"
+    puts $handle ".include $env(SIGNOFF_NETLIST)"
+    foreach line [lrange $source 1 end] {
+        puts $handle $line
+    }
+    close $handle
+
+    set log [file join $folder $name.log]
+    set status [catch {
+        exec sh -c "cd '$folder' && ngspice -b '$deck'" > $log 2>@1
+    } message]
+    set lines [read_lines $log]
+    foreach line $lines {
+        if {[regexp -nocase {^\s*error|fatal|failed!|singular matrix|timestep too small} $line]} {
+            error "ngspice reports for $name: $line"
+        }
+    }
+    if {$status} {
+        error "ngspice failed on $name: $message"
+    }
+    return $lines
+}
+
+proc write_spiceinit {folder} {
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1"
+    puts $handle "set ng_nomodcheck"
+    puts $handle "set ngbehavior=hsa"
+    close $handle
+}
+
+# ---- Figures ----------------------------------------------------------------------
+
+proc main {} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    set folder $env(SIGNOFF_DIR)
+    write_spiceinit $folder
+
+    # Filter from its impedance
+    run_deck lfz
+    set impedance {}
+    foreach row [read_table [file join $folder lfz.dat] 4] {
+        lassign $row f re f_again im
+        lappend impedance [list $f $re $im]
+    }
+    set filter [filter_values $impedance]
+
+    # Pump current at the calibration voltage
+    run_deck cp
+    set ip ""
+    foreach row [read_table [file join $folder cp.dat] 4] {
+        lassign $row vout up vout_again down
+        if {abs($vout - 0.8) < 1e-6} {set ip [expr {($up + $down) / 2.0}]}
+    }
+    if {$ip eq ""} {
+        error "the pump sweep has no point at 0.8 V"
+    }
+
+    # VCO gain and step of every band
+    set table [band_table [run_deck bands]]
+    set codes [lsort -integer [dict keys $table]]
+    set least_margin ""
+    set kvco_min ""
+    set kvco_max ""
+    foreach code $codes {
+        set points [lsort -real -index 0 -stride 2 [dict get $table $code]]
+        foreach {v0 f0} [lrange $points 0 end-2] {v1 f1} [lrange $points 2 end] {
+            set kvco [expr {($f1 - $f0) / ($v1 - $v0)}]
+            if {$kvco_min eq "" || $kvco < $kvco_min} {set kvco_min $kvco}
+            if {$kvco_max eq "" || $kvco > $kvco_max} {set kvco_max $kvco}
+            set margin [phase_margin $impedance $ip $kvco]
+            if {$least_margin eq "" || $margin < $least_margin} {set least_margin $margin}
+        }
+    }
+    set step 0.0
+    foreach code [lrange $codes 0 end-1] next [lrange $codes 1 end] {
+        set gap [expr {[band_at $table $next 0.8] - [band_at $table $code 0.8]}]
+        if {$gap > $step} {set step $gap}
+    }
+    set ipr1 [expr {$ip * [dict get $filter r1]}]
+
+    puts [format "pm_min_deg = %.2f"       $least_margin]
+    puts [format "window_margin_mv = %.1f" [expr {[window_margin $ipr1 $step $kvco_min] * 1e3}]]
+    puts [format "kvco_min_mhz_per_v = %.2f" [expr {$kvco_min / 1e6}]]
+    puts [format "kvco_max_mhz_per_v = %.2f" [expr {$kvco_max / 1e6}]]
+    puts [format "band_step_max_mhz = %.3f"  [expr {$step / 1e6}]]
+    puts [format "ip_ua = %.4f"             [expr {$ip * 1e6}]]
+    puts [format "ipr1_v = %.4f"            $ipr1]
+    puts [format "r1_kohm = %.3f"           [expr {[dict get $filter r1] / 1e3}]]
+    puts [format "c1_pf = %.3f"             [expr {[dict get $filter c1] * 1e12}]]
+    puts [format "c2_pf = %.3f"             [expr {[dict get $filter c2] * 1e12}]]
+}
+
+if {[catch main message]} {
+    puts stderr "pm.tcl: $message"
+    exit 1
+}
