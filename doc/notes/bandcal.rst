@@ -1,0 +1,24 @@
+Band search
+===========
+
+1. Count read one cycle late
+----------------------------
+
+The first version of the search opened and closed its count window on rising
+REF edges and read the count on the next rising edge, because the VCO-domain
+counter sees the window through a two-flop synchroniser. That cycle of
+latency comes on top of every trial, so four trials took 27 REF cycles and
+missed the 24-cycle (3.0 us) calibration budget.
+
+The window is now registered on falling REF edges. The counter stops at most
+two VCO periods after the falling edge, and the rising edge half a cycle
+later reads a result that no longer moves. Only the single-bit flag
+"count above 32" crosses back into the REF domain, so a binary count in
+mid-carry is never sampled. Calibration now ends 24 REF cycles after EN
+rises at the latest (an Icarus run of the search with a linear VCO model
+released 2.89 us after EN).
+
+The price is the settle time between trials, which is half a REF cycle
+(62.5 ns) plus the synchroniser instead of a full cycle. The held nodes do
+not move between trials, so only the VCO's bias has to settle after a band
+change.
