@@ -10,6 +10,8 @@
 .param tstop   = {tenable + trun}
 .param iref    = 5u
 .param vcal    = 0.8
+.param r1_l    = 75.3
+* r1_l is the length of R1 in ditlok_lf, for the Ip R1 probe below.
 
 * ---- Supplies ----------------------------------------------------------------
 
@@ -64,13 +66,15 @@ vbaseu ibaseu 0 0.7
 vbandd ibandd 0 0.7
 vbased ibased 0 0.7
 efollow vfollow 0 xpll.vctrl 0 1
-xr1u outu vfollow 0 sky130_fd_pr__res_high_po w={r1_w} l={r1_l}
-xr1d vfollow outd 0 sky130_fd_pr__res_high_po w={r1_w} l={r1_l}
+xr1u outu vfollow 0 sky130_fd_pr__res_high_po_0p69 l={r1_l}
+xr1d vfollow outd 0 sky130_fd_pr__res_high_po_0p69 l={r1_l}
 
 .save v(ref) v(en) v(clk64) v(band3) v(band2) v(band1) v(band0)
 +     v(xpll.refi) v(xpll.fb) v(xpll.vctrl) v(xpll.rstba) v(xpll.up) v(xpll.dn)
 +     v(outu) v(outd) v(vfollow) v(vddb) i(vpll)
 
+* KLU is about a quarter faster here than the default solver.
+.option klu
 .tran 0.1n {tstop}
 
 .control
@@ -78,15 +82,18 @@ run
 
 * ---- Edge record --------------------------------------------------------------
 
+* print keeps ten digits, which echo does not.
+set numdgt = 10
 let last = length(time) - 1
 let vth  = v(vddb)[last] / 2
 let tend = time[last]
 let twin = tend - 16 * 125n
-echo "stop $&tend" > edges.txt
-meas tran ten when v(en)=$&vth rise=1
-echo "enable $&ten" >> edges.txt
-meas tran trel when v(xpll.rstba)=$&vth rise=1
-echo "release $&trel" >> edges.txt
+let stop = tend
+print stop > edges.txt
+meas tran enable when v(en)=$&vth rise=1
+print enable >> edges.txt
+meas tran release when v(xpll.rstba)=$&vth rise=1
+print release >> edges.txt
 
 let k = 1
 dowhile k < 200
@@ -95,7 +102,8 @@ dowhile k < 200
   if tedge < 0
     break
   end
-  echo "ref $&tedge" >> edges.txt
+  let ref = tedge
+  print ref >> edges.txt
   let k = k + 1
 end
 
@@ -106,7 +114,8 @@ dowhile k < 200
   if tedge < 0
     break
   end
-  echo "div $&tedge" >> edges.txt
+  let div = tedge
+  print div >> edges.txt
   let k = k + 1
 end
 
@@ -117,22 +126,30 @@ dowhile k < 200
   if tedge < 0
     break
   end
-  echo "clk $&tedge" >> edges.txt
+  let clk = tedge
+  print clk >> edges.txt
   let k = k + 1
 end
 
-foreach node up dn
+let tedge = -1
+meas tran tedge when v(xpll.up)=$&vth rise=1 from=$&release
+if tedge > 0
+  let up_rise = tedge
+  print up_rise >> edges.txt
   let tedge = -1
-  meas tran tedge when v(xpll.$node)=$&vth rise=1 from=$&trel
-  if tedge > 0
-    echo "$node-rise $&tedge" >> edges.txt
-    let trise = tedge
-    let tedge = -1
-    meas tran tedge when v(xpll.$node)=$&vth fall=1 from=$&trise
-    if tedge > 0
-      echo "$node-fall $&tedge" >> edges.txt
-    end
-  end
+  meas tran tedge when v(xpll.up)=$&vth fall=1 from=$&up_rise
+  let up_fall = tedge
+  print up_fall >> edges.txt
+end
+let tedge = -1
+meas tran tedge when v(xpll.dn)=$&vth rise=1 from=$&release
+if tedge > 0
+  let dn_rise = tedge
+  print dn_rise >> edges.txt
+  let tedge = -1
+  meas tran tedge when v(xpll.dn)=$&vth fall=1 from=$&dn_rise
+  let dn_fall = tedge
+  print dn_fall >> edges.txt
 end
 
 * ---- Control voltage over the last 16 reference cycles -----------------------
@@ -147,8 +164,8 @@ meas tran ipll avg i(vpll) from=$&twin to=$&tend
 let power = -ipll * v(vddb)[last] * 1e3
 echo "power_mw = $&power"
 
-let code = (v(band3)[last] > vth) * 8 + (v(band2)[last] > vth) * 4
-let code = code + (v(band1)[last] > vth) * 2 + (v(band0)[last] > vth)
+let code = (v(band3)[last] gt vth) * 8 + (v(band2)[last] gt vth) * 4
+let code = code + (v(band1)[last] gt vth) * 2 + (v(band0)[last] gt vth)
 echo "band = $&code"
 
 let lo = 0

@@ -38,16 +38,17 @@ proc ::ditlok::meas::number {text where} {
     return [expr {double($text)}]
 }
 
-# Edge records are lines of a kind and a time in seconds, e.g. "ref 1.25e-07".
+# Edge records are lines of a kind and a time in seconds, as ngspice's print
+# writes them, e.g. "ref = 1.2500000000e-07".
 proc ::ditlok::meas::read_edges {path} {
     set edges [dict create]
     set row 0
     foreach line [read_lines $path] {
         incr row
-        if {[llength $line] != 2} {
-            error "ditlok_meas: $path line $row is not 'kind time': $line"
+        if {[llength $line] != 3 || [lindex $line 1] ne "="} {
+            error "ditlok_meas: $path line $row is not 'kind = time': $line"
         }
-        lassign $line kind value
+        lassign $line kind equals value
         dict lappend edges $kind [number $value "$path line $row"]
     }
     foreach kind [dict keys $edges] {
@@ -192,8 +193,8 @@ proc ::ditlok::meas::first_pulse {edges} {
     set release [single $edges release]
     set first ""
     foreach name {up dn} {
-        set rises [series $edges $name-rise]
-        set falls [series $edges $name-fall]
+        set rises [series $edges ${name}_rise]
+        set falls [series $edges ${name}_fall]
         if {[llength $rises] == 0} continue
         set rise [lindex $rises 0]
         if {$rise < $release} {

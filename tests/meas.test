@@ -118,19 +118,19 @@ test frequency-2 {too few clock edges fails} -body {
 } -returnCodes error -match glob -result {*only 2 clock edges*}
 
 test pulse-1 {the UP pulse is taken when it rises first} -body {
-    set edges [dict create release 3.0e-6 up-rise 3.1e-6 up-fall 3.112e-6 \
-                   dn-rise 3.105e-6 dn-fall 3.1055e-6]
+    set edges [dict create release 3.0e-6 up_rise 3.1e-6 up_fall 3.112e-6 \
+                   dn_rise 3.105e-6 dn_fall 3.1055e-6]
     format %.1f [expr {[first_pulse $edges] * 1e9}]
 } -result 12.0
 
 test pulse-2 {the DN pulse is taken when it rises first} -body {
-    set edges [dict create release 3.0e-6 dn-rise 3.1e-6 dn-fall 3.112e-6 \
-                   up-rise 3.105e-6 up-fall 3.1055e-6]
+    set edges [dict create release 3.0e-6 dn_rise 3.1e-6 dn_fall 3.112e-6 \
+                   up_rise 3.105e-6 up_fall 3.1055e-6]
     format %.1f [expr {[first_pulse $edges] * 1e9}]
 } -result 12.0
 
 test pulse-3 {a pulse that never ends fails} -body {
-    first_pulse [dict create release 3.0e-6 up-rise 3.1e-6]
+    first_pulse [dict create release 3.0e-6 up_rise 3.1e-6]
 } -returnCodes error -match glob -result {*never ends*}
 
 test pulse-4 {no pulse after release fails} -body {
@@ -281,7 +281,7 @@ test files-1 {a missing record file fails} -body {
 
 test files-2 {a line with three fields fails} -body {
     read_edges [file join $cases edges_garbled.txt]
-} -returnCodes error -match glob -result {*line 3 is not 'kind time'*}
+} -returnCodes error -match glob -result {*line 3 is not 'kind = time'*}
 
 test files-3 {a time that is not a number fails} -body {
     read_edges [file join $cases edges_bad_number.txt]
@@ -299,11 +299,11 @@ test files-5 {the lock script prints every figure of a good record} -setup {
     for {set t 14.0e-6} {$t < 16.23e-6} {set t [expr {$t + 1.0 / 64e6}]} {
         dict lappend edges clk $t
     }
-    dict set edges up-rise 3.13e-6
-    dict set edges up-fall 3.145e-6
+    dict set edges up_rise 3.13e-6
+    dict set edges up_fall 3.145e-6
     set text ""
     dict for {kind times} $edges {
-        foreach t $times {append text "$kind $t\n"}
+        foreach t $times {append text "$kind = $t\n"}
     }
     write_file [file join $folder edges.txt] $text
     set text ""

@@ -1,0 +1,122 @@
+Ditlok Design Review Record
+===========================
+
+1. Findings
+-----------
+
+The plan was reviewed before design work by reviewers who had no part in it.
+The table below keeps each finding with its failing case, its severity, the
+fix that the design carries, and the bench or run that covers it. Status
+gives the latest result, with the run that produced it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 20 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Loop too slow at ss_1v62_m40 (14.6 us with 3.5 us of calibration);
+       ringing at ff_1v98_125 with 40 MHz/V.
+     - serious
+     - Calibration fixed at 24 REF cycles. Ip 5 uA, R1 36 kOhm, C1 45 pF,
+       C2 4.5 pF, Kvco near 70 MHz/V from a V-to-I degenerated with
+       res_high_po.
+     - Locked row t_lock on the lock bench at the three corners. The model's
+       lock time at every crossing.
+     - PENDING
+   * - R2
+     - Hold-switch leakage holds a static phase offset above 1 ns.
+     - serious
+     - Ip 5 uA. T-switches whose middle node VTRK follows VCTRL.
+     - Project rows offset (lock bench, at most 0.4 ns) and hold_leak (lf
+       bench, at most 10 nA), at every corner.
+     - PENDING
+   * - R3
+     - Charge sharing through a dump node held at VCAL.
+     - serious
+     - Dump node driven from VCTRL by a unity-gain buffer inside ditlok_cp.
+     - Locked row cp_buffer_pm (cpbuf bench) and project row offset, at
+       every corner.
+     - PENDING
+   * - R4
+     - The loop starts with most of a cycle of phase error.
+     - serious
+     - Divider reset so that its first rising edge is the eighth VCO edge
+       after release. PFD and divider released on one REF edge.
+     - Project row first_pulse (lock bench, at most 25 ns) at every corner.
+     - PENDING
+   * - R5
+     - 64 MHz cannot sit in the middle bands, and the top band falls short
+       at slow, cold and 1.98 V.
+     - serious
+     - Fixed base current from IREF places 64 MHz near code 8.
+     - Locked row band_overlap (bands bench) at three corners. The crossings
+       run and the cal sweep over every crossing.
+     - PENDING
+   * - R6
+     - Hold switches barely conduct at VCAL at ss_1v62_m40.
+     - serious
+     - Low-threshold T-switches sized near 1 kOhm at ss_1v62_m40. The first
+       trial settles for two REF cycles.
+     - Project row hold_settle (lf bench, at most 2 mV from 0 V and from
+       1.15 V) at every corner. The relock run at ss_1v62_m40.
+     - PENDING
+   * - R7
+     - The model and the transistors can pick different bands.
+     - serious
+     - The model bench starts the model's loop on the transistors' band and
+       prints whether its own search agrees.
+     - Locked row model_agree.
+     - PENDING
+   * - R8
+     - The overload rule has no margin and no row checks it.
+     - serious
+     - The search residual is at most one band step. The constants of R1
+       leave room in the window.
+     - Project row window_margin (pm bench, at least 20 mV) at every corner.
+       The band steps over 30 mismatch samples at typical.
+     - PENDING
+   * - M1
+     - Calibration time given three ways.
+     - minor
+     - One figure, 24 REF cycles.
+     - The lock bench's t_lock includes calibration.
+     - PENDING
+   * - M2
+     - Phase-margin allotment used typical passives and ignored the PFD's
+       sampling lag.
+     - minor
+     - The pm bench takes the filter from its simulated impedance at each
+       corner. The sampling lag is carried by the lock-time budget.
+     - Locked row phase_margin (pm bench) at every corner.
+     - PENDING
+   * - M3
+     - The lock-time rule read the last REF edge as unlocked when DIV lags.
+     - minor
+     - Only REF edges at least half a period before the stop are judged.
+     - tcltest case lock-4 in tests/meas.test.
+     - PENDING
+   * - M4
+     - The band-span remark was wrong.
+     - minor
+     - Corrected in the plan.
+     - None needed.
+     - closed
+   * - M5
+     - At slow transistors with low passives and -40 C the margin sat on
+       50 degrees.
+     - minor
+     - That crossing is in the crossings run.
+     - Crossings run (ss_1v62_m40_rl).
+     - PENDING
+   * - M6
+     - The output buffer was counted twice in the power budget.
+     - minor
+     - One allotment each.
+     - Locked row power (lock bench) at typical.
+     - PENDING

@@ -1,0 +1,114 @@
+Charge pump
+===========
+
+1. Design
+---------
+
+The pump steers a 5 uA PMOS source and a 5 uA NMOS sink either into OUT or
+into a dump node, and a unity-gain buffer holds the dump node at OUT
+(VTRK). The cell is split in two so that the buffer's loop can be opened in
+a testbench: ``ditlok_cp_core`` holds the mirrors, the bias and the
+switches, and ``ditlok_cp_buf`` holds the buffer with its 1.5 pF MIM load.
+
+IREF enters a self-biased cascode mirror. RN (30 kOhm) lifts the cascode
+gate, which is the IREF pin itself, about 0.15 V above NG, so every NMOS
+source runs at about 0.23 V. The PMOS reference is fed by a copy of the
+NMOS source and gets its cascode gate VCP from a replica. RV (80 kOhm)
+carries 2.5 uA into a diode of half the cascode's width at half its
+current, so the PMOS sources sit about 0.2 V below VDD whatever the PMOS
+threshold. The same PMOS pair feeds IBAND, IBASE and the buffer's tail
+bias. The matched sources are separate instances, NMOS W/L 10/10 and PMOS
+W/L 40/4.
+
+The buffer is a five-transistor OTA with nfet_01v8_lvt inputs (W/L 60/3),
+pfet_01v8_lvt mirror loads (W/L 4/4) and a 15 uA tail. It tracks from 0.6
+to 1.0 V at every corner, but not at 1.15 V at ss_1v62_m40, where the input
+device runs out of drain headroom (VTRK sits 64 mV low with no load).
+
+2. Results
+----------
+
+The figures below are schematic simulations. Mismatch samples are the 30
+fixed seeds of ``signoff sim ... --samples 30``. VTRK errors are the worst
+of OUT at 0.6, 0.8 and 1.0 V.
+
+=================================  ======  ============  ============  ============
+Figure                             Bench   tt_1v80_27    ss_1v62_m40   ff_1v98_125
+=================================  ======  ============  ============  ============
+Mismatch, nominal (%)              cp      0.059         0.070         0.176
+Mismatch, worst of 30 samples (%)  cp      2.42          2.92          1.95
+Mismatch, sigma of 30 samples (%)  cp      0.57          0.68          0.47
+Buffer phase margin (deg)          cpbuf   71.1          73.1          69.7
+VTRK error sourcing 5 uA (mV)      cp      -34.6         -42.0         -38.1
+VTRK error sinking 5 uA (mV)       cp      36.2          31.4          44.2
+VTRK offset, no load, 0.8 V (mV)   lf      -0.04         -2.4          2.3
+IBAND, IBASE, 0.3 to 1.1 V (uA)    cp      4.998-5.000   4.996-4.998   5.003-5.006
+Power at OUT = 0.8 V (uW)          cpbuf   80.3          71.9          88.8
+=================================  ======  ============  ============  ============
+
+The power includes the 5 uA reference and the 10 uA that IBAND and IBASE
+deliver to the VCO. With no load and OUT at 0.45 or 1.15 V the offset
+stays within 5.3 mV, except at 1.15 V at ss_1v62_m40 (-64 mV).
+
+A 1 ns pulse on both UP and DN every 125 ns with no skew between each
+signal and its complement leaves less than 0.04 fC a cycle in the filter
+at the three corners. Skew between UP and UPB (or DN and DNB) adds about
+0.3 fC per 50 ps on each side, because the source charges its steering
+node while both switches are off. That run was a scratch transient outside
+the benches.
+
+3. PMOS mirror load stalled the buffer at ss
+--------------------------------------------
+
+The first buffer used pfet_01v8 for its mirror load. At ss_1v62_m40 the
+diode needs about 1.35 V of Vsg, so its gate sat near 0.25 V and the
+non-inverting input device went into triode. With the 5 uA load of the up
+sweep, VTRK stopped near 0.8 V. The loads are now pfet_01v8_lvt, which
+keeps the diode node near 0.8 V at that corner.
+
+4. Tail collapse at the bottom of the range
+-------------------------------------------
+
+A tail of W/L 30/2 mirrored from a W/L 10/2 diode left VTRK 33 to 40 mV
+below OUT at 0.6 V with 5 uA of load, and at 0.45 V the tail node fell to
+20 mV and the buffer stopped. The tail is now W/L 60/4 with its own 2.5 uA
+diode, and the input pair was widened so that it runs in weak inversion at
+ss_1v62_m40.
+
+5. Buffer gain too low for the dump node
+----------------------------------------
+
+With L = 1 um input devices the loop gain was 37 dB, and VTRK moved 14 mV
+per volt of OUT. At ff_1v98_125 the offset reached 14 mV at 0.45 V, enough
+to share an estimated 0.4 fC with OUT at every pulse edge. The inputs are now
+L = 3 um. Longer loads (W/L 16/8) cut the offset a little more but put the
+mirror pole near the unity gain and dropped the phase margin to 61 degrees
+at ff_1v98_125, so the loads went back to W/L 4/4 (70 degrees).
+
+6. Self-biased PMOS cascode starved its feed at ss
+--------------------------------------------------
+
+The first PMOS reference was self-biased through a resistor, so the NMOS
+leg that feeds it drained into VCP, the lowest node of the reference. At
+ss_1v62_m40 the PMOS gates sit near 0.35 V and VCP near 0.2 V, which put
+the leg's cascode in triode. The up current came out 0.76% low at every
+OUT. VCP now comes from the replica RV and MPV, and the leg drains into
+PG, which lowered the systematic mismatch at that corner to 0.07%.
+
+7. Testbench faults
+-------------------
+
+The first cp run read about 1 mA in each pump, because the inverter pair
+that drives CAL was wired so that the hold switches were closed and OUT
+was shorted to VCAL. The filter is now held open.
+
+The cpbuf testbench instantiates ``ditlok_cp_core`` and ``ditlok_cp_buf``
+by name, and the sign-off tool only supplies cells that a deck names
+among its library cells, so ngspice reported an unknown subcircuit. The
+testbench now also holds a closed-loop copy of ``ditlok_cp``, which brings
+the sub-cells in and shows that the opened loop sits at the closed loop's
+operating point (within 1 pV).
+
+In the loop-gain arithmetic, vectors of the first ac run are not visible
+once the second run has made its own plot, so the first run's plot name
+is kept in a variable and its vectors are read through it.
