@@ -4,6 +4,8 @@
 
 SHELL        := /bin/bash
 CORNER       ?= tt_1v80_27
+PDK_ROOT     ?= /opt/pdk
+export PDK_ROOT
 CORNERS      := tt_1v80_27 ss_1v62_m40 ff_1v98_125
 CONFIG       := signoff/ditlok.toml
 LEAVES       := ditlok_pfd ditlok_cp ditlok_lf ditlok_vco ditlok_div8
@@ -13,9 +15,25 @@ SEARCH_RTL   := rtl/ditlok_bandcal.sv rtl/ditlok_bandcal_cosim.sv
 COSIM        := build/cosim/ditlok_bandcal.so
 XSCHEM_HOME  := $(CURDIR)/build/home
 
-.PHONY: all netlist cosim lock cal-sweep test layout lock-pex model-compare clean
+.PHONY: all tools netlist cosim lock cal-sweep test layout lock-pex model-compare clean
 
-all: netlist cosim
+all: tools netlist cosim
+
+# ---- Tools -------------------------------------------------------------------
+
+# Debian packages are installed when missing. The EDA tools, signoff and the
+# SKY130 kit come with the machine and are only checked.
+tools:
+	@missing=""; \
+	command -v tclsh >/dev/null || missing="$$missing tcl"; \
+	command -v g++   >/dev/null || missing="$$missing g++"; \
+	if [ -n "$$missing" ]; then \
+	  apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; \
+	fi
+	@for tool in xschem ngspice verilator signoff; do \
+	  command -v $$tool >/dev/null || { echo "tools: $$tool is not installed" >&2; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "tools: no sky130A under PDK_ROOT" >&2; exit 1; }
 
 # ---- Leaf netlists ---------------------------------------------------------
 
@@ -44,17 +62,17 @@ $(COSIM): $(SEARCH_RTL)
 
 # ---- Simulation ----------------------------------------------------------------
 
-lock: netlist cosim
+lock: tools netlist cosim
 	signoff sim $(CONFIG) lock --corner $(CORNER)
 
-cal-sweep: netlist
+cal-sweep: tools netlist
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) bands --corner $$corner || exit 1; \
 	done
 
 # ---- Tests -----------------------------------------------------------------------
 
-test:
+test: tools
 	tclsh tests/all.tcl
 
 # ---- Later work ------------------------------------------------------------------

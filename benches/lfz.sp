@@ -4,7 +4,9 @@
 * ---------------------------------------------------------------------------
 
 * Hold switches open, VTRK and VCAL at the calibration voltage. A 1 GOhm
-* bench resistor sets the DC level of VCTRL and is 0.3% of |Z| at 1 kHz.
+* bench resistor sets the DC level of VCTRL. Its share of |Z| is 0.3% at
+* 1 kHz, and it adds about 0.3% to the real part near 10 kHz, where R1 is
+* read.
 vsupply vdd   0 {vdd}
 vcal    vcal  0 0.8
 vtrk    vtrk  0 0.8

@@ -347,9 +347,11 @@ proc ::ditlok::meas::overlap_counts {table {count_hz 2e6}} {
 
 # ---- Loop ----------------------------------------------------------------------
 
-# Filter values from its impedance at a low and a high frequency.
+# Filter values from its impedance. C1 + C2 comes from the lowest frequency
+# and C2 from the highest. R1 comes from the real part near 10 kHz, well above
+# the corner of any bench bias resistor and well below the filter's pole.
 # Rows are "freq re im" in ohms.
-proc ::ditlok::meas::filter_values {rows} {
+proc ::ditlok::meas::filter_values {rows {fit_hz 1e4}} {
     set rows [lsort -real -index 0 $rows]
     if {[llength $rows] < 10} {
         error "ditlok_meas: too few filter impedance points"
@@ -359,6 +361,12 @@ proc ::ditlok::meas::filter_values {rows} {
     if {$im_low >= 0 || $im_high >= 0} {
         error "ditlok_meas: filter impedance is not capacitive at the ends"
     }
+    set fit [lindex $rows 0]
+    foreach row $rows {
+        if {abs(log([lindex $row 0] / $fit_hz)) < abs(log([lindex $fit 0] / $fit_hz))} {
+            set fit $row
+        }
+    }
     set pi 3.141592653589793
     set total [expr {-1.0 / (2 * $pi * $f_low * $im_low)}]
     set c2    [expr {-1.0 / (2 * $pi * $f_high * $im_high)}]
@@ -366,7 +374,7 @@ proc ::ditlok::meas::filter_values {rows} {
     if {$c1 <= 0} {
         error "ditlok_meas: filter impedance gives no C1"
     }
-    set r1 [expr {$re_low * ($total / $c1) ** 2}]
+    set r1 [expr {[lindex $fit 1] * ($total / $c1) ** 2}]
     return [dict create r1 $r1 c1 $c1 c2 $c2]
 }
 

@@ -226,7 +226,7 @@ test bands-5 {a record with a non-integer code fails} -body {
 
 # ---- Loop --------------------------------------------------------------------------
 
-proc filter_rows {r1 c1 c2} {
+proc filter_rows {r1 c1 c2 {bias 0}} {
     set rows {}
     set pi 3.141592653589793
     for {set i 0} {$i <= 100} {incr i} {
@@ -238,8 +238,19 @@ proc filter_rows {r1 c1 c2} {
         set br [expr {-$w * $w * $r1 * $c1 * $c2}]
         set bi [expr {$w * ($c1 + $c2)}]
         set den [expr {$br * $br + $bi * $bi}]
-        lappend rows [list $f [expr {($ar * $br + $ai * $bi) / $den}] \
-                          [expr {($ai * $br - $ar * $bi) / $den}]]
+        set zr [expr {($ar * $br + $ai * $bi) / $den}]
+        set zi [expr {($ai * $br - $ar * $bi) / $den}]
+        if {$bias > 0} {
+            # in parallel with a bench bias resistor: Z Rb / (Z + Rb)
+            set nr [expr {$zr * $bias}]
+            set ni [expr {$zi * $bias}]
+            set dr [expr {$zr + $bias}]
+            set di $zi
+            set dd [expr {$dr * $dr + $di * $di}]
+            set zr [expr {($nr * $dr + $ni * $di) / $dd}]
+            set zi [expr {($ni * $dr - $nr * $di) / $dd}]
+        }
+        lappend rows [list $f $zr $zi]
     }
     return $rows
 }
@@ -250,6 +261,11 @@ test loop-1 {filter values come back from their impedance} -body {
          [format %.2f [expr {[dict get $values c1] * 1e12}]] \
          [format %.2f [expr {[dict get $values c2] * 1e12}]]
 } -result {36.0 45.00 4.50}
+
+test loop-1b {a 1 GOhm bench bias resistor does not move R1} -body {
+    set values [filter_values [filter_rows 36e3 45e-12 4.5e-12 1e9]]
+    near [expr {[dict get $values r1] / 1e3}] 36.0 0.36
+} -result 1
 
 test loop-2 {phase margin of the planned constants} -body {
     # 55.23 degrees from the closed form at 240 kHz
