@@ -7,7 +7,8 @@ S {}
 E {}
 T {* ---------------------------------------------------------------------------
 * ditlok_lf.sch -- loop filter with T-switch hold
-* ---------------------------------------------------------------------------} -400 -1300 0 0 0.35 0.35 {}
+* ---------------------------------------------------------------------------
+* typed out by xschem/gen/cp_lf.tcl; edit that script, not this file} -400 -1300 0 0 0.35 0.35 {}
 C {devices/iopin.sym} -400 -1000 0 0 {name=p1 lab=VCTRL}
 C {devices/ipin.sym} -400 -960 0 0 {name=p2 lab=VCAL}
 C {devices/ipin.sym} -400 -920 0 0 {name=p3 lab=VTRK}

@@ -1,0 +1,164 @@
+* Ditlok VCO period jitter estimate
+* ---------------------------------------------------------------------------
+* jitter.sp -- ring period jitter from one stage's noise
+* ---------------------------------------------------------------------------
+
+.param vctrl   = 0.8
+.param enstart = 0
+
+* ---- Supplies ---------------------------------------------------------------
+
+vdd   vdd    0  {vdd}
+vvco  vddvco 0  {vdd}
+
+* ---- Bias from the pump -----------------------------------------------------
+* The pump's IBAND and IBASE mirrors from a 5 uA bench reference. Its
+* switches are idle, so both currents go to the dump node.
+
+iref   vdd   iref   5u
+vidlel idlel 0      0
+vidleh idleh 0      {vdd}
+vcpset cpset 0      0.8
+rcpset cpset cpout  10k
+xcp    idlel idleh idlel idleh iref cpout vtrk iband ibase vdd 0 ditlok_cp
+
+* ---- Control voltage --------------------------------------------------------
+
+vset   vset   0      {vctrl}
+xr1    vset   vctrl  0  sky130_fd_pr__res_high_po_0p69 l=75
+xc2    vctrl  0      sky130_fd_pr__cap_mim_m3_1 w=46 l=46 mf=1
+
+* ---- Code 8 and enable ------------------------------------------------------
+
+vlow   dlow  0  0
+vhigh  dhigh 0  {vdd}
+ven    den   0  pwl(0 {enstart*vdd} 2n {enstart*vdd} 2.1n {vdd})
+xbuf0  dlow  0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+xbuf1  dlow  0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+xbuf2  dlow  0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+xbuf3  dhigh 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+xbufen den   0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+
+* ---- Oscillator and clock load ----------------------------------------------
+
+xdut vctrl b0 b1 b2 b3 iband ibase en clk vddvco 0 ditlok_vco
+
+xout   clk 0 0 vdd vdd clk64 sky130_fd_sc_hd__clkbuf_4
+xcount clk 0 0 vdd vdd count sky130_fd_sc_hd__clkbuf_1
+xdivn  0   clk 0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++      ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xdivp  vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345
+cwclk  clk   0 20f
+cwout  clk64 0 50f
+cwcnt  count 0 10f
+
+* ---- Stage under test -------------------------------------------------------
+* A copy of one ring stage on the oscillator's own PB and NB, its input held
+* at the trip point and its output loaded by the next stage and the ring
+* node's wire estimate. The ring inside xdut cannot serve, because at its
+* operating point every stage sits inside a closed loop.
+
+vtrip  sin  0  dc 0.9 ac 1
+xstage sin  sout xdut.pb xdut.nb vddvco 0 ditlok_vco_stage
+xnext  sout snext xdut.pb xdut.nb vddvco 0 ditlok_vco_stage
+xlast  snext slast xdut.pb xdut.nb vddvco 0 ditlok_vco_stage
+cwout1 sout  0 2f
+cwout2 snext 0 2f
+cwout3 slast 0 2f
+
+* ---- Poly resistor noise check ----------------------------------------------
+* Two res_high_po in series against their expected 4kT(R/2). btemp only
+* reports the simulation temperature.
+
+vrtest rtop  0  dc 1 ac 1
+xrtest rtop  rmid 0 sky130_fd_pr__res_high_po_0p69 l=60
+xrload rmid  0    0 sky130_fd_pr__res_high_po_0p69 l=60
+btemp  ttemp 0  v=temper
+rtemp  ttemp 0  1meg
+
+* ---- Analyses ---------------------------------------------------------------
+* Period, ring-node slope and ramp time come from the running oscillator.
+* The stage noise is integrated from 1/(2 pi^2 tau) up, which for white
+* current noise on a capacitive node equals the noise gathered over one
+* ramp of length tau. Period jitter then follows the impulse-sensitivity
+* model of a ring with N stages, with Gamma_rms = sqrt(2 pi^2/(3 eta^3))/N^1.5
+* and eta = 0.75. Values pass between plots as shell variables, and each
+* noise run leaves its integrated plot current.
+
+.control
+set noaskquit
+save clk vdd xdut.n3
+
+* ---- Running ring
+tran 50p 300n
+let supply = v(vdd)[0]
+let half = 0.5*supply
+let lower = 0.4*supply
+let upper = 0.6*supply
+let tfirst = 0
+let tlast = 0
+let trise1 = 0
+let trise2 = 0
+meas tran tfirst when v(clk)=$&half rise=4
+meas tran tlast  when v(clk)=$&half rise=last
+meas tran trise1 when v(xdut.n3)=$&lower rise=4
+meas tran trise2 when v(xdut.n3)=$&upper rise=4
+let above = v(clk) gt half
+let samples = length(above)
+let rising = above[1,samples-1] gt above[0,samples-2]
+let before = time[0,samples-2]
+let counted = rising and (before gt tfirst) and (before lt tlast)
+let cycles = floor(mean(counted)*length(counted) + 0.5)
+let period = (tlast - tfirst)/cycles
+let slope = (upper - lower)/(trise2 - trise1)
+let tau = half/slope
+let flow = 1/(2*pi*pi*tau)
+set supply = "$&supply"
+set period = "$&period"
+set slope = "$&slope"
+set tau = "$&tau"
+set flow = "$&flow"
+
+* ---- Stage at its trip point
+alterparam enstart = 1
+reset
+op
+let trip = v(xdut.n1)
+set trip = "$&trip"
+alter vtrip dc = $trip
+op
+let offset = v(sout) - v(xdut.n1)
+set offset = "$&offset"
+noise v(sout) vtrip dec 50 $flow 100g
+let vnoise = onoise_total
+set vnoise = "$&vnoise"
+
+* ---- Resistor noise
+op
+let rtotal = -1/i(vrtest)
+let kelvin = v(ttemp) + 273.15
+set rtotal = "$&rtotal"
+set kelvin = "$&kelvin"
+noise v(rmid) vrtest lin 2 1meg 2meg
+let rnoise = onoise_total
+
+* ---- Figures
+let stages = 5
+let eta = 0.75
+let gamma = sqrt(2*pi*pi/(3*eta*eta*eta))/stages^1.5
+let variance = stages*gamma^2*$period^3*$vnoise^2/(4*pi*pi*$tau*$supply^2)
+let period_jitter_ps = 1e12*sqrt(variance)
+let edge_jitter_ps = 1e12*$vnoise/$slope
+let frequency_mhz = 1e-6/$period
+let ramp_ps = 1e12*$tau
+let trip_v = $trip
+let trip_offset_mv = 1e3*$offset
+let stage_noise_uv = 1e6*$vnoise
+let res_noise_ratio = rnoise^2/(4*1.380649e-23*$kelvin*$rtotal/4*1e6)
+print frequency_mhz ramp_ps trip_v trip_offset_mv stage_noise_uv
+print edge_jitter_ps period_jitter_ps res_noise_ratio
+echo "period_jitter_ps is an estimate from .noise of one stage and an impulse-sensitivity model, not a transient noise simulation"
+.endc
+
+.end
