@@ -22,3 +22,14 @@ The price is the settle time between trials, which is half a REF cycle
 (62.5 ns) plus the synchroniser instead of a full cycle. The held nodes do
 not move between trials, so only the VCO's bias has to settle after a band
 change.
+
+2. Outputs stuck low in d_cosim
+-------------------------------
+
+In the first ngspice run of the search through d_cosim, only one output
+ever rose. The Verilator shim of ngspice maps the first node of each
+d_cosim port list to the most significant bit of the module's vector, and
+the wrapper had assumed the least significant. The wrapper now takes REF as
+``in[2]`` and CAL as ``out[7]``, with the node lists written MSB first, and
+a short deck with a stand-in VCO clock saw every output move and the search
+end after 2.9 us.
