@@ -1,14 +1,17 @@
 Lock bench
 ==========
 
-1. Offset read as zero
-----------------------
+1. Edge time resolution
+-----------------------
 
-The first lock run printed ``offset_ns = 0.0000`` at typical. The deck
-wrote its edge times with ``echo``, which keeps six significant digits, so
-an edge near 16 us was rounded to 10 ps and every sub-10 ps offset vanished.
-The deck now writes each edge with ``print`` under ``numdgt = 10``, and the
-records read ``kind = time``.
+The first lock run printed ``offset_ns = 0.0000`` at typical. The edge
+times that ngspice's ``meas`` returns carry six significant digits, so near
+16 us an edge is known to 10 ps, and ``echo`` printed no more. The deck now
+writes each edge with ``print`` under ``numdgt = 10`` (records read
+``kind = time``), but the 10 ps step of ``meas`` remains. Offsets and lock
+errors are therefore read in steps of 10 ps, which is 2.5% of the 0.4 ns
+offset limit and 1% of the 1 ns lock tolerance. The typical run now reads
+0.03 ns.
 
 2. Band code lost to a redirect
 -------------------------------
