@@ -36,7 +36,43 @@ res_high_po, a fixed base current and four binary band legs. The divider is
 a TSPC divide-by-8 whose first rising edge after release is the eighth VCO
 edge.
 
-RESULTS_TABLE
+## 2. Results
+
+The figures below come from one whole `signoff run signoff/ditlok.toml`, in
+which every block was simulated from its schematic (no layout is drawn
+yet). The bench that printed each figure is named in the second column.
+The model and the extracted core have no figures yet.
+
+| Figure                              | Bench  | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 | Limit          |
+|-------------------------------------|--------|-----------:|------------:|------------:|----------------|
+| Output frequency (MHz)              | lock   | 64.0002    | 64.0002     | 64.0002     | 63.936–64.064  |
+| Lock time from EN (us)              | lock   | 4.03       | 4.03        | 6.91        | 14 (8 at tt, stretch) |
+| Band chosen                         | lock   | 8          | 10          | 9           |                |
+| VCTRL at lock (V)                   | lock   | 0.797      | 0.798       | 0.788       |                |
+| VCTRL − Ip·R1 (V)                   | lock   | 0.617      | 0.602       | 0.622       | ≥ 0.45         |
+| VCTRL + Ip·R1 (V)                   | lock   | 0.977      | 0.993       | 0.953       | ≤ 1.15         |
+| Ip·R1 (V)                           | lock   | 0.180      | 0.196       | 0.165       |                |
+| VCTRL ripple, p-p (mV)              | lock   | 0.14       | 0.18        | 0.16        | ≤ 12           |
+| Static offset (ns)                  | lock   | 0.03       | 0.06        | 0.03        | ≤ 0.4          |
+| First pulse after release (ns)      | lock   | 6.4        | 3.9         | 15.8        | ≤ 25           |
+| Supply power (mW)                   | lock   | 0.202      | 0.163       | 0.275       | ≤ 0.6 at tt    |
+| Up/down mismatch, worst of 30 (%)   | cp     | 2.42       | 2.92        | 1.95        | ≤ 5            |
+| Dump buffer phase margin (deg)      | cpbuf  | 71.1       | 73.1        | 69.7        | ≥ 60           |
+| Loop phase margin, least band (deg) | pm     | 54.7       | 55.7        | 51.9        | ≥ 50           |
+| Window margin (mV)                  | pm     | 119.6      | 97.2        | 140.9       | ≥ 20           |
+| Kvco over all bands (MHz/V)         | pm     | 66–90      | 59–85       | 66–82       |                |
+| Least band overlap (counts)         | bands  | 8.9        | 8.0         | 8.9         | ≥ 1            |
+| Hold settling (mV)                  | lf     | 0.0002     | 0.71        | 0.0003      | ≤ 2            |
+| Hold leakage (nA)                   | lf     | 0.0009     | 0.0007      | 0.18        | ≤ 10           |
+| Period jitter, estimate (ps rms)    | jitter | 10.3       | 7.7         | 13.8        | ≤ 20 (stretch) |
+
+Mismatch is the worst over VCTRL 0.45 to 1.15 V in each of 30 fixed-seed
+mismatch samples per corner.
+The jitter figure is an estimate from `.noise` of one delay stage and an
+impulse-sensitivity factor, because ngspice has no periodic noise analysis.
+The power figure contains the transistor-level circuit, its bench
+reference current and the std-cell buffers, but not the band search, which
+runs as RTL in d_cosim and draws nothing in the simulation.
 
 ## 3. Use
 
