@@ -28,28 +28,28 @@ gives the latest result, with the run that produced it.
        res_high_po.
      - Locked row t_lock on the lock bench at the three corners. The model's
        lock time at every crossing.
-     - PENDING
+     - Met on the schematic: t_lock 4.03, 4.03 and 6.91 us (whole sign-off run). The model at the crossings is pending.
    * - R2
      - Hold-switch leakage holds a static phase offset above 1 ns.
      - serious
      - Ip 5 uA. T-switches whose middle node VTRK follows VCTRL.
      - Project rows offset (lock bench, at most 0.4 ns) and hold_leak (lf
        bench, at most 10 nA), at every corner.
-     - PENDING
+     - Met on the schematic: offset at most 0.06 ns, leakage at most 0.18 nA (whole sign-off run).
    * - R3
      - Charge sharing through a dump node held at VCAL.
      - serious
      - Dump node driven from VCTRL by a unity-gain buffer inside ditlok_cp.
      - Locked row cp_buffer_pm (cpbuf bench) and project row offset, at
        every corner.
-     - PENDING
+     - Met on the schematic: buffer phase margin at least 69.7 degrees (whole sign-off run).
    * - R4
      - The loop starts with most of a cycle of phase error.
      - serious
      - Divider reset so that its first rising edge is the eighth VCO edge
        after release. PFD and divider released on one REF edge.
      - Project row first_pulse (lock bench, at most 25 ns) at every corner.
-     - PENDING
+     - Met on the schematic: first pulse at most 15.8 ns (ff_1v98_125, whole sign-off run).
    * - R5
      - 64 MHz cannot sit in the middle bands, and the top band falls short
        at slow, cold and 1.98 V.
@@ -57,7 +57,7 @@ gives the latest result, with the run that produced it.
      - Fixed base current from IREF places 64 MHz near code 8.
      - Locked row band_overlap (bands bench) at three corners. The crossings
        run and the cal sweep over every crossing.
-     - PENDING
+     - Met on the schematic: overlap at least 8.0 counts, 64 MHz at codes 8, 10 and 9 (whole sign-off run). The bands bench at the six crossings found 64 MHz between codes 6 and 11. The cal sweep over the crossings is pending.
    * - R6
      - Hold switches barely conduct at VCAL at ss_1v62_m40.
      - serious
@@ -65,14 +65,14 @@ gives the latest result, with the run that produced it.
        trial settles for two REF cycles.
      - Project row hold_settle (lf bench, at most 2 mV from 0 V and from
        1.15 V) at every corner. The relock run at ss_1v62_m40.
-     - PENDING
+     - Met on the schematic: settling at most 0.71 mV (ss_1v62_m40, whole sign-off run). The relock run is pending.
    * - R7
      - The model and the transistors can pick different bands.
      - serious
      - The model bench starts the model's loop on the transistors' band and
        prints whether its own search agrees.
      - Locked row model_agree.
-     - PENDING
+     - Pending: the model is not written yet.
    * - R8
      - The overload rule has no margin and no row checks it.
      - serious
@@ -80,13 +80,13 @@ gives the latest result, with the run that produced it.
        leave room in the window.
      - Project row window_margin (pm bench, at least 20 mV) at every corner.
        The band steps over 30 mismatch samples at typical.
-     - PENDING
+     - Met on the schematic: window margin at least 97.2 mV (ss_1v62_m40, whole sign-off run). The MSB step over 30 mismatch samples at typical ran once: 2.34 to 3.25 MHz.
    * - M1
      - Calibration time given three ways.
      - minor
      - One figure, 24 REF cycles.
      - The lock bench's t_lock includes calibration.
-     - PENDING
+     - Met: release 2.91 us after EN at every corner (lock bench, whole sign-off run).
    * - M2
      - Phase-margin allotment used typical passives and ignored the PFD's
        sampling lag.
@@ -94,13 +94,13 @@ gives the latest result, with the run that produced it.
      - The pm bench takes the filter from its simulated impedance at each
        corner. The sampling lag is carried by the lock-time budget.
      - Locked row phase_margin (pm bench) at every corner.
-     - PENDING
+     - Met on the schematic: least margin 51.9 degrees (ff_1v98_125, whole sign-off run).
    * - M3
      - The lock-time rule read the last REF edge as unlocked when DIV lags.
      - minor
      - Only REF edges at least half a period before the stop are judged.
      - tcltest case lock-4 in tests/meas.test.
-     - PENDING
+     - Passes in make test.
    * - M4
      - The band-span remark was wrong.
      - minor
@@ -113,10 +113,40 @@ gives the latest result, with the run that produced it.
      - minor
      - That crossing is in the crossings run.
      - Crossings run (ss_1v62_m40_rl).
-     - PENDING
+     - Pending: the bands bench ran at ss_1v62_m40_rl (overlap 10.5 counts), but the phase margin at the crossings waits for the model.
    * - M6
      - The output buffer was counted twice in the power budget.
      - minor
      - One allotment each.
      - Locked row power (lock bench) at typical.
-     - PENDING
+     - Met on the schematic: 0.202 mW at typical (whole sign-off run).
+
+
+2. Findings from the first build
+--------------------------------
+
+The finding below came up while the band search was written. It changes
+the settle time of the search's later trials, so it is kept here with the
+plan's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 20 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - Four trials of one settle cycle and four count cycles each, with the
+       count read one cycle after its window closes, take 27 REF cycles and
+       miss the 24-cycle calibration budget.
+     - minor
+     - The count window opens and closes on falling REF edges and is read
+       on the next rising edge. Trials after the first settle for half a
+       REF cycle.
+     - Lock bench: the search chooses bands 8, 10 and 9 and releases
+       2.91 us after EN. The logic bench, when written.
+     - Met on the schematic (whole sign-off run).
