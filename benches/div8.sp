@@ -5,12 +5,12 @@ Ditlok divide-by-8 testbench
 
 .param fclk=64e6 trel=100n tstart=0 vpark=0
 
-* ---- Supplies ------------------------------------------------------------
+* ---- Supplies ---------------------------------------------------------------
 vdd   vdd  0  {vdd}
 vdiv  vdiv 0  {vdd}
 vpfd  vpfd 0  {vdd}
 
-* ---- Clock and reset ----------------------------------------------------------
+* ---- Clock and reset --------------------------------------------------------
 * CLK sits at vpark until tstart, then runs at fclk. With vpark at 0 the
 * first rising edge at the source is at tstart.
 vclk  ck0  0  pulse({vpark} {vdd - vpark} {tstart} 100p 100p {0.5/fclk - 100p} {1/fclk})
@@ -23,22 +23,23 @@ xdr2  rst1 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_2
 * ---- Device under test ------------------------------------------------------
 xdut  clk rstb div vdiv 0 ditlok_div8
 
-* ---- Load: the PFD's FB input ------------------------------------------------
+* ---- Load: the PFD's FB input -----------------------------------------------
 xpfd  0 div vpfd up upb dn dnb vpfd 0 ditlok_pfd
 
 .control
 save v(clk) v(rstb) v(div) i(vdiv)
 set vnom = 1.8
 
-* ---- Release at several phases ------------------------------------------------
+* ---- Release at several phases ----------------------------------------------
 * Each run releases RSTB three CLK periods in, at a phase spread over the
 * period, and measures the first DIV edge and the next period. n counts
 * CLK rising edges after the release up to and including the one that
 * raised DIV.
 *
-* The 13 ps step is deliberate. With a step that divides the clock's half
-* period exactly, ngspice stopped on a clock breakpoint with a step of
-* 1e-23 s.
+* The 13 ps print step is deliberate. With a step that divides the clock's
+* half period exactly, ngspice stopped on a clock breakpoint with a step of
+* 1e-23 s. The 37 ps largest step keeps the 2 us hold runs short and,
+* for the same reason, divides none of the source times.
 set worst64 = 8
 set worst20 = 8
 set worst200 = 8
@@ -59,7 +60,7 @@ foreach f 64e6 20e6 200e6
     alterparam fclk = $f
     alterparam trel = $&tr
     reset
-    tran 13p $&tstop
+    tran 13p $&tstop 0 37p
     meas tran supply find v(vdd) at=1n
     let vh = supply / 2
     let trl = 0
@@ -109,14 +110,16 @@ foreach f 64e6 20e6 200e6
   end
 end
 
-* ---- Phase window near a CLK edge ---------------------------------------------
+* ---- Phase window near a CLK edge -------------------------------------------
 * One run finds the fifth CLK edge and the reset driver's delay, then the
 * release is stepped through that edge in 10 ps steps. Releases that
-* give a first edge other than the eighth mark the window.
+* give a first edge other than the eighth mark the window. Edges are
+* counted from that known edge, because a crossing search that starts on
+* the edge's own ramp can skip it.
 alterparam fclk = 64e6
 alterparam trel = 100n
 reset
-tran 13p 120n
+tran 13p 120n 0 37p
 meas tran supply find v(vdd) at=1n
 let vh = supply / 2
 meas tran tedge  when v(clk)=$&vh rise=5
@@ -133,14 +136,15 @@ foreach step -100 -90 -80 -70 -60 -50 -40 -30 -20 -10 0 10 20 30 40 50 60 70 80 
   let tstop = $tedge + 160n
   alterparam trel = $&tr
   reset
-  tran 13p $&tstop
+  tran 13p $&tstop 0 37p
   let trl = 0
-  let tfirst = 0
   let tdiv1 = 0
   meas tran trl    when v(rstb)=$vh rise=1
-  meas tran tfirst when v(clk)=$vh rise=1 from=trl
   meas tran tdiv1  when v(div)=$vh rise=1 from=trl
-  let n = floor((tdiv1 - tfirst) * 64e6 + 0.5) + 1
+  let n = floor((tdiv1 - $tedge) * 64e6 + 0.5) + 1
+  if trl > $tedge
+    let n = n - 1
+  end
   let early = 1e12 * (trl - $tedge)
   echo "release $&early ps from the edge: DIV on edge $&n"
   if n <> 8
@@ -151,7 +155,7 @@ foreach step -100 -90 -80 -70 -60 -50 -40 -30 -20 -10 0 10 20 30 40 50 60 70 80 
   destroy all
 end
 
-* ---- Hold in reset ------------------------------------------------------------
+* ---- Hold in reset ----------------------------------------------------------
 * RSTB is held low for 2 us, first with CLK running at 20 MHz, then with
 * CLK parked low and parked high. In the parked runs the clock starts
 * 20 ns after the release, so every state node must have held for the
@@ -161,7 +165,7 @@ alterparam trel = 2.0123u
 alterparam tstart = 0
 alterparam vpark = 0
 reset
-tran 13p 2.45u
+tran 13p 2.45u 0 37p
 let trl = 0
 let tfirst = 0
 let tdiv1 = 0
@@ -176,7 +180,7 @@ alterparam trel = 2u
 alterparam tstart = 2.02u
 alterparam vpark = 0
 reset
-tran 13p 2.45u
+tran 13p 2.45u 0 37p
 let trl = 0
 let tfirst = 0
 let tdiv1 = 0
@@ -189,7 +193,7 @@ destroy all
 
 alterparam vpark = $vnom
 reset
-tran 13p 2.45u
+tran 13p 2.45u 0 37p
 let trl = 0
 let tfirst = 0
 let tdiv1 = 0
@@ -199,7 +203,7 @@ meas tran tdiv1  when v(div)=$vh rise=1 from=trl
 let n = floor((tdiv1 - tfirst) * 20e6 + 0.5) + 1
 set hold_high = "$&n"
 
-* ---- Figures ---------------------------------------------------------------
+* ---- Figures ----------------------------------------------------------------
 let window = 10 * $bad
 echo "first_edge_count = $worst64"
 echo "first_edge_count_20mhz = $worst20"
