@@ -5,7 +5,10 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+set here [file dirname [file normalize [info script]]]
+set scratch [file join [file dirname $here] build tests]
+file mkdir $scratch
+configure -testdir $here -tmpdir $scratch -singleproc 1 {*}$argv
 
 array set totals {Passed 0 Failed 0 Skipped 0}
 proc ::tcltest::cleanupTestsHook {} {
