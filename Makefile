@@ -64,6 +64,9 @@ $(COSIM): $(SEARCH_RTL)
 
 lock: tools netlist cosim
 	signoff sim $(CONFIG) lock --corner $(CORNER)
+	@run=build/signoff/ditlok.sim.lock/spec/lock/$(CORNER); \
+	grep -hE '^(band|power_mw) =' $$run/run.log; \
+	grep -hE '^(fout_mhz|t_lock_us|vctrl_lock_v|vctrl_low_v|vctrl_high_v) =' $$run/post.log
 
 cal-sweep: tools netlist
 	@for corner in $(CORNERS); do \
