@@ -3,7 +3,7 @@ Ditlok PFD testbench
 * pfd.sp -- PFD pulse widths, output skew, power and reset
 * ---------------------------------------------------------------------------
 
-* ---- Supplies -------------------------------------------------------------
+* ---- Supplies ---------------------------------------------------------------
 vdd   vdd  0  {vdd}
 vpfd  vpfd 0  {vdd}
 
@@ -26,7 +26,7 @@ vfb   fb0  0  pwl(0 0
 * may happen before the FB edge at 393 ns.
 vrst  rst0 0  pwl(0 0 290n 0 290.1n {vdd})
 
-* ---- Drivers ------------------------------------------------------------------
+* ---- Drivers ----------------------------------------------------------------
 xdr1  ref0 0 0 vdd vdd ref1 sky130_fd_sc_hd__inv_2
 xdr2  ref1 0 0 vdd vdd ref  sky130_fd_sc_hd__inv_2
 xdf1  fb0  0 0 vdd vdd fb1  sky130_fd_sc_hd__inv_2
@@ -34,10 +34,10 @@ xdf2  fb1  0 0 vdd vdd fb   sky130_fd_sc_hd__inv_2
 xds1  rst0 0 0 vdd vdd rst1 sky130_fd_sc_hd__inv_2
 xds2  rst1 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_2
 
-* ---- Device under test -----------------------------------------------------
+* ---- Device under test ------------------------------------------------------
 xdut  ref fb rstb up upb dn dnb vpfd 0 ditlok_pfd
 
-* ---- Pump switch gates -----------------------------------------------------
+* ---- Pump switch gates ------------------------------------------------------
 * One n and one p gate of 2/0.5 um on each output, about 12 fF.
 xlun  0   up  0   0   sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
 xlup  vdd up  vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
@@ -48,7 +48,9 @@ xldp  vdd dn  vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
 xldbn 0   dnb 0   0   sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1
 xldbp vdd dnb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1
 
-.tran 10p 1145n
+* The 13 ps step divides none of the source times, to keep ngspice off a
+* collapsed step at a breakpoint.
+.tran 13p 1145n
 
 .control
 save v(vdd) v(rstb) v(up) v(upb) v(dn) v(dnb) i(vpfd)
@@ -64,7 +66,7 @@ meas tran trelease      when v(rstb)=$&vh rise=1
 meas tran release_up    max v(up) from=trelease to=392n
 meas tran release_dn    max v(dn) from=trelease to=392n
 
-* ---- Pulse widths -------------------------------------------------------------
+* ---- Pulse widths -----------------------------------------------------------
 meas tran lead_up  trig v(up) val=$&vh rise=1 from=390n targ v(up) val=$&vh fall=1 from=390n
 meas tran lead_dn  trig v(dn) val=$&vh rise=1 from=390n targ v(dn) val=$&vh fall=1 from=390n
 meas tran lag_up   trig v(up) val=$&vh rise=1 from=515n targ v(up) val=$&vh fall=1 from=515n
@@ -103,10 +105,10 @@ foreach start 390n 515n 640n
   let dn_skew = (dn_skew + fall_skew + abs(dn_skew - fall_skew)) / 2
 end
 
-* ---- Power while aligned -----------------------------------------------------
+* ---- Power while aligned ----------------------------------------------------
 meas tran ipfd avg i(vpfd) from=645n to=895n
 
-* ---- Figures ---------------------------------------------------------------
+* ---- Figures ----------------------------------------------------------------
 let narrow_lead      = (lead_up + lag_dn - abs(lead_up - lag_dn)) / 2
 let narrow_algn      = (algn_up + algn_dn - abs(algn_up - algn_dn)) / 2
 let reset_delay_ns   = 1e9 * (narrow_lead + narrow_algn - abs(narrow_lead - narrow_algn)) / 2

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# schematics.test -- cases for the generated pump and filter schematics
+# schematics.test -- cases for the generated schematics
 # ---------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -14,6 +14,12 @@ set generated {
     ditlok_lf.sch
 }
 
+set generated_pfd_div8 {
+    ditlok_div8.sch ditlok_div8_tspc_clr.sch ditlok_div8_tspc_clr.sym ditlok_div8_tspc_set.sch
+    ditlok_div8_tspc_set.sym ditlok_pfd.sch ditlok_pfd_dff.sch ditlok_pfd_dff.sym
+    ditlok_pfd_out.sch ditlok_pfd_out.sym
+}
+
 proc read_bytes {path} {
     set handle [open $path rb]
     set bytes [read $handle]
@@ -21,12 +27,10 @@ proc read_bytes {path} {
     return $bytes
 }
 
-# ---- Generated files ----------------------------------------------------------
-
-test schematics-1 {every generated file equals the one in xschem} -setup {
-    set folder [makeDirectory schematics]
-} -body {
-    exec tclsh [file join $root xschem gen cp_lf.tcl] $folder
+# files written and those unlike xschem
+proc compare_generated {script folder} {
+    global root
+    exec tclsh [file join $root xschem gen $script] $folder
     set written [lsort [glob -directory $folder -tails *]]
     set differing {}
     foreach name $written {
@@ -36,10 +40,26 @@ test schematics-1 {every generated file equals the one in xschem} -setup {
             lappend differing $name
         }
     }
-    list $written $differing
+    return [list $written $differing]
+}
+
+# ---- Generated files ----------------------------------------------------------
+
+test schematics-1 {every generated file equals the one in xschem} -setup {
+    set folder [makeDirectory schematics]
+} -body {
+    compare_generated cp_lf.tcl $folder
 } -cleanup {
     removeDirectory schematics
 } -result [list [lsort $generated] {}]
+
+test schematics-3 {every PFD and divider file equals the one in xschem} -setup {
+    set folder [makeDirectory pfd_div8]
+} -body {
+    compare_generated pfd_div8.tcl $folder
+} -cleanup {
+    removeDirectory pfd_div8
+} -result [list [lsort $generated_pfd_div8] {}]
 
 # ---- Symbols --------------------------------------------------------------------
 

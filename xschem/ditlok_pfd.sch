@@ -6,7 +6,8 @@ S {}
 E {}
 T {---------------------------------------------------------------
 ditlok_pfd.sch -- tri-state phase-frequency detector
----------------------------------------------------------------} -40 -260 0 0 0.35 0.35 {}
+---------------------------------------------------------------
+* typed out by xschem/gen/pfd_div8.tcl; edit that script, not this file} -40 -260 0 0 0.35 0.35 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=REF}
 C {devices/ipin.sym} -300 -170 0 0 {name=p2 lab=FB}
 C {devices/ipin.sym} -300 -140 0 0 {name=p3 lab=RSTB}

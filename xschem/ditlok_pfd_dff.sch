@@ -6,7 +6,8 @@ S {}
 E {}
 T {---------------------------------------------------------------
 ditlok_pfd_dff.sch -- PFD flip-flop, D tied high
----------------------------------------------------------------} -40 -260 0 0 0.35 0.35 {}
+---------------------------------------------------------------
+* typed out by xschem/gen/pfd_div8.tcl; edit that script, not this file} -40 -260 0 0 0.35 0.35 {}
 C {devices/ipin.sym} -300 -140 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -300 -110 0 0 {name=p2 lab=CLRB}
 C {devices/opin.sym} -300 -80 0 1 {name=p3 lab=Q}
