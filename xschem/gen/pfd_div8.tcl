@@ -79,12 +79,7 @@ proc transistor {model name x y width length drain gate source body reason} {
 }
 
 proc wire_capacitor {name x y value net ground reason} {
-    set attributes [join [list \
-        name=$name \
-        m=1 \
-        value=$value \
-        footprint=1206 \
-        {device="ceramic capacitor"}] \n]
+    set attributes [::ditlok::schgen::capacitor_attributes $name $value]
     add_item "C {devices/capa.sym} [number $x] [number $y] 0 0 {$attributes}"
     labels devices/capa.sym $x $y [dict create p $net m $ground] right
     text $reason [expr {$x - 40}] [expr {$y + 50}] 0.15

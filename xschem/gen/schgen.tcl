@@ -161,14 +161,17 @@ proc ::ditlok::schgen::mim_capacitor {name x y width length top bottom reason} {
         [dict create c0 $top c1 $bottom] $reason
 }
 
-proc ::ditlok::schgen::wire_load {name x y value net ground} {
-    set attributes [join [list \
+proc ::ditlok::schgen::capacitor_attributes {name value} {
+    return [join [list \
         name=$name \
         m=1 \
         value=$value \
         footprint=1206 \
         {device="ceramic capacitor"}] \n]
-    place devices/capa.sym $x $y $attributes \
+}
+
+proc ::ditlok::schgen::wire_load {name x y value net ground} {
+    place devices/capa.sym $x $y [capacitor_attributes $name $value] \
         [dict create p $net m $ground] "wire load estimate"
 }
 
