@@ -70,7 +70,10 @@ lock: tools netlist cosim
 
 cal-sweep: tools netlist
 	@for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) bands --corner $$corner || exit 1; \
+	  signoff sim $(CONFIG) bands --corner $$corner > /dev/null || exit 1; \
+	  echo "---- $$corner (VCTRL = 0.8 V)"; \
+	  grep -hE '^(band[0-9]+_mhz|overlap_min_counts) =' \
+	    build/signoff/ditlok.sim.bands/spec/bands/$$corner/post.log || exit 1; \
 	done
 
 # ---- Tests -----------------------------------------------------------------------
