@@ -4,10 +4,11 @@ Ditlok Design Review Record
 1. Findings
 -----------
 
-The plan was reviewed before design work by reviewers who had no part in it.
-The table below keeps each finding with its failing case, its severity, the
-fix that the design carries, and the bench or run that covers it. Status
-gives the latest result, with the run that produced it.
+The findings below come from the review of the plan that preceded design
+work, in which concrete cases were worked through it by hand. The table
+keeps each finding with its failing case, its severity, the fix that the
+design carries, and the bench or run that covers it. Status gives the
+latest result, with the run that produced it.
 
 .. list-table::
    :header-rows: 1

@@ -101,7 +101,8 @@ The project needs `signoff`, the sign-off tool installed on the machine.
 `signoff run` on each configuration in `signoff/`. Only a last line of
 SIGNOFF PASS is signed off. Every row not yet met, and every part of the
 specification not yet built, is listed in `signoff/pending`, which CI
-prints.
+prints. On a clean clone with 8 cores `bash .ci/run` took about 16 minutes,
+most of it the lock bench (about 13 minutes a corner, run side by side).
 
 ## 5. Folders
 
