@@ -72,36 +72,19 @@ proc main {} {
 
     # Pump current at the calibration voltage
     run_deck cp
-    set ip ""
-    foreach row [read_table [file join $folder cp.dat] 4] {
-        lassign $row vout up vout_again down
-        if {abs($vout - 0.8) < 1e-6} {set ip [expr {($up + $down) / 2.0}]}
-    }
-    if {$ip eq ""} {
-        error "the pump sweep has no point at 0.8 V"
-    }
+    set ip [pump_current [read_table [file join $folder cp.dat] 4] 0.8]
 
     # VCO gain and step of every band
     set table [band_table [run_deck bands]]
-    set codes [lsort -integer [dict keys $table]]
+    set gains [lsort -real [band_gains $table]]
+    set kvco_min [lindex $gains 0]
+    set kvco_max [lindex $gains end]
     set least_margin ""
-    set kvco_min ""
-    set kvco_max ""
-    foreach code $codes {
-        set points [lsort -real -index 0 -stride 2 [dict get $table $code]]
-        foreach {v0 f0} [lrange $points 0 end-2] {v1 f1} [lrange $points 2 end] {
-            set kvco [expr {($f1 - $f0) / ($v1 - $v0)}]
-            if {$kvco_min eq "" || $kvco < $kvco_min} {set kvco_min $kvco}
-            if {$kvco_max eq "" || $kvco > $kvco_max} {set kvco_max $kvco}
-            set margin [phase_margin $impedance $ip $kvco]
-            if {$least_margin eq "" || $margin < $least_margin} {set least_margin $margin}
-        }
+    foreach kvco $gains {
+        set margin [phase_margin $impedance $ip $kvco]
+        if {$least_margin eq "" || $margin < $least_margin} {set least_margin $margin}
     }
-    set step 0.0
-    foreach code [lrange $codes 0 end-1] next [lrange $codes 1 end] {
-        set gap [expr {[band_at $table $next 0.8] - [band_at $table $code 0.8]}]
-        if {$gap > $step} {set step $gap}
-    }
+    set step [band_step $table 0.8]
     set ipr1 [expr {$ip * [dict get $filter r1]}]
 
     puts [format "pm_min_deg = %.2f"       $least_margin]

@@ -284,6 +284,17 @@ proc ::ditlok::meas::mismatch {rows {low 0.45} {high 1.15}} {
     return $worst
 }
 
+# Mean of the up and down currents at one output voltage of the sweep.
+proc ::ditlok::meas::pump_current {rows vout} {
+    foreach row $rows {
+        lassign $row v up v_again down
+        if {abs($v - $vout) < 1e-6} {
+            return [expr {($up + $down) / 2.0}]
+        }
+    }
+    error "ditlok_meas: the pump sweep has no point at $vout V"
+}
+
 # ---- Bands -----------------------------------------------------------------------
 
 # Records are "band CODE VCTRL FREQ". Returns a dict code -> {vctrl freq ...}.
@@ -343,6 +354,36 @@ proc ::ditlok::meas::overlap_counts {table {count_hz 2e6}} {
         error "ditlok_meas: overlap needs at least two bands"
     }
     return $least
+}
+
+# Local VCO gains in hertz per volt, one for each pair of neighbouring
+# control voltages of every band.
+proc ::ditlok::meas::band_gains {table} {
+    set gains {}
+    foreach code [lsort -integer [dict keys $table]] {
+        set points [lsort -real -index 0 -stride 2 [dict get $table $code]]
+        foreach {v0 f0} [lrange $points 0 end-2] {v1 f1} [lrange $points 2 end] {
+            lappend gains [expr {($f1 - $f0) / ($v1 - $v0)}]
+        }
+    }
+    if {[llength $gains] == 0} {
+        error "ditlok_meas: no band has records at two control voltages"
+    }
+    return $gains
+}
+
+# Largest frequency step between neighbouring bands at one control voltage.
+proc ::ditlok::meas::band_step {table vctrl} {
+    set codes [lsort -integer [dict keys $table]]
+    if {[llength $codes] < 2} {
+        error "ditlok_meas: a band step needs at least two bands"
+    }
+    set step ""
+    foreach code [lrange $codes 0 end-1] next [lrange $codes 1 end] {
+        set gap [expr {[band_at $table $next $vctrl] - [band_at $table $code $vctrl]}]
+        if {$step eq "" || $gap > $step} {set step $gap}
+    }
+    return $step
 }
 
 # ---- Loop ----------------------------------------------------------------------

@@ -224,6 +224,29 @@ test bands-5 {a record with a non-integer code fails} -body {
     band_table {{band x 0.8 6.4e7}}
 } -returnCodes error -match glob -result {*not an integer*}
 
+test bands-6 {local gains of every band in Hz per volt} -body {
+    set gains [lsort -real [band_gains [band_table [band_lines 3]]]]
+    list [llength $gains] [format %.4g [lindex $gains 0]] [format %.4g [lindex $gains end]]
+} -result {32 2e+07 6.667e+07}
+
+test bands-7 {largest step at the calibration voltage, either end} -body {
+    set low  [band_table [concat {{band 0 0.8 2.9e7}} [lrange [band_lines 3] 3 end]]]
+    set high [band_table [concat [lrange [band_lines 3] 0 end-3] {{band 15 0.8 9.7e7}}]]
+    list [band_step $low 0.8] [band_step $high 0.8]
+} -result {7000000.0 9000000.0}
+
+test bands-8 {a band without a record at the voltage fails} -body {
+    band_step [band_table {{band 0 0.65 3e7} {band 1 0.8 3.4e7}}] 0.8
+} -returnCodes error -match glob -result {*band 0 has no record at 0.8 V*}
+
+test mismatch-6 {pump current is the mean of up and down at one voltage} -body {
+    near [pump_current [pump_rows 5.2e-6 5.1e-6] 0.8] 5.025e-6 1e-12
+} -result 1
+
+test mismatch-7 {a sweep without the voltage fails} -body {
+    pump_current [pump_rows 5.2e-6 5.1e-6] 1.3001
+} -returnCodes error -match glob -result {*no point at 1.3001 V*}
+
 # ---- Loop --------------------------------------------------------------------------
 
 proc filter_rows {r1 c1 c2 {bias 0}} {
