@@ -13,6 +13,9 @@ SCHEMATICS   := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 NETLISTS     := $(LEAVES:%=build/xschem/%.spice)
 SEARCH_RTL   := rtl/ditlok_bandcal.sv rtl/ditlok_bandcal_cosim.sv
 COSIM        := build/cosim/ditlok_bandcal.so
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE         := ditlok_vco ditlok_cp
+LAYOUTS      := $(CORE:%=build/layout/%.gds)
 XSCHEM_HOME  := $(CURDIR)/build/home
 
 .PHONY: all tools netlist cosim lock cal-sweep test layout lock-pex model-compare clean
@@ -30,7 +33,7 @@ tools:
 	if [ -n "$$missing" ]; then \
 	  apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; \
 	fi
-	@for tool in xschem ngspice verilator signoff; do \
+	@for tool in xschem ngspice verilator magic signoff; do \
 	  command -v $$tool >/dev/null || { echo "tools: $$tool is not installed" >&2; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "tools: no sky130A under PDK_ROOT" >&2; exit 1; }
@@ -60,6 +63,17 @@ $(COSIM): $(SEARCH_RTL)
 	@test -s build/cosim/.so || { tail -20 build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
+# ---- Core layout --------------------------------------------------------------
+
+# Each script draws its block in build/layout/ and writes CELL.gds there.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
+	  < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
 # ---- Simulation ----------------------------------------------------------------
 
 lock: tools netlist cosim
@@ -82,9 +96,6 @@ test: tools
 	tclsh tests/all.tcl
 
 # ---- Later work ------------------------------------------------------------------
-
-layout:
-	@echo "layout: the core (ditlok_vco with ditlok_cp) is not drawn yet" >&2; exit 1
 
 lock-pex:
 	@echo "lock-pex: there is no extracted core yet, because it is not drawn" >&2; exit 1
