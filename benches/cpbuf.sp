@@ -14,15 +14,19 @@ xup      vdd      0 0 vdd vdd up       sky130_fd_sc_hd__inv_2
 xupb     0        0 0 vdd vdd upb      sky130_fd_sc_hd__inv_2
 xdn      vdd      0 0 vdd vdd dn       sky130_fd_sc_hd__inv_2
 xdnb     0        0 0 vdd vdd dnb      sky130_fd_sc_hd__inv_2
-xcore    up upb dn dnb iref out trk tb band base vdd 0 ditlok_cp_core
-xband    band band 0 0   sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
-xbase    base base 0 0   sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
+xcore    up upb dn dnb iref out trk tb pg band base vdd 0 ditlok_cp_core
+
+* VCO receivers as drawn there (MLD, six units, and MBD, eight)
+xband    band band 0 0   sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
++        ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=6
+xbase    base base 0 0   sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=8
 
 * ---- Buffer with the loop opened at its inverting input ---------------------
 
 * Tian's method: a series voltage probe and a shunt current probe at the
 * same break, each driven alone, keep the closed-loop operating point.
-xbuf     out fb trk tb vdd 0 ditlok_cp_buf
+xbuf     out fb trk tb pg vdd 0 ditlok_cp_buf
 vprobe   fb       trk      dc 0 ac 0
 iprobe   0        fb       dc 0 ac 0
 
@@ -40,8 +44,10 @@ xlf      out vcal trk cal calb vdd 0 ditlok_lf
 vddc     vddc     0        {vdd}
 irefc    vddc     irefc    5u
 xcopy    up upb dn dnb irefc outc trkc bandc basec vddc 0 ditlok_cp
-xbandc   bandc bandc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
-xbasec   basec basec 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
+xbandc   bandc bandc 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
++        ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=6
+xbasec   basec basec 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
++        ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=8
 xlfc     outc vcal trkc cal calb vdd 0 ditlok_lf
 
 * ---- Output level -----------------------------------------------------------
@@ -52,7 +58,8 @@ routc    hold     outc     10k
 
 .control
 let pm_least = 360
-foreach level 0.6 0.8 1.0
+let ugf_least = 1e12
+foreach level 0.45 0.6 0.8 1.0 1.15
   alter vout dc = $level
 
   alter vprobe acmag = 1
@@ -85,7 +92,14 @@ foreach level 0.6 0.8 1.0
   if margin < pm_least
     let pm_least = margin
   end
+  if abs($level - 0.8) > 0.3
+    if unity < ugf_least
+      let ugf_least = unity
+    end
+  end
 end
+let ugf_least = ugf_least / 1e6
 echo "pm_deg = $&pm_least"
+echo "ugf_ends_mhz = $&ugf_least"
 .endc
 .end

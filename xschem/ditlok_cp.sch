@@ -29,16 +29,18 @@ C {devices/lab_pin.sym} -100 20 0 0 {name=l16 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 100 -60 0 1 {name=l17 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 100 -40 0 1 {name=l18 sig_type=std_logic lab=VTRK}
 C {devices/lab_pin.sym} 100 -20 0 1 {name=l19 sig_type=std_logic lab=TB}
-C {devices/lab_pin.sym} 100 0 0 1 {name=l20 sig_type=std_logic lab=IBAND}
-C {devices/lab_pin.sym} 100 20 0 1 {name=l21 sig_type=std_logic lab=IBASE}
-C {devices/lab_pin.sym} -100 40 0 0 {name=l22 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -100 60 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 0 0 1 {name=l20 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 100 20 0 1 {name=l21 sig_type=std_logic lab=IBAND}
+C {devices/lab_pin.sym} 100 40 0 1 {name=l22 sig_type=std_logic lab=IBASE}
+C {devices/lab_pin.sym} -100 40 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -100 60 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {ditlok_cp_buf.sym} 500 0 0 0 {name=xbuf}
-C {devices/lab_pin.sym} 400 -40 0 0 {name=l24 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 400 -20 0 0 {name=l25 sig_type=std_logic lab=VTRK}
-C {devices/lab_pin.sym} 600 -40 0 1 {name=l26 sig_type=std_logic lab=VTRK}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l27 sig_type=std_logic lab=TB}
-C {devices/lab_pin.sym} 400 20 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 400 40 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 -50 0 0 {name=l25 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=l26 sig_type=std_logic lab=VTRK}
+C {devices/lab_pin.sym} 600 -50 0 1 {name=l27 sig_type=std_logic lab=VTRK}
+C {devices/lab_pin.sym} 400 -10 0 0 {name=l28 sig_type=std_logic lab=TB}
+C {devices/lab_pin.sym} 400 10 0 0 {name=l29 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 400 30 0 0 {name=l30 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 50 0 0 {name=l31 sig_type=std_logic lab=VSS}
 T {The buffer holds the dump node at OUT, so the steering
 nodes see no step when a pulse starts or ends.} -400 250 0 0 0.2 0.2 {}

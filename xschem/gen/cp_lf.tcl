@@ -32,7 +32,8 @@ proc pump_core {folder} {
     banner ditlok_cp_core.sch "pump mirrors, bias and steering switches"
     ports {
         ipin  UP     ipin  UPB    ipin  DN     ipin  DNB    iopin IREF   iopin OUT
-        iopin DUMP   opin  TB     opin  IBAND  opin  IBASE  iopin VDD    iopin VSS
+        iopin DUMP   opin  TB     opin  PG     opin  IBAND  opin  IBASE  iopin VDD
+        iopin VSS
     }
 
     text "NMOS reference" 0 -100 0.3
@@ -115,6 +116,7 @@ proc pump_core {folder} {
         {OUT   inout right}
         {DUMP  inout right}
         {TB    out   right}
+        {PG    out   right}
         {IBAND out   right}
         {IBASE out   right}
         {VDD   inout left}
@@ -131,20 +133,35 @@ proc dump_buffer {folder} {
     begin_sheet ditlok_cp_buf $folder
     banner ditlok_cp_buf.sch "unity-gain buffer for the dump node"
     ports {
-        ipin  INP    ipin  INN    iopin OUT    ipin  TB     iopin VDD    iopin VSS
+        ipin  INP    ipin  INN    iopin OUT    ipin  TB     ipin  PG     iopin VDD
+        iopin VSS
     }
 
-    mos $pfet_lvt  ML1    0 -400 4   4    1  BL    BL    VDD   VDD \
-        "LVT keeps BL high at ss, small so the\nmirror pole sits well above the 10 MHz unity gain"
-    mos $pfet_lvt  ML2  400 -400 4   4    1  OUT   BL    VDD   VDD \
+    text "NMOS input half" 0 -600 0.3
+    mos $pfet_lvt  ML1    0 -400 16  2    2  BL    BL    VDD   VDD \
+        "LVT keeps BL high at ss, small so the\nmirror pole sits well above the unity gain"
+    mos $pfet_lvt  ML2  400 -400 16  2    2  OUT   BL    VDD   VDD \
         "copy of ML1"
     mos $nfet_lvt  MI1    0 -100 60  3    6  BL    INP   TAIL  VSS \
-        "LVT and wide for the 0.6 V input at ss,\nL 3 um for gain, offset under 5 mV"
+        "LVT and wide, works down to 0.55 V at ss,\nL 3 um for gain"
     mos $nfet_lvt  MI2  400 -100 60  3    6  OUT   INN   TAIL  VSS \
         "copy of MI1, own instance"
-    mos nfet_01v8  MT   200  200 60  4    6  TAIL  TB    VSS   VSS \
-        "15 uA, wide for a low knee so the\ntail still works at ss with OUT at 0.6 V"
-    mim_capacitor  CC   800 -100 27  27         OUT   VSS \
+    mos nfet_01v8  MT   200  200 80  4    8  TAIL  TB    VSS   VSS \
+        "20 uA, eight times the TB diode"
+
+    text "PMOS input half" 1000 -600 0.3
+    mos pfet_01v8  MTP 1200 -400 160 4    16 PTAIL PG    VDD   VDD \
+        "20 uA, four times the pump's source"
+    mos $pfet_lvt  MIP1 1000 -100 20  2    2  BN    INP   PTAIL VDD \
+        "LVT, works up to 1.0 V at ss, so the\ntwo halves overlap over the window"
+    mos $pfet_lvt  MIP2 1400 -100 20  2    2  OUT   INN   PTAIL VDD \
+        "copy of MIP1, own instance"
+    mos $nfet_lvt  MLN1 1000  200 8   2    1  BN    BN    VSS   VSS \
+        "LVT mirror, pole well above the unity gain"
+    mos $nfet_lvt  MLN2 1400  200 8   2    1  OUT   BN    VSS   VSS \
+        "copy of MLN1"
+
+    mim_capacitor  CC   1800 -100 27  27         OUT   VSS \
         "1.5 pF, phase margin near 70 degrees\nwith the lightest load"
     write_sheet
 
@@ -153,6 +170,7 @@ proc dump_buffer {folder} {
         {INN   in    left}
         {OUT   inout right}
         {TB    in    left}
+        {PG    in    left}
         {VDD   inout left}
         {VSS   inout left}
     }
@@ -171,10 +189,12 @@ proc charge_pump {folder} {
     # core and buffer
     instance ditlok_cp_core xcore 0 0 {
         UP    UP     UPB   UPB    DN    DN     DNB   DNB    IREF  IREF   OUT   OUT
-        DUMP  VTRK   TB    TB     IBAND IBAND  IBASE IBASE  VDD   VDD    VSS   VSS
+        DUMP  VTRK   TB    TB     PG    PG     IBAND IBAND  IBASE IBASE  VDD   VDD
+        VSS   VSS
     }
     instance ditlok_cp_buf xbuf 500 0 {
-        INP   OUT    INN   VTRK   OUT   VTRK   TB    TB     VDD   VDD    VSS   VSS
+        INP   OUT    INN   VTRK   OUT   VTRK   TB    TB     PG    PG     VDD   VDD
+        VSS   VSS
     }
     text "The buffer holds the dump node at OUT, so the steering\nnodes see no step\
         when a pulse starts or ends." -400 250 0.2
