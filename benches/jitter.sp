@@ -25,8 +25,8 @@ xcp    idlel idleh idlel idleh iref cpout vtrk iband ibase vdd 0 ditlok_cp
 * ---- Control voltage --------------------------------------------------------
 
 vset   vset   0      {vctrl}
-xr1    vset   vctrl  0  sky130_fd_pr__res_high_po_0p69 l=75
-xc2    vctrl  0      sky130_fd_pr__cap_mim_m3_1 w=46 l=46 mf=1
+xr1    vset   vctrl  0  sky130_fd_pr__res_high_po_0p69 l=90.4
+xc2    vctrl  0      sky130_fd_pr__cap_mim_m3_1 w=43.2 l=43.2 mf=1
 
 * ---- Code 8 and enable ------------------------------------------------------
 

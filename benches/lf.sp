@@ -69,7 +69,7 @@ vsense   hold     vctrlh   0
 rfeed    hold     feedh    100
 
 * Copy of R1, to turn its drop into the NC1 current at this corner.
-xr1copy  rtop     0 0      sky130_fd_pr__res_high_po_0p69 L=75.3 mult=1
+xr1copy  rtop     0 0      sky130_fd_pr__res_high_po_0p69 L=90.4 mult=1
 vr1copy  rtop     0        1
 
 .control

@@ -18,14 +18,15 @@ C {devices/iopin.sym} -400 -800 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -400 -760 0 0 {name=p7 lab=VSS}
 T {Filter} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=R1
-L=75.3
+L=90.4
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l8 sig_type=std_logic lab=NC1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l9 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {36 k at typical, zero near 98 kHz} -60 48 0 0 0.16 0.16 {}
+T {43 k at typical, zero near 82 kHz, crossover
+at 2.5 to 3.5 times the zero in every band} -60 48 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1A model=cap_mim_m3_1 W=74.85 L=74.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l11 sig_type=std_logic lab=NC1}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l12 sig_type=std_logic lab=VSS}
@@ -43,10 +44,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 0 0 0 {name=C1D model=cap_mim_m3_1 W=74.8
 C {devices/lab_pin.sym} 1050 -30 0 0 {name=l17 sig_type=std_logic lab=NC1}
 C {devices/lab_pin.sym} 1050 30 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {quarter of C1} 990 48 0 0 0.16 0.16 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C2 model=cap_mim_m3_1 W=47.3 L=47.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C2 model=cap_mim_m3_1 W=43.2 L=43.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l19 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {4.5 pF, C1/10} 1340 48 0 0 0.16 0.16 {}
+T {3.7 pF, C1/12, phase peak of 59 degrees} 1340 48 0 0 0.16 0.16 {}
 T {T-switch VCAL to VCTRL} 0 350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=MNA1
 L=0.15

@@ -215,8 +215,8 @@ proc loop_filter {folder} {
     }
 
     text "Filter" 0 -100 0.3
-    resistor res_high_po_0p69 R1 0 0 75.3 VCTRL NC1 VSS \
-        "36 k at typical, zero near 98 kHz"
+    resistor res_high_po_0p69 R1 0 0 90.4 VCTRL NC1 VSS \
+        "43 k at typical, zero near 82 kHz, crossover\nat 2.5 to 3.5 times the zero in every band"
     mim_capacitor C1A   300 0 74.85 74.85 NC1   VSS \
         "C1 is four 11.25 pF plates,\n45 pF in all"
     mim_capacitor C1B   550 0 74.85 74.85 NC1   VSS \
@@ -225,8 +225,8 @@ proc loop_filter {folder} {
         "quarter of C1"
     mim_capacitor C1D  1050 0 74.85 74.85 NC1   VSS \
         "quarter of C1"
-    mim_capacitor C2   1400 0 47.3  47.3  VCTRL VSS \
-        "4.5 pF, C1/10"
+    mim_capacitor C2   1400 0 43.2  43.2  VCTRL VSS \
+        "3.7 pF, C1/12, phase peak of 59 degrees"
 
     text "T-switch VCAL to VCTRL" 0 350 0.3
     mos $nfet_lvt MNA1     0  500 40   0.15 10 VCAL  CAL   MA    VSS \
