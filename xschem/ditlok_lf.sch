@@ -25,8 +25,8 @@ mult=1}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l8 sig_type=std_logic lab=NC1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l9 sig_type=std_logic lab=VCTRL}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {43 k at typical, zero near 82 kHz, crossover
-at 2.5 to 3.5 times the zero in every band} -60 48 0 0 0.16 0.16 {}
+T {43 k at typical, zero near 82 kHz,
+Ip R1 near 0.22 V} -60 48 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1A model=cap_mim_m3_1 W=74.85 L=74.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l11 sig_type=std_logic lab=NC1}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l12 sig_type=std_logic lab=VSS}

@@ -4,10 +4,10 @@ Loop filter
 1. Design
 ---------
 
-R1 is res_high_po 0.69 um wide and 75.3 um long (36 kOhm at typical). C1 is
+R1 is res_high_po 0.69 um wide and 90.4 um long (43 kOhm at typical). C1 is
 four cap_mim_m3_1 plates of 74.85 um square (45 pF in all) from NC1 to VSS,
-and C2 is one plate of 47.3 um square (4.5 pF) from VCTRL to VSS. Every MIM
-has its bottom plate on VSS.
+and C2 is one plate of 43.2 um square (3.8 pF, C1/12) from VCTRL to VSS.
+Every MIM has its bottom plate on VSS.
 
 Each hold switch is a T-switch of two transmission gates in series. Every
 gate is nfet_01v8_lvt W/L 40/0.15 in parallel with pfet_01v8_lvt W/L
@@ -66,3 +66,42 @@ source, pad and wiring.
 Device-current probes are not reliable under the sign-off tool, because it
 renumbers devices. The current into NC1 is therefore taken from the drop
 across R1, divided by the resistance of a kit copy of R1 at the same corner.
+
+6. Phase margin below 50 degrees at a crossing
+----------------------------------------------
+
+With R1 at 36 kOhm and C2 at C1/10, the pm bench printed 49.39 degrees at
+ss_1v62_125_rl (R1 32.2 kOhm, C1 40.0 pF, C2 4.06 pF, Kvco 58.0 to
+90.0 MHz/V), and 50.39 degrees at ss_1v62_m40_rl. The least margin belongs
+to the band with the lowest Kvco (code 15 at the top of the window), whose
+crossover (197 kHz) sat at only 2.0 times the zero, well below the 395 kHz
+where the filter's phase peaks. The margin of such a loop is
+atan(x) - atan(x/b), with x the crossover over the zero and b = 1 + C1/C2,
+and x grows as R1 squared, because crossover scales with R1 and the zero
+with 1/R1.
+
+R1 was raised by 20% (75.3 to 90.4 um) and C2 lowered to C1/12, which
+raises the phase peak from 56 to 59 degrees. Both changes stay in the
+filter, so the drawn core is untouched. Ip R1 rises to 0.216 V at typical
+and 0.235 V at ss_1v62_m40, which costs window margin but leaves 58.5 mV
+against the 20 mV row. The pm bench then printed the figures below
+(schematic, ``signoff sim crossings/ditlok_crossings.toml pm --corner
+NAME``, 2026-12-24).
+
+==================  ==========  ==========  ==========  =============  ============
+Corner              PM (deg)    fc ratio    Ip R1 (V)   Window (mV)    Kvco (MHz/V)
+==================  ==========  ==========  ==========  =============  ============
+tt_1v80_27          58.37       3.3 - 4.2   0.216       84.1           66.4 - 89.8
+ss_1v62_m40         57.06       3.8 - 5.2   0.235       58.5           59.1 - 85.0
+ff_1v98_125         57.23       2.6 - 3.1   0.199       108.2          66.3 - 82.2
+ss_1v62_125_rl      55.44       2.2 - 3.1   0.193       105.6          58.0 - 90.1
+ss_1v62_m40_rl      56.18       2.3 - 3.1   0.176       130.8          74.6 - 104.7
+==================  ==========  ==========  ==========  =============  ============
+
+The fc ratio is the crossover over the zero for the lowest and highest
+Kvco, computed from the bench's R1, C1, C2, Ip and Kvco with the loop gain
+above. At typical and ss_1v62_m40 the least margin now belongs to the band
+with the highest Kvco, whose crossover lies past the peak. ss_1v62_125_rl stays in CI as a corner
+of ``signoff/ditlok.toml``, so every row, the phase margin among them, is
+judged there on every landing.
+

@@ -216,7 +216,7 @@ proc loop_filter {folder} {
 
     text "Filter" 0 -100 0.3
     resistor res_high_po_0p69 R1 0 0 90.4 VCTRL NC1 VSS \
-        "43 k at typical, zero near 82 kHz, crossover\nat 2.5 to 3.5 times the zero in every band"
+        "43 k at typical, zero near 82 kHz,\nIp R1 near 0.22 V"
     mim_capacitor C1A   300 0 74.85 74.85 NC1   VSS \
         "C1 is four 11.25 pF plates,\n45 pF in all"
     mim_capacitor C1B   550 0 74.85 74.85 NC1   VSS \
