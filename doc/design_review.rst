@@ -151,3 +151,88 @@ plan's findings.
      - Lock bench: the search chooses bands 8, 10 and 9 and releases
        2.91 us after EN. The logic bench, when written.
      - Met on the schematic (whole sign-off run).
+
+
+3. Review of the first circuit
+------------------------------
+
+The whole circuit was reviewed from its netlists, benches, measurement
+scripts and sign-off run, with scratch simulations at the crossings, a
+relock and a reference gap. The findings below were fixed before the core
+was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 20 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The cp bench took the up current from one pump instance and the down
+       current from another, so each mismatch sample compared two pumps.
+     - serious
+     - One pump per sample, swept once with UP held on and once with DN
+       held on. The pm bench reads Ip from the same sweep.
+     - Locked row cp_mismatch, 30 samples at three corners, in
+       ``signoff/ditlok.toml`` and ``signoff/ditlok_cp.toml``.
+     - Fixed in ``benches/cp.sp``.
+   * - D2
+     - At ss_1v62_m40 and VCTRL 0.45 V the buffer's NMOS tail collapsed and
+       its unity-gain frequency fell to 1.76 MHz. The phase margin was
+       judged at 0.6 to 1.0 V only.
+     - minor
+     - A PMOS input half in parallel with the NMOS one, 20 uA each, so one
+       half always works over 0.45 to 1.15 V.
+     - cp_buffer_pm judged at 0.45, 0.6, 0.8, 1.0 and 1.15 V. Project row
+       cp_buffer_ugf, at least 5 MHz at 0.45 and 1.15 V.
+     - Met on the schematic: least unity-gain frequency at the ends
+       8.4 MHz at ss_1v62_m40, phase margin at least 72.0 degrees (cpbuf
+       bench by ``signoff sim``).
+   * - D3
+     - The dump node sat 31 to 44 mV off OUT while the buffer carried the
+       full 5 uA during one-sided pulses.
+     - minor
+     - Not mended. The wider buffer lowered the offset to 21 to 34 mV, and
+       the charge left at a one-sided pulse's edges is at most 1.05 fC, 2%
+       of a 10 ns pulse, so acquisition is unaffected. At lock both
+       currents pulse together and the buffer carries only the mismatch.
+     - cp bench figures dump_error_source_mv and dump_error_sink_mv at
+       every corner. The cpq bench (charge per one-sided pulse).
+     - Recorded in ``doc/notes/cp.rst``.
+   * - D4
+     - IBAND and IBASE ended in W 4/L 2 stand-ins without junction areas in
+       the cp, cpbuf and lf benches.
+     - minor
+     - The benches load them with the VCO's own diodes (MLD, six W 2/L 4
+       units, and MBD, eight W 1/L 2 units) with junction areas.
+     - The same benches.
+     - Fixed.
+   * - D5
+     - The lock bench's Ip·R1 probe followed VCTRL through an ideal VCVS.
+     - minor
+     - Replaced with kit devices.
+     - Reading ``benches/lock.sp``.
+     - See ``doc/notes/lock.rst``.
+   * - D6
+     - The search opens its count window half a REF cycle after a band
+       change, where the plan said one cycle.
+     - minor
+     - Kept. The VCO settles within 0.2% of its new period 32 to 39 ns after
+       the code 7 to 8 step, inside the 62.5 ns half cycle.
+     - vcostep bench at three corners.
+     - Recorded in ``doc/notes/bandcal.rst``.
+   * - D7
+     - At ss_1v62_125_rl the linearized phase margin was 49.39 degrees
+       (codes 14 and 15), and under 1.2 degrees above its row at three
+       other crossings.
+     - serious
+     - R1 raised to 43 kOhm and C2 lowered to C1/12. The crossing joined
+       the corners of ``signoff/ditlok.toml``.
+     - Locked row phase_margin at ss_1v62_125_rl in CI, with every other
+       row.
+     - Met on the schematic: 55.44 degrees at ss_1v62_125_rl, at least
+       55.4 degrees at the five corners run (pm bench by ``signoff sim``).

@@ -33,3 +33,27 @@ the wrapper had assumed the least significant. The wrapper now takes REF as
 ``in[2]`` and CAL as ``out[7]``, with the node lists written MSB first, and
 a short deck with a stand-in VCO clock saw every output move and the search
 end after 2.9 us.
+
+3. Settle time between trials
+-----------------------------
+
+Each trial after the first opens its count window on the falling REF edge
+that follows the band change, so the VCO has 62.5 ns, plus the counter's
+two-flop synchroniser (two VCO periods), to reach its new frequency. The
+first trial settles for two REF cycles, because the held nodes start there.
+
+The vcostep bench switches the VCO from code 7 to code 8, the largest leg
+change, with VCTRL held at 0.8 V, and times every period that follows. The
+period stays within 0.2% of its final value from the times below (schematic,
+``signoff sim signoff/ditlok.toml vcostep --corner NAME``, 2026-12-24).
+
+==============  ==================  ====================
+Corner          Settled after (ns)  Final frequency (MHz)
+==============  ==================  ====================
+tt_1v80_27      31.6                64.29
+ss_1v62_m40     31.6                58.72
+ff_1v98_125     38.8                62.35
+==============  ==================  ====================
+
+A residual of 0.2% over the first periods of a 500 ns window moves the count
+by far less than one edge, so the half cycle is kept.

@@ -20,10 +20,14 @@ threshold. The same PMOS pair feeds IBAND, IBASE and the buffer's tail
 bias. The matched sources are separate instances, NMOS W/L 10/10 and PMOS
 W/L 40/4.
 
-The buffer is a five-transistor OTA with nfet_01v8_lvt inputs (W/L 60/3),
-pfet_01v8_lvt mirror loads (W/L 4/4) and a 15 uA tail. It tracks from 0.6
-to 1.0 V at every corner, but not at 1.15 V at ss_1v62_m40, where the input
-device runs out of drain headroom (VTRK sits 64 mV low with no load).
+The buffer is two five-transistor OTAs in parallel, one with an
+nfet_01v8_lvt input pair (W/L 60/3) and pfet_01v8_lvt mirror loads
+(W/L 16/2), and one with a pfet_01v8_lvt input pair (W/L 20/2) and
+nfet_01v8_lvt mirror loads (W/L 8/2). Each has a 20 uA tail, the NMOS one
+from TB and the PMOS one from PG, and both drive the same output with its
+1.5 pF MIM load. The NMOS half works from about 0.55 V up and the PMOS half
+up to about 1.0 V at ss_1v62_m40, so at least one half carries the buffer
+over the whole 0.45 to 1.15 V window, and both do in its middle.
 
 2. Results
 ----------
@@ -112,3 +116,59 @@ operating point (within 1 pV).
 In the loop-gain arithmetic, vectors of the first ac run are not visible
 once the second run has made its own plot, so the first run's plot name
 is kept in a variable and its vectors are read through it.
+
+8. Buffer bandwidth at the window's ends
+----------------------------------------
+
+With its NMOS input pair alone, the buffer's tail lost about 12 uA at
+ss_1v62_m40 with OUT at 0.45 V, and its unity-gain frequency fell from
+9.0 MHz to 1.76 MHz. At 1.15 V the input devices ran short of drain
+headroom and it fell to 4.8 MHz. No single input pair covers 0.45 to
+1.15 V at 1.62 V and -40 C, so a PMOS input half was added in parallel
+(section 1). Both tails were raised to 20 uA, and the NMOS half's mirror
+loads widened to W/L 16/2 so that they keep its input devices in
+saturation at 1.15 V. The least unity-gain frequency at the window's ends
+is now 8.4 MHz (ss_1v62_m40, 0.45 V), and the row cp_buffer_ugf holds it
+above 5 MHz. The buffer draws about 46 uW more at typical.
+
+9. Dump node during one-sided pulses
+------------------------------------
+
+While one side pulses alone, the buffer must supply or absorb the other
+side's full 5 uA, and the dump node sits off OUT by the figures below
+(worst over OUT from 0.45 to 1.15 V, cp bench without mismatch). The charge
+left at a one-sided pulse's edges comes from the cpq bench, which sends
+10 ns and 20 ns pulses through one side alone with OUT held at 0.8 V. The
+difference between the two pulses gives Ip, and the remainder is what the
+edges add (schematic, ``signoff sim signoff/ditlok.toml cp cpq --samples
+0``, 2026-12-24).
+
+================================  ==========  ===========  ===========
+Figure                            tt_1v80_27  ss_1v62_m40  ff_1v98_125
+================================  ==========  ===========  ===========
+Dump offset, sourcing (mV)        23.1        31.8         20.9
+Dump offset, sinking (mV)         29.1        34.2         29.2
+Edge charge, UP alone (fC)        0.35        0.02         0.44
+Edge charge, DN alone (fC)        0.58        1.05         0.42
+Edge charge of a 10 ns pulse (%)  1.1         2.1          0.9
+================================  ==========  ===========  ===========
+
+The offset is that of an OTA carrying a quarter of its tail current, and
+only a buffer several times larger would remove it. It was not mended,
+because the charge that it shares is at most 2% of a 10 ns pulse, which
+is within the pump's own mismatch limit, and the loop only sees one-sided
+pulses while it acquires. At lock both sides pulse together, the buffer
+carries only the mismatch, and the dump node stays within the idle offset
+(6.5 mV at most over the window). Note that while the buffer carries Ip,
+its input pair borrows about 20 fC from OUT through its gate capacitance
+and returns it within about 50 ns, so the cpq bench integrates for 225 ns
+after each pulse.
+
+10. Mismatch bench compared two pumps
+-------------------------------------
+
+The first cp bench took the up current from one pump instance and the down
+current from another, so in a mismatch sample it compared two pumps'
+draws. The bench now sweeps one pump twice, with UP held on and then with
+DN held on, and keeps the sample's mismatch across the two sweeps.
+
