@@ -396,36 +396,3 @@ C {devices/lab_pin.sym} 3180 250 0 0 {name=l109 sig_type=std_logic lab=TB}
 C {devices/lab_pin.sym} 3220 280 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3220 250 0 1 {name=l111 sig_type=std_logic lab=VSS}
 T {one sixth of the tail device, 2.5 uA} 3140 298 0 0 0.16 0.16 {}
-T {Wire loads} 3600 -100 0 0 0.3 0.3 {}
-C {devices/capa.sym} 3600 0 0 0 {name=CW1
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3600 -30 0 0 {name=l112 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 3600 30 0 0 {name=l113 sig_type=std_logic lab=VSS}
-T {wire load estimate} 3540 48 0 0 0.16 0.16 {}
-C {devices/capa.sym} 3800 0 0 0 {name=CW2
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 3800 -30 0 0 {name=l114 sig_type=std_logic lab=DUMP}
-C {devices/lab_pin.sym} 3800 30 0 0 {name=l115 sig_type=std_logic lab=VSS}
-T {wire load estimate} 3740 48 0 0 0.16 0.16 {}
-C {devices/capa.sym} 4000 0 0 0 {name=CW3
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4000 -30 0 0 {name=l116 sig_type=std_logic lab=IBAND}
-C {devices/lab_pin.sym} 4000 30 0 0 {name=l117 sig_type=std_logic lab=VSS}
-T {wire load estimate} 3940 48 0 0 0.16 0.16 {}
-C {devices/capa.sym} 4200 0 0 0 {name=CW4
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 4200 -30 0 0 {name=l118 sig_type=std_logic lab=IBASE}
-C {devices/lab_pin.sym} 4200 30 0 0 {name=l119 sig_type=std_logic lab=VSS}
-T {wire load estimate} 4140 48 0 0 0.16 0.16 {}

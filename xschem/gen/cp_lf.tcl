@@ -100,11 +100,6 @@ proc pump_core {folder} {
     mos $nfet MNTB  3200  250 10  4    1  TB    TB    VSS   VSS \
         "one sixth of the tail device, 2.5 uA"
 
-    text "Wire loads" 3600 -100 0.3
-    wire_load CW1 3600 0 20f OUT   VSS
-    wire_load CW2 3800 0 30f DUMP  VSS
-    wire_load CW3 4000 0 20f IBAND VSS
-    wire_load CW4 4200 0 20f IBASE VSS
     write_sheet
 
     symbol $folder ditlok_cp_core {
