@@ -4,9 +4,9 @@
 
 load ditlok_cp
 
-set pitch 0.6
-set gap   0.7
-set left  21.0
+set pitch 0.5
+set gap   0.4
+set left  16.5
 set y     0.0
 
 # ---- Drawing ----------------------------------------------------------------
@@ -116,7 +116,7 @@ proc row {type w l gate sd_channel gate_channel rail units} {
 
 # Snake resistor with both ends at the bottom and its ring tied at the top
 proc resistor {name l segments x channel ends ring_channel} {
-    global y
+    global y gap
     set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
     dict set params l $l
     dict set params nx $segments
@@ -124,7 +124,7 @@ proc resistor {name l segments x channel ends ring_channel} {
     dict set params viagt 100
     set hw [expr {$segments * 0.415 + 0.325}]
     set hh [expr {$l / 2.0 + 0.565}]
-    set bottom [expr {$y + 0.7}]
+    set bottom [expr {$y + $gap}]
     box [format %.3fum $x] [format %.3fum $bottom] [format %.3fum $x] [format %.3fum $bottom]
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$params
 
@@ -240,16 +240,16 @@ row pfet_01v8 10 4 up B2 G1 VDD {
 }
 channel G1  {VDD PG}
 
-jumper 15.5 NXR  A1 A2
-jumper 16.5 NXD  A1 A2
-jumper 17.5 NXP  A1 A2
-jumper 15.5 TAIL N1 N2
-jumper 15.5 PTAIL P3 P4
-jumper 15.5 PXR  B1 B2
-jumper 16.5 PXU  B1 B2
-jumper 17.5 PXB  B1 B2
-jumper 18.5 PXS  B1 B2
-jumper 19.5 PXT  B1 B2
+jumper 12.0 NXR  A1 A2
+jumper 12.8 NXD  A1 A2
+jumper 13.6 NXP  A1 A2
+jumper 12.0 TAIL N1 N2
+jumper 12.0 PTAIL P3 P4
+jumper 12.0 PXR  B1 B2
+jumper 12.8 PXU  B1 B2
+jumper 13.6 PXB  B1 B2
+jumper 14.4 PXS  B1 B2
+jumper 15.2 PXT  B1 B2
 
 # ---- Buffer capacitor ---------------------------------------------------------
 
@@ -289,19 +289,19 @@ foreach item $stubs {
 }
 
 spine  0.5 VSS  {G8 A1 A2 G6 G7 N1 N2 G4}
-spine  1.5 VDD  {A2 G5 P3 P4 G2 G3 B1 B2 G1}
-spine  2.5 NG   {G8 A2}
-spine  3.5 IREF {A2 G6}
-spine  4.5 PXV  {A2 B1}
-spine  5.5 VCP  {A1 G3 B1}
-spine  6.5 PG   {A2 G2 B1 G1}
-spine  7.5 SN   {A2 N1}
-spine  8.5 TB   {G7 N1 B1}
-spine  9.5 VTRK {N1 N2 G4 G5 P3 P4}
-spine 10.5 OUT  {N1 G4 G5 P4}
-spine 11.5 BL   {N2 G5 P3}
-spine 12.5 BN   {N2 G4 P3}
-spine 13.5 SP   {P4 B1}
+spine  1.3 VDD  {A2 G5 P3 P4 G2 G3 B1 B2 G1}
+spine  2.1 NG   {G8 A2}
+spine  2.9 IREF {A2 G6}
+spine  3.7 PXV  {A2 B1}
+spine  4.5 VCP  {A1 G3 B1}
+spine  5.3 PG   {A2 G2 B1 G1}
+spine  6.1 SN   {A2 N1}
+spine  6.9 TB   {G7 N1 B1}
+spine  7.7 VTRK {N1 N2 G4 G5 P3 P4}
+spine  8.5 OUT  {N1 G4 G5 P4}
+spine  9.3 BL   {N2 G5 P3}
+spine 10.1 BN   {N2 G4 P3}
+spine 10.9 SP   {P4 B1}
 foreach item $spines {
     lassign $item x net channels
     set ys {}
