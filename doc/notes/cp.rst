@@ -57,7 +57,76 @@ at the three corners. Skew between UP and UPB (or DN and DNB) adds about
 node while both switches are off. That run was a scratch transient outside
 the benches.
 
-3. PMOS mirror load stalled the buffer at ss
+3. Layout
+---------
+
+``layout/ditlok_cp.tcl`` draws the pump and its buffer as one flat cell of
+kit devices, 125.7 x 138.6 um (17,420 um2). ``make
+build/layout/ditlok_cp.gds`` runs it in Magic and writes
+``build/layout/ditlok_cp.gds``. Every transistor is split into single
+fingers of the kit's MOS generator, each with its own guard ring, and the
+rings abut along a row, so the row's taps form one strip. Dummies at the
+row ends have gate, drain and source on the rail and tie the ring to it,
+and LVS drops them as shorted dummies. The PMOS rows each sit in their own
+n-well.
+
+The rows are listed below from the top of the cell. The last column gives
+the units from left to right, with D for a dummy and 1 or 2 for the
+first or second device of a pair.
+
+===  ==========================  ============  ===========================================
+Row  Devices                     Unit W/L      Order
+===  ==========================  ============  ===========================================
+1    MPR, MPU, MPB, MPS, MPT     10/4          D R U B S T S B U R R U B S T S B U R D
+2    MPCR to MPCT, MPV           10/1          D V R U B S T S B U R R U B S T S B U R V D
+3    MTP, MSUD, MSUP             10/4, 2/0.15  D, 8 MTP, D MSUD MSUP D, 8 MTP, D
+4    ML1, ML2, MIP1, MIP2 (LVT)  8/2, 10/2     D 1 2 2 1 D 1 2 2 1 D
+5    MI1, MI2, MLN1, MLN2 (LVT)  10/3, 8/2     D 1 2 2 1 1 2 2 1 1 2 2 1 D 1 2 D
+6    MT, MNTB, MSDD, MSDN        10/4, 1/0.15  D, 4 MT, MNTB, 4 MT, D MSDD MSDN D
+7    MNCR, MNCD, MNCP, RN, RV    10/1          D R D P P D R D, then RN and RV
+8    MNR, MND, MNP, MNV          5/10          D R D P V P D R D
+===  ==========================  ============  ===========================================
+
+The UP and DN mirrors (rows 1 and 8) and their cascodes (rows 2 and 7)
+are common-centroid about the middle of their rows. The buffer's input
+pairs (rows 4 and 5) are common-centroid, MNTB sits in the middle of the
+tail MT, and each steering pair is mirrored about its shared source node
+(SP, SN).
+RN and RV are the kit's snake resistors, four segments of 8.155 um and
+eight of 10.41 um, and CC is one 27 x 27 um MIM plate to the right of the
+LVT rows.
+
+A row's gates leave on one side and its diffusions on the other, each by
+a metal1 stub to a metal2 track in the channel between rows, one track per
+net. A net that both rows of a channel reach has one track on each side,
+joined by a metal3 jumper left of the rows, so that stubs from above and
+below never cross. Nets that span channels run on metal3 spines at the
+left edge. All 11 ports are labelled on metal2 at the left edge (x = 0
+to 0.3 um).
+
+``signoff run signoff/ditlok_cp.toml --only drc,lvs,pex`` passes: DRC is
+clean in KLayout and Magic, LVS matches, and the extracted wiring
+capacitance (``ditlok_cp.wiring_fF``) is 1,596 fF. The cp bench was run at each corner without mismatch samples
+(``signoff sim signoff/ditlok_cp.toml cp --corner NAME --samples 0``, with
+and without ``--schematic``), and the table gives both netlists.
+
+==============================  =============  =============  =============
+Figure (extracted / schematic)  tt_1v80_27     ss_1v62_m40    ff_1v98_125
+==============================  =============  =============  =============
+Mismatch, nominal (%)           0.053 / 0.059  0.063 / 0.070  0.175 / 0.176
+VTRK error sourcing 5 uA (mV)   23.10 / 23.11  31.82 / 31.78  20.81 / 20.87
+VTRK error sinking 5 uA (mV)    29.12 / 29.13  34.22 / 34.18  29.13 / 29.18
+==============================  =============  =============  =============
+
+The extracted and schematic netlists differ by less than 0.01% in
+mismatch and 0.1 mV in VTRK error. The cpbuf testbench instantiates
+``ditlok_cp_core`` and ``ditlok_cp_buf`` by name, which the flat extracted
+cell does not contain, so ngspice stops on an unknown subcircuit and the
+buffer's loop gain can only be simulated on the schematic. A scratch copy
+of this configuration with the cpbuf bench added gave 73.6 degrees at
+tt_1v80_27 with ``--schematic``.
+
+4. PMOS mirror load stalled the buffer at ss
 --------------------------------------------
 
 The first buffer used pfet_01v8 for its mirror load. At ss_1v62_m40 the
@@ -66,7 +135,7 @@ non-inverting input device went into triode. With the 5 uA load of the up
 sweep, VTRK stopped near 0.8 V. The loads are now pfet_01v8_lvt, which
 keeps the diode node near 0.8 V at that corner.
 
-4. Tail collapse at the bottom of the range
+5. Tail collapse at the bottom of the range
 -------------------------------------------
 
 A tail of W/L 30/2 mirrored from a W/L 10/2 diode left VTRK 33 to 40 mV
@@ -75,7 +144,7 @@ below OUT at 0.6 V with 5 uA of load, and at 0.45 V the tail node fell to
 diode, and the input pair was widened so that it runs in weak inversion at
 ss_1v62_m40.
 
-5. Buffer gain too low for the dump node
+6. Buffer gain too low for the dump node
 ----------------------------------------
 
 With L = 1 um input devices the loop gain was 37 dB, and VTRK moved 14 mV
@@ -85,7 +154,7 @@ L = 3 um. Longer loads (W/L 16/8) cut the offset a little more but put the
 mirror pole near the unity gain and dropped the phase margin to 61 degrees
 at ff_1v98_125, so the loads went back to W/L 4/4 (70 degrees).
 
-6. Self-biased PMOS cascode starved its feed at ss
+7. Self-biased PMOS cascode starved its feed at ss
 --------------------------------------------------
 
 The first PMOS reference was self-biased through a resistor, so the NMOS
@@ -95,7 +164,7 @@ the leg's cascode in triode. The up current came out 0.76% low at every
 OUT. VCP now comes from the replica RV and MPV, and the leg drains into
 PG, which lowered the systematic mismatch at that corner to 0.07%.
 
-7. Testbench faults
+8. Testbench faults
 -------------------
 
 The first cp run read about 1 mA in each pump, because the inverter pair
@@ -112,3 +181,36 @@ operating point (within 1 pV).
 In the loop-gain arithmetic, vectors of the first ac run are not visible
 once the second run has made its own plot, so the first run's plot name
 is kept in a variable and its vectors are read through it.
+
+9. Snake resistors extracted short
+----------------------------------
+
+RN drawn as four 7.3 um segments extracted as L = 25.43 um, and RV as eight
+10 um segments as 76.75 um, because the end contacts take part of the
+first and last segment. LVS refused both. The segments are now 8.155 um
+and 10.41 um, which extract as 29.2 and 80.03 um.
+
+10. Via and contact enclosures
+------------------------------
+
+Square via1 cuts of 0.26 um left 0.055 um of metal1 on every side, where
+via.5a asks for 0.085 um on two opposite sides, and the mcon on the
+resistor ends failed m1.5 in the same way. Both are now drawn 0.06 um
+longer along the stub.
+
+11. Rings of unequal height
+---------------------------
+
+Where a row changes unit height (for example from MTP to the up switches)
+the abutting guard rings put their tap contacts 0.1 um apart (licon.2).
+A 1 um gap now separates units of unequal height, and the row's n-well is
+painted across it.
+
+12. MIM bottom plate spacing
+----------------------------
+
+The VTRK drop from the metal4 top plate to metal2 first sat 0.8 um from the
+metal3 bottom plate, which failed capm.2b_a (1.2 um) and capm.11
+(1.34 um), and its metal3 pad was below the minimum area. The drop is now
+1.6 um from the plate with a 0.5 um pad.
+
