@@ -11,6 +11,10 @@ set y     0.0
 
 # ---- Drawing ----------------------------------------------------------------
 
+proc corner {x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
@@ -55,7 +59,7 @@ proc device {name type w l x bottom gate ring} {
     dict set params botc [expr {$gate eq "down"}]
     dict set params viagl [expr {$ring ? 100 : 0}]
     dict set params viagr [expr {$ring ? 100 : 0}]
-    box [format %.3fum $x] [format %.3fum $bottom] [format %.3fum $x] [format %.3fum $bottom]
+    corner $x $bottom
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
 }
 
@@ -125,7 +129,7 @@ proc resistor {name l segments x channel ends ring_channel} {
     set hw [expr {$segments * 0.415 + 0.325}]
     set hh [expr {$l / 2.0 + 0.565}]
     set bottom [expr {$y + $gap}]
-    box [format %.3fum $x] [format %.3fum $bottom] [format %.3fum $x] [format %.3fum $bottom]
+    corner $x $bottom
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name {*}$params
 
     set cx [expr {$x + $hw}]
@@ -251,7 +255,7 @@ jumper 13.6 PXB  B1 B2
 jumper 14.4 PXS  B1 B2
 jumper 15.2 PXT  B1 B2
 
-# ---- Buffer capacitor ---------------------------------------------------------
+# ---- Buffer capacitor -------------------------------------------------------
 
 # The plate sits right of the buffer rows. Its top plate leaves on metal4
 # and drops to the VTRK track left of the bottom plate.
@@ -259,8 +263,7 @@ set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 dict set params w 27
 dict set params l 27
 set plate [expr {$left + 75}]
-box [format %.3fum $plate] [format %.3fum [expr {$capacitor - 13.7}]] \
-    [format %.3fum $plate] [format %.3fum [expr {$capacitor - 13.7}]]
+corner $plate [expr {$capacitor - 13.7}]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CC {*}$params
 
 set drop [expr {$plate - 1.6}]
@@ -275,7 +278,7 @@ lappend span(G4,VSS) $drop
 rect m3 [expr {$drop - 0.2}] [expr {$bottom_y - 0.2}] [expr {$plate + 1.0}] [expr {$bottom_y + 0.2}]
 via via2 $drop $bottom_y 0.4
 
-# ---- Stubs, tracks and spines -------------------------------------------------
+# ---- Stubs, tracks and spines -----------------------------------------------
 
 foreach item $stubs {
     lassign $item x from channel net
@@ -342,7 +345,5 @@ foreach key [array names span] {
         [expr {[::tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$yt + 0.15}]
 }
 
-select top cell
-puts "ditlok_cp: [box size]"
 gds write ditlok_cp
 quit -noprompt
