@@ -66,8 +66,8 @@ build/layout/ditlok_cp.gds`` runs it in Magic and writes
 ``build/layout/ditlok_cp.gds``. Every transistor is split into single
 fingers of the kit's MOS generator, each with its own guard ring, and the
 rings abut along a row, so the row's taps form one strip. Dummies at the
-row ends have gate, drain and source on the rail and tie the ring to it,
-and LVS drops them as shorted dummies. The PMOS rows each sit in their own
+ends of each group have gate, drain and source on the rail and tie the
+ring to it, and LVS drops them as shorted dummies. The PMOS rows each sit in their own
 n-well.
 
 The rows are listed below from the top of the cell. The last column gives
