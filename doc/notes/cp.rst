@@ -119,7 +119,10 @@ VTRK error sinking 5 uA (mV)    29.12 / 29.13  34.22 / 34.18  29.13 / 29.18
 ==============================  =============  =============  =============
 
 The extracted and schematic netlists differ by less than 0.01% in
-mismatch and 0.1 mV in VTRK error. The cpbuf testbench instantiates
+mismatch and 0.1 mV in VTRK error. With the 30 fixed mismatch seeds at
+tt_1v80_27 the extracted pump's worst mismatch is 3.31% and its mean
+0.87% (``signoff run signoff/ditlok_cp.toml -j 2``, stopped after that
+corner, so ss_1v62_m40 and ff_1v98_125 have no extracted samples yet). The cpbuf testbench instantiates
 ``ditlok_cp_core`` and ``ditlok_cp_buf`` by name, which the flat extracted
 cell does not contain, so ngspice stops on an unknown subcircuit and the
 buffer's loop gain can only be simulated on the schematic. A scratch copy
