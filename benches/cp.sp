@@ -24,7 +24,7 @@ xdn      dnb      0 0 vdd vdd dn       sky130_fd_sc_hd__inv_2
 
 * ---- Pump and its loads -----------------------------------------------------
 
-xpump    up upb dn dnb iref out trk band base vdd 0 ditlok_cp
+xpump    up upb dn dnb iref out trk trk band base vdd 0 ditlok_cp
 
 * filter held open
 xcal     0        0 0 vdd vdd calb     sky130_fd_sc_hd__inv_2
@@ -42,7 +42,7 @@ xbase    base base 0 0   sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
 * ---- Band and base outputs over the receiver range --------------------------
 
 irefb    vdd      irefb    5u
-xpumpb   0 vdd 0 vdd irefb outb trkb bandb baseb vdd 0 ditlok_cp
+xpumpb   0 vdd 0 vdd irefb outb trkb trkb bandb baseb vdd 0 ditlok_cp
 xlfb     outb vcal trkb cal calb vdd 0 ditlok_lf
 voutb    outb     0        0.8
 vband    receive  bandb    0

@@ -14,7 +14,6 @@ xup      vdd      0 0 vdd vdd up       sky130_fd_sc_hd__inv_2
 xupb     0        0 0 vdd vdd upb      sky130_fd_sc_hd__inv_2
 xdn      vdd      0 0 vdd vdd dn       sky130_fd_sc_hd__inv_2
 xdnb     0        0 0 vdd vdd dnb      sky130_fd_sc_hd__inv_2
-xcore    up upb dn dnb iref out trk tb pg band base vdd 0 ditlok_cp_core
 
 * VCO receivers as drawn there (MLD, six units, and MBD, eight)
 xband    band band 0 0   sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
@@ -22,11 +21,13 @@ xband    band band 0 0   sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
 xbase    base base 0 0   sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
 +        ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=8
 
-* ---- Buffer with the loop opened at its inverting input ---------------------
+* ---- Loop opened at the buffer's inverting input ----------------------------
 
 * Tian's method: a series voltage probe and a shunt current probe at the
-* same break, each driven alone, keep the closed-loop operating point.
-xbuf     out fb trk tb pg vdd 0 ditlok_cp_buf
+* same break, each driven alone, keep the closed-loop operating point. The
+* break is between VTRK and the buffer's inverting input VFB, which the
+* level above ties together.
+xpump    up upb dn dnb iref out trk fb band base vdd 0 ditlok_cp
 vprobe   fb       trk      dc 0 ac 0
 iprobe   0        fb       dc 0 ac 0
 
@@ -43,7 +44,7 @@ xlf      out vcal trk cal calb vdd 0 ditlok_lf
 * The copy has its own supply source, so its power can be read alone.
 vddc     vddc     0        {vdd}
 irefc    vddc     irefc    5u
-xcopy    up upb dn dnb irefc outc trkc bandc basec vddc 0 ditlok_cp
+xcopy    up upb dn dnb irefc outc trkc trkc bandc basec vddc 0 ditlok_cp
 xbandc   bandc bandc 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
 +        ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=6
 xbasec   basec basec 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1

@@ -24,7 +24,7 @@ xdn      dnb      0 0 vdd vdd dn       sky130_fd_sc_hd__inv_2
 
 * ---- Pump and its loads -----------------------------------------------------
 
-xpump    up upb dn dnb iref out trk band base vdd 0 ditlok_cp
+xpump    up upb dn dnb iref out trk trk band base vdd 0 ditlok_cp
 
 xcal     0        0 0 vdd vdd calb     sky130_fd_sc_hd__inv_2
 xcalb    calb     0 0 vdd vdd cal      sky130_fd_sc_hd__inv_2

@@ -30,7 +30,7 @@ xcal0    step     0 0 vdd vdd cal0     sky130_fd_sc_hd__buf_2
 xcalb0   step     0 0 vdd vdd calb0    sky130_fd_sc_hd__inv_2
 iref0    vdd      iref0    5u
 * IBAND and IBASE end in the VCO's receivers (MLD, six units, and MBD, eight).
-xpump0   up upb dn dnb iref0 vctrl0 trk0 band0 base0 vdd 0 ditlok_cp
+xpump0   up upb dn dnb iref0 vctrl0 trk0 trk0 band0 base0 vdd 0 ditlok_cp
 xband0 band0 band0 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
 +        ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=6
 xbase0 base0 base0 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
@@ -42,7 +42,7 @@ xlf0     vctrl0 vcal0 trk0 cal0 calb0 vdd 0 ditlok_lf
 xcal1    step     0 0 vdd vdd cal1     sky130_fd_sc_hd__buf_2
 xcalb1   step     0 0 vdd vdd calb1    sky130_fd_sc_hd__inv_2
 iref1    vdd      iref1    5u
-xpump1   up upb dn dnb iref1 vctrl1 trk1 band1 base1 vdd 0 ditlok_cp
+xpump1   up upb dn dnb iref1 vctrl1 trk1 trk1 band1 base1 vdd 0 ditlok_cp
 xband1 band1 band1 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
 +        ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=6
 xbase1 base1 base1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
@@ -58,7 +58,7 @@ xlf1     vctrl1 vcal1 trk1 cal1 calb1 vdd 0 ditlok_lf
 xcalh    0        0 0 vdd vdd calh     sky130_fd_sc_hd__buf_2
 xcalbh   0        0 0 vdd vdd calbh    sky130_fd_sc_hd__inv_2
 irefh    vdd      irefh    5u
-xpumph   up upb dn dnb irefh feedh trkh bandh baseh vdd 0 ditlok_cp
+xpumph   up upb dn dnb irefh feedh trkh trkh bandh baseh vdd 0 ditlok_cp
 xbandh bandh bandh 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
 +        ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=6
 xbaseh baseh baseh 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1

@@ -17,7 +17,7 @@ vidlel idlel 0      0
 vidleh idleh 0      {vdd}
 vcpset cpset 0      0.8
 rcpset cpset cpout  10k
-xcp    idlel idleh idlel idleh iref cpout vtrk iband ibase vdd 0 ditlok_cp
+xcp    idlel idleh idlel idleh iref cpout vtrk vtrk iband ibase vdd 0 ditlok_cp
 
 * ---- Control voltage held at VCAL -------------------------------------------
 

@@ -187,21 +187,21 @@ channel N2  {VSS TAIL VTRK BL BN}
 # Buffer NMOS inputs and mirror
 set band $y
 row nfet_01v8_lvt 10 3 up N2 G4 VSS {
-    -  {MI1 OUT BL TAIL} {MI2 VTRK VTRK TAIL} {MI2 VTRK VTRK TAIL} {MI1 OUT BL TAIL}
-    {MI1 OUT BL TAIL} {MI2 VTRK VTRK TAIL} {MI2 VTRK VTRK TAIL} {MI1 OUT BL TAIL}
-    {MI1 OUT BL TAIL} {MI2 VTRK VTRK TAIL} {MI2 VTRK VTRK TAIL} {MI1 OUT BL TAIL}
+    -  {MI1 OUT BL TAIL} {MI2 VFB VTRK TAIL} {MI2 VFB VTRK TAIL} {MI1 OUT BL TAIL}
+    {MI1 OUT BL TAIL} {MI2 VFB VTRK TAIL} {MI2 VFB VTRK TAIL} {MI1 OUT BL TAIL}
+    {MI1 OUT BL TAIL} {MI2 VFB VTRK TAIL} {MI2 VFB VTRK TAIL} {MI1 OUT BL TAIL}
     -  {MLN1 BN BN VSS nfet_01v8_lvt 8 2} {MLN2 BN VTRK VSS nfet_01v8_lvt 8 2}
     {- VSS VSS VSS nfet_01v8_lvt 8 2}
 }
-channel G4  {VSS BN OUT VTRK}
-channel G5  {VDD OUT VTRK BL}
+channel G4  {VSS BN OUT VTRK VFB}
+channel G5  {VDD OUT VFB BL}
 
 # Buffer PMOS inputs and mirror
 row pfet_01v8_lvt 8 2 down P3 G5 VDD {
     -  {ML1 BL BL VDD} {ML2 BL VTRK VDD} {ML2 BL VTRK VDD} {ML1 BL BL VDD}
     {- VDD VDD VDD pfet_01v8_lvt 10 2}
-    {MIP1 OUT BN PTAIL pfet_01v8_lvt 10 2} {MIP2 VTRK VTRK PTAIL pfet_01v8_lvt 10 2}
-    {MIP2 VTRK VTRK PTAIL pfet_01v8_lvt 10 2} {MIP1 OUT BN PTAIL pfet_01v8_lvt 10 2}
+    {MIP1 OUT BN PTAIL pfet_01v8_lvt 10 2} {MIP2 VFB VTRK PTAIL pfet_01v8_lvt 10 2}
+    {MIP2 VFB VTRK PTAIL pfet_01v8_lvt 10 2} {MIP1 OUT BN PTAIL pfet_01v8_lvt 10 2}
     {- VDD VDD VDD pfet_01v8_lvt 10 2}
 }
 set capacitor [expr {($band + $y) / 2.0}]
@@ -300,11 +300,12 @@ spine  4.5 VCP  {A1 G3 B1}
 spine  5.3 PG   {A2 G2 B1 G1}
 spine  6.1 SN   {A2 N1}
 spine  6.9 TB   {G7 N1 B1}
-spine  7.7 VTRK {N1 N2 G4 G5 P3 P4}
+spine  7.7 VTRK {N1 N2 G4 P3 P4}
 spine  8.5 OUT  {N1 G4 G5 P4}
 spine  9.3 BL   {N2 G5 P3}
 spine 10.1 BN   {N2 G4 P3}
 spine 10.9 SP   {P4 B1}
+spine 11.7 VFB  {G4 G5}
 foreach item $spines {
     lassign $item x net channels
     set ys {}
@@ -328,7 +329,7 @@ foreach item $jumpers {
 # ---- Ports ------------------------------------------------------------------
 
 foreach {net channel} {
-    UP G2  UPB G2  DN G7  DNB G7  IREF G6  OUT N1  VTRK N1
+    UP G2  UPB G2  DN G7  DNB G7  IREF G6  OUT N1  VTRK N1  VFB G4
     IBAND B1  IBASE B1  VDD G1  VSS G8
 } {
     lappend span($channel,$net) 0.0

@@ -7,7 +7,7 @@
 * ---- Loop ------------------------------------------------------------------
 
 xpfd  REFI FB RSTBA UP UPB DN DNB VDD VSS                 ditlok_pfd
-xcp   UP UPB DN DNB IREF VCTRL VTRK IBAND IBASE VDD VSS    ditlok_cp
+xcp   UP UPB DN DNB IREF VCTRL VTRK VTRK IBAND IBASE VDD VSS    ditlok_cp
 xlf   VCTRL VCAL VTRK CALA CALBA VDD VSS                   ditlok_lf
 xvco  VCTRL B0A B1A B2A B3A IBAND IBASE ENA CLK VDD VSS    ditlok_vco
 xdiv  CLK RSTBA FB VDD VSS                                 ditlok_div8

@@ -178,7 +178,7 @@ proc charge_pump {folder} {
     banner ditlok_cp.sch "current-steering charge pump with dump buffer"
     ports {
         ipin  UP     ipin  UPB    ipin  DN     ipin  DNB    iopin IREF   iopin OUT
-        opin  VTRK   opin  IBAND  opin  IBASE  iopin VDD    iopin VSS
+        opin  VTRK   ipin  VFB    opin  IBAND  opin  IBASE  iopin VDD    iopin VSS
     }
 
     # core and buffer
@@ -188,11 +188,13 @@ proc charge_pump {folder} {
         VSS   VSS
     }
     instance ditlok_cp_buf xbuf 500 0 {
-        INP   OUT    INN   VTRK   OUT   VTRK   TB    TB     PG    PG     VDD   VDD
+        INP   OUT    INN   VFB    OUT   VTRK   TB    TB     PG    PG     VDD   VDD
         VSS   VSS
     }
     text "The buffer holds the dump node at OUT, so the steering\nnodes see no step\
         when a pulse starts or ends." -400 250 0.2
+    text "VFB is tied to VTRK one level up, so that a testbench can\nopen the\
+        buffer's loop in the drawn cell." -400 330 0.2
     write_sheet
 }
 
