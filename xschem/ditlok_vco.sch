@@ -509,51 +509,3 @@ T {Output driver for about 30 fF (clkbuf_4 and
 clkbuf_1 inputs, divider, 20 fF of wire).
 Three inversions from N5 leave CLK low in
 power-down.} 860 800 0 0 0.2 0.2 {}
-T {---- Wire load estimates ---------------------------------------------------} -40 1040 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1140 0 0 {name=CW1
-m=1
-value=10f}
-C {devices/lab_pin.sym} 0 1110 0 1 {name=l186 lab=PB}
-C {devices/lab_pin.sym} 0 1170 0 1 {name=l187 lab=VSS}
-C {devices/capa.sym} 150 1140 0 0 {name=CW2
-m=1
-value=10f}
-C {devices/lab_pin.sym} 150 1110 0 1 {name=l188 lab=NB}
-C {devices/lab_pin.sym} 150 1170 0 1 {name=l189 lab=VSS}
-C {devices/capa.sym} 300 1140 0 0 {name=CW3
-m=1
-value=10f}
-C {devices/lab_pin.sym} 300 1110 0 1 {name=l190 lab=SUM}
-C {devices/lab_pin.sym} 300 1170 0 1 {name=l191 lab=VSS}
-C {devices/capa.sym} 450 1140 0 0 {name=CW4
-m=1
-value=10f}
-C {devices/lab_pin.sym} 450 1110 0 1 {name=l192 lab=IBAND}
-C {devices/lab_pin.sym} 450 1170 0 1 {name=l193 lab=VSS}
-C {devices/capa.sym} 600 1140 0 0 {name=CW5
-m=1
-value=2f}
-C {devices/lab_pin.sym} 600 1110 0 1 {name=l194 lab=N1}
-C {devices/lab_pin.sym} 600 1170 0 1 {name=l195 lab=VSS}
-C {devices/capa.sym} 750 1140 0 0 {name=CW6
-m=1
-value=2f}
-C {devices/lab_pin.sym} 750 1110 0 1 {name=l196 lab=N2}
-C {devices/lab_pin.sym} 750 1170 0 1 {name=l197 lab=VSS}
-C {devices/capa.sym} 900 1140 0 0 {name=CW7
-m=1
-value=2f}
-C {devices/lab_pin.sym} 900 1110 0 1 {name=l198 lab=N3}
-C {devices/lab_pin.sym} 900 1170 0 1 {name=l199 lab=VSS}
-C {devices/capa.sym} 1050 1140 0 0 {name=CW8
-m=1
-value=2f}
-C {devices/lab_pin.sym} 1050 1110 0 1 {name=l200 lab=N4}
-C {devices/lab_pin.sym} 1050 1170 0 1 {name=l201 lab=VSS}
-C {devices/capa.sym} 1200 1140 0 0 {name=CW9
-m=1
-value=2f}
-C {devices/lab_pin.sym} 1200 1110 0 1 {name=l202 lab=N5}
-C {devices/lab_pin.sym} 1200 1170 0 1 {name=l203 lab=VSS}
-T {Wire load estimate. The bias lines PB, NB, SUM and IBAND
-run past every stage or leg. Ring nodes are short.} -40 1200 0 0 0.2 0.2 {}
