@@ -32,7 +32,9 @@ proc turn {orient x y} {
 proc via1 {x y pad} {
     if {$pad eq "v"} {set ax 0.13; set ay 0.16} else {set ax 0.16; set ay 0.13}
     rect m1 [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.16}] [expr {$x + 0.14}] [expr {$y + 0.16}]
+    set ax [expr {$ax + 0.01}]
+    set ay [expr {$ay + 0.01}]
+    rect m2 [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
@@ -46,6 +48,14 @@ proc via3 {x y} {
     rect m3 [expr {$x - 0.21}] [expr {$y - 0.17}] [expr {$x + 0.21}] [expr {$y + 0.17}]
     rect m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Stacks that end in a row get an m3 pad of the minimum area.
+proc stack {x y pad} {
+    via1 $x $y $pad
+    via2 $x $y
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via3 $x $y
 }
 
 proc stub {x y1 y2} {rect m2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2}
@@ -191,9 +201,7 @@ proc tie {name term chan net} {
 # Stacked vias on a terminal; with a channel, an m4 riser to the track
 proc lift {name term {chan ""} {net ""}} {
     lassign [pin $name $term] x y
-    via1 $x $y [padkind $name $term]
-    via2 $x $y
-    via3 $x $y
+    stack $x $y [padkind $name $term]
     if {$chan ne ""} {
         riser $x $y $::track($chan,$net)
         hook $chan $net $x v3
@@ -214,6 +222,13 @@ proc ground {name} {
     } else {
         frect $name m1 [expr {$sx - 0.115}] [expr {$ry1 + 0.085}] [expr {$sx + 0.115}] $gy
     }
+}
+
+# m1 of the minimum area on a gate contact that no wire uses
+proc cap {name term} {
+    lassign [pin $name $term] x y
+    if {[padkind $name $term] eq "h"} {set ax 0.18; set ay 0.13} else {set ax 0.13; set ay 0.18}
+    rect m1 [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]
 }
 
 # Gate, drain and source of a dummy onto the ring, as one block of m1
@@ -456,6 +471,7 @@ tie MND d C3 NB
 tie MNP g C3 ENB
 tie MSW g C3 EN
 tie MSW s C4 SUM
+cap MSW gb
 lift MSW d C0 PB
 
 # The NB riser from MNP's drain also joins C3 to C1.
@@ -474,6 +490,7 @@ foreach bit [concat D $bits D] {
     set x [expr {$xlegs + ($n + 0.5) * $wleg}]
     put MS$n $ms $x $row(R5) 90
     put MM$n $mm $x $row(R6) 90
+    cap MS$n gb
     if {$bit eq "D"} {
         dummy MS$n
         dummy MM$n
@@ -541,7 +558,7 @@ hook C7 VS $x v2
 
 # ---- Tracks --------------------------------------------------------------------------------
 # Ring nodes are drawn to one length, that of the longest hop, so each
-# stage sees the same wire.
+# stage sees the same wire. Input tracks run out to the left edge.
 
 proc extent {key} {
     set xs {}
@@ -558,6 +575,7 @@ foreach key [array names hooks] {
     lassign [split $key ,] chan net
     set y $track($key)
     lassign [extent $key] a b
+    if {$net in {B0 B1 B2 B3 VCTRL IBAND IBASE}} {set a [expr {min($a, 0.0)}]}
     if {[string match N? $net] && $chan eq "C2"} {
         if {$net eq "N5"} {set a [expr {$b - $ringlength}]} else {set b [expr {$a + $ringlength}]}
     }
@@ -577,9 +595,7 @@ set xend [lindex [box values] 2]
 foreach {name net} {R1 VDD R2 VDD R3 VSS R4 VSS R5 VSS R6 VSS R7 VSS R8 VSS} {
     set xs [expr {$net eq "VDD" ? $xvdd : $xvss}]
     set y [rail $row($name) [expr {$xs - 0.2}] $xend]
-    via1 $xs $y h
-    via2 $xs $y
-    via3 $xs $y
+    stack $xs $y h
     set rails($net) [lappend rails($net) $y]
 }
 riser $xvdd [tcl::mathfunc::min {*}$rails(VDD)] [tcl::mathfunc::max {*}$rails(VDD)]
@@ -594,13 +610,13 @@ proc pinlabel {name layer x y} {
 
 set index 1
 foreach {name layer x y} [list \
-    VCTRL m3 [lindex [extent C6,VCTRL] 0] $track(C6,VCTRL) \
-    B0    m3 [lindex [extent C4,B0] 0]    $track(C4,B0) \
-    B1    m3 [lindex [extent C4,B1] 0]    $track(C4,B1) \
-    B2    m3 [lindex [extent C4,B2] 0]    $track(C4,B2) \
-    B3    m3 [lindex [extent C4,B3] 0]    $track(C4,B3) \
-    IBAND m3 [lindex [extent C6,IBAND] 0] $track(C6,IBAND) \
-    IBASE m3 [lindex [extent C6,IBASE] 0] $track(C6,IBASE) \
+    VCTRL m3 0.0 $track(C6,VCTRL) \
+    B0    m3 0.0 $track(C4,B0) \
+    B1    m3 0.0 $track(C4,B1) \
+    B2    m3 0.0 $track(C4,B2) \
+    B3    m3 0.0 $track(C4,B3) \
+    IBAND m3 0.0 $track(C6,IBAND) \
+    IBASE m3 0.0 $track(C6,IBASE) \
     EN    m4 $xen $track(C2,EN) \
     CLK   m4 $xout(CLK) [expr {([lindex $yout(CLK) 0] + [lindex $yout(CLK) 1]) / 2.0}] \
     VDD   m4 $xvdd [lindex $rails(VDD) 0] \
