@@ -285,7 +285,7 @@ set rv   [res 0.69 60]
 set channels {
     C0 {PB}
     C1 {NB EN PS}
-    C2 {N1 N2 N3 N4 N5}
+    C2 {N1 N3 N5 N2 N4}
     C3 {ENB NS NB EN}
     C4 {SUM B3 B2 B1 B0}
     C6 {IBAND SUM IBASE VCTRL}
@@ -394,6 +394,7 @@ set wp2 [lindex [span $mp2 0] 0]
 set wclamp [lindex [span $pclp 0] 0]
 set colpitch [expr {$wp2 + $wclamp}]
 set order {1 5 2 4 3}
+set jog 0.8
 foreach k $order {
     set slot [lsearch $order $k]
     set x [expr {$xstage + $wp2 / 2.0 + $slot * $colpitch}]
@@ -414,15 +415,19 @@ foreach k $order {
     tie MN1_$k d  C3 NS$k
     tie MN1_$k g  C3 NB
 
-    # Output and input verticals cross C2 from switch to switch.
+    # Output and input verticals cross C2 from switch to switch. The output
+    # steps 0.8 um away from the input to keep the Miller coupling low.
     set out N$k
     set in N[expr {$k == 1 ? 5 : $k - 1}]
     lassign [pin MP2_$k d] dx dp
     lassign [pin MN2_$k d] dx dn
     via1 $dx $dp v
     via1 $dx $dn v
-    stub $dx $dp $dn
-    hook C2 $out $dx v2
+    set ox [expr {$dx - $::jog}]
+    rect m2 [expr {$ox - 0.14}] [expr {$dp - 0.16}] [expr {$dx + 0.14}] [expr {$dp + 0.16}]
+    rect m2 [expr {$ox - 0.14}] [expr {$dn - 0.16}] [expr {$dx + 0.14}] [expr {$dn + 0.16}]
+    stub $ox $dp $dn
+    hook C2 $out $ox v2
     lassign [pin MP2_$k gb] gx gp
     lassign [pin MN2_$k g] gx gn
     via1 $gx $gp h
