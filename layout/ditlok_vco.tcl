@@ -6,7 +6,7 @@ cellname rename (UNNAMED) ditlok_vco
 units microns
 snap internal
 
-# ---- Geometry helpers ------------------------------------------------------
+# ---- Geometry helpers -----------------------------------------------------
 
 proc q {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
 
@@ -25,7 +25,7 @@ proc turn {orient x y} {
     }
 }
 
-# ---- Vias and wires ----------------------------------------------------------
+# ---- Vias and wires -------------------------------------------------------
 # Pads are sized for the directional enclosures of via1 to via3, so a
 # stripe that runs along x (pad "h") gets its long side along x.
 
@@ -65,7 +65,7 @@ proc riser {x y1 y2} {rect m4 [expr {$x - 0.17}] $y1 [expr {$x + 0.17}] $y2}
 # the tracks are drawn at the end from these hooks.
 proc hook {chan net x kind} {lappend ::hooks($chan,$net) [list $x $kind]}
 
-# ---- Kit devices -------------------------------------------------------------
+# ---- Kit devices ----------------------------------------------------------
 # style sup: source on a supply, gate contact on top only, so the source can
 # run straight down to the guard ring. mid: both gate contacts. rot: both
 # gate contacts, ring metal on the sides that become top and bottom when the
@@ -117,6 +117,9 @@ proc res {w l} {
     select cell GEN
     delete
     load $def
+
+    # Only the end contacts lie near the axis; the box of all contacts would
+    # take in the guard ring's.
     box values -0.5um -50um 0.5um 50um
     select area mcon
     set ::ends($def) [select bbox]
@@ -134,7 +137,9 @@ proc res {w l} {
 # World size of a cell in an orientation
 proc span {def orient} {
     lassign $::bbox($def) x1 y1 x2 y2
-    if {$orient in {90 270}} {list [expr {$y2 - $y1}] [expr {$x2 - $x1}]} else {list [expr {$x2 - $x1}] [expr {$y2 - $y1}]}
+    set sx [expr {$x2 - $x1}]
+    set sy [expr {$y2 - $y1}]
+    if {$orient in {90 270}} {list $sy $sx} else {list $sx $sy}
 }
 
 # Place NAME with its bounding box bottom on y and its centre on x.
@@ -166,7 +171,9 @@ proc frect {name layer x1 y1 x2 y2} {
 }
 
 # Terminal positions in the device frame: d drain, s source, g top gate
-# contact, gb bottom gate contact.
+# contact, gb bottom gate contact. Contact centres lie 0.145 um beside the
+# channel and 0.275 um (NMOS) or 0.32 um (PMOS) above or below it, as the
+# kit's generator draws them.
 proc pin {name term} {
     lassign $::inst($name) def
     lassign $::gate($def) gx1 gy1 gx2 gy2
@@ -188,7 +195,7 @@ proc padkind {name term} {
     return $along
 }
 
-# ---- Terminal connections ----------------------------------------------------
+# ---- Terminal connections -------------------------------------------------
 
 # m2 stub from a terminal to its net's track in a channel
 proc tie {name term chan net} {
@@ -249,34 +256,35 @@ proc diode {name} {
     rect m2 [expr {$dx - 0.14}] [expr {$gy - 0.16}] [expr {$gx + 0.14}] [expr {$gy + 0.16}]
 }
 
-# Ring-side m1 rail along a row, and its stack to a supply riser
+# m1 rail on the guard rings of a row, whose centre line lies 0.265 um
+# inside the box of every generated cell
 proc rail {ybot x1 x2} {
     set y [expr {$ybot + 0.265}]
     rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
     return $y
 }
 
-# ---- Devices -------------------------------------------------------------------
+# ---- Devices --------------------------------------------------------------
 
-set mp1  [mos pfet_01v8_lvt 8   0.5  sup]
-set mp2  [mos pfet_01v8_lvt 2.8 0.75 mid]
-set mn2  [mos nfet_01v8     1.4 0.75 mid]
-set mn1  [mos nfet_01v8     2   1    sup]
-set pclp [mos pfet_01v8     0.42 0.15 sup]
-set nclp [mos nfet_01v8     0.42 0.15 sup]
-set pinv [mos pfet_01v8     0.84 0.15 sup]
-set ninv [mos nfet_01v8     0.42 0.15 sup]
-set pdrv [mos pfet_01v8     2    0.15 sup]
-set ndrv [mos nfet_01v8     1    0.15 sup]
-set mnd  [mos nfet_01v8     2    1    sup]
-set msw  [mos nfet_01v8_lvt 4    0.15 mid]
-set mv   [mos nfet_01v8_lvt 4    1    mid]
-set ms   [mos nfet_01v8     0.42 0.15 rot]
-set mm   [mos nfet_01v8     2    4    rot]
-set mb   [mos nfet_01v8     1    2    rot]
+set mp1  [mos pfet_01v8_lvt  8    0.5  sup]
+set mp2  [mos pfet_01v8_lvt  2.8  0.75 mid]
+set mn2  [mos nfet_01v8      1.4  0.75 mid]
+set mn1  [mos nfet_01v8      2    1    sup]
+set pclp [mos pfet_01v8      0.42 0.15 sup]
+set nclp [mos nfet_01v8      0.42 0.15 sup]
+set pinv [mos pfet_01v8      0.84 0.15 sup]
+set ninv [mos nfet_01v8      0.42 0.15 sup]
+set pdrv [mos pfet_01v8      2    0.15 sup]
+set ndrv [mos nfet_01v8      1    0.15 sup]
+set mnd  [mos nfet_01v8      2    1    sup]
+set msw  [mos nfet_01v8_lvt  4    0.15 mid]
+set mv   [mos nfet_01v8_lvt  4    1    mid]
+set ms   [mos nfet_01v8      0.42 0.15 rot]
+set mm   [mos nfet_01v8      2    4    rot]
+set mb   [mos nfet_01v8      1    2    rot]
 set rv   [res 0.69 60]
 
-# ---- Floorplan -------------------------------------------------------------------
+# ---- Floorplan ------------------------------------------------------------
 # Rows from the bottom: R8 resistor, R7 IBAND/IBASE receivers and MV,
 # R6/R5 band legs (mirror under switch), R4 NMOS sinks, R3 NMOS switches,
 # R2 PMOS switches, R1 PMOS sources. Channel Cn lies above row Rn+1 and
@@ -338,9 +346,9 @@ set y [expr {$y + [height [list $mp2 $pclp $pinv $pdrv] 0]}]
 set y [channel C1 $y]
 set row(R1) $y
 set y [expr {$y + [height [list $mp1 $pclp] 0]}]
-set top [channel C0 $y]
+channel C0 $y
 
-# ---- Output buffer and enable inverter -------------------------------------------
+# ---- Output buffer and enable inverter ------------------------------------
 # Columns of a flipped PMOS over an NMOS; their gates meet in C2 and their
 # drains are joined by an m4 riser.
 
@@ -385,7 +393,7 @@ set xen [expr {$xleft + 0.1}]
 riser $xen $track(C3,EN) $track(C1,EN)
 foreach chan {C1 C2 C3} {hook $chan EN $xen v3}
 
-# ---- Ring ---------------------------------------------------------------------------
+# ---- Ring -----------------------------------------------------------------
 # Stages in the folded order 1 5 2 4 3. Each column holds one stage and the
 # power-down clamp of its output, which is a PMOS for N1, N3 and N5 and an
 # NMOS for N2 and N4.
@@ -398,7 +406,6 @@ set jog 0.8
 foreach k $order {
     set slot [lsearch $order $k]
     set x [expr {$xstage + $wp2 / 2.0 + $slot * $colpitch}]
-    set xcol($k) $x
     put MP1_$k $mp1 $x $row(R1) 0
     put MP2_$k $mp2 $x $row(R2) 0
     put MN2_$k $mn2 $x $row(R3) 0
@@ -450,7 +457,7 @@ foreach k $order {
 }
 set xright [expr {$xstage + 5 * $colpitch}]
 
-# ---- Bias --------------------------------------------------------------------------
+# ---- Bias -----------------------------------------------------------------
 # Summing diode, its copy into NB and the power-down pull-up next to the
 # starve sources; NB diode, its pull-down and the enable switch below.
 
@@ -483,7 +490,7 @@ lift MSW d C0 PB
 lassign [lift MNP d C1 NB] xnb
 hook C3 NB $xnb v3
 
-# ---- Band legs -----------------------------------------------------------------------
+# ---- Band legs ------------------------------------------------------------
 # Switch over unit mirror, both turned so that drains face up. The bits are
 # spread symmetrically about the middle leg, and a dummy leg ends each side.
 
@@ -512,9 +519,8 @@ foreach bit [concat D $bits D] {
     }
     incr n
 }
-set xlegend [expr {$xlegs + $n * $wleg}]
 
-# ---- Receivers and V-to-I ------------------------------------------------------------
+# ---- Receivers and V-to-I -------------------------------------------------
 # MV, then the IBASE diode and base units, and the six IBAND diode units
 # under the middle of the legs.
 
@@ -548,7 +554,7 @@ riser $xsum $track(C6,SUM) $track(C4,SUM)
 hook C4 SUM $xsum v3
 hook C6 SUM $xsum v3
 
-# ---- Degeneration resistor ---------------------------------------------------------------
+# ---- Degeneration resistor ------------------------------------------------
 
 lassign $ends($rv) ex1 ey1 ex2 ey2
 set yend [expr {$ey2 - 0.085}]
@@ -561,7 +567,7 @@ via1 $x $y v
 stub $x $y $track(C7,VS)
 hook C7 VS $x v2
 
-# ---- Tracks --------------------------------------------------------------------------------
+# ---- Tracks ---------------------------------------------------------------
 # Ring nodes are drawn to one length, that of the longest hop, so each
 # stage sees the same wire. Input tracks run out to the left edge.
 
@@ -591,7 +597,7 @@ foreach key [array names hooks] {
     }
 }
 
-# ---- Supplies ------------------------------------------------------------------------------
+# ---- Supplies -------------------------------------------------------------
 
 set xvdd -1.6
 set xvss -0.8
@@ -601,18 +607,19 @@ foreach {name net} {R1 VDD R2 VDD R3 VSS R4 VSS R5 VSS R6 VSS R7 VSS R8 VSS} {
     set xs [expr {$net eq "VDD" ? $xvdd : $xvss}]
     set y [rail $row($name) [expr {$xs - 0.2}] $xend]
     stack $xs $y h
-    set rails($net) [lappend rails($net) $y]
+    lappend rails($net) $y
 }
 riser $xvdd [tcl::mathfunc::min {*}$rails(VDD)] [tcl::mathfunc::max {*}$rails(VDD)]
 riser $xvss [tcl::mathfunc::min {*}$rails(VSS)] [tcl::mathfunc::max {*}$rails(VSS)]
 
-# ---- Ports ----------------------------------------------------------------------------------
+# ---- Ports ----------------------------------------------------------------
 
 proc pinlabel {name layer x y} {
     box values [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
     label $name center $layer
 }
 
+# Labels in the schematic's port order
 set index 1
 foreach {name layer x y} [list \
     VCTRL m3 0.0 $track(C6,VCTRL) \
@@ -631,7 +638,7 @@ foreach {name layer x y} [list \
     incr index
 }
 
-# ---- Output ----------------------------------------------------------------------------------
+# ---- Output ---------------------------------------------------------------
 
 select top cell
 puts "ditlok_vco: [box values] um"
