@@ -20,7 +20,7 @@ XSCHEM_HOME  := $(CURDIR)/build/home
 
 .PHONY: all tools netlist cosim lock cal-sweep test layout lock-pex model-compare clean
 
-all: tools netlist cosim
+all: tools netlist cosim layout
 
 # ---- Tools -------------------------------------------------------------------
 
