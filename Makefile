@@ -18,7 +18,7 @@ CORE         := ditlok_vco ditlok_cp
 LAYOUTS      := $(CORE:%=build/layout/%.gds)
 XSCHEM_HOME  := $(CURDIR)/build/home
 
-.PHONY: all tools netlist cosim lock cal-sweep test layout lock-pex model-compare clean
+.PHONY: all tools netlist cosim lock cal-sweep test layout layout-plots lock-pex model-compare clean
 
 all: tools netlist cosim layout
 
@@ -33,7 +33,7 @@ tools:
 	if [ -n "$$missing" ]; then \
 	  apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; \
 	fi
-	@for tool in xschem ngspice verilator magic signoff; do \
+	@for tool in xschem ngspice verilator magic klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "tools: $$tool is not installed" >&2; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "tools: no sky130A under PDK_ROOT" >&2; exit 1; }
@@ -73,6 +73,14 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
 	  < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# Small pictures of the drawn blocks for the datasheet, committed in doc/plots.
+layout-plots: $(LAYOUTS)
+	@mkdir -p doc/plots
+	for cell in $(CORE); do \
+	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png \
+	    -r layout/plot_layout.py || exit 1; \
+	done
 
 # ---- Simulation ----------------------------------------------------------------
 
