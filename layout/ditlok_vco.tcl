@@ -282,7 +282,7 @@ set mv   [mos nfet_01v8_lvt  4    1    mid]
 set ms   [mos nfet_01v8      0.42 0.15 rot]
 set mm   [mos nfet_01v8      2    4    rot]
 set mb   [mos nfet_01v8      1    2    rot]
-set rv   [res 0.69 60]
+set rv   [res 0.69 50]
 
 # ---- Floorplan ------------------------------------------------------------
 # Rows from the bottom: R8 resistor, R7 IBAND/IBASE receivers and MV,
@@ -521,8 +521,9 @@ foreach bit [concat D $bits D] {
 }
 
 # ---- Receivers and V-to-I -------------------------------------------------
-# MV, then the IBASE diode and base units, and the six IBAND diode units
-# under the middle of the legs.
+# MV, then the IBASE diode and base units, and the five IBAND diode units
+# centred under the middle leg. The base units are mirrored about that
+# centre, and the ninth diode unit takes the odd place at the far left.
 
 set wmv [lindex [span $mv 0] 0]
 set wmb [lindex [span $mb 90] 0]
@@ -531,7 +532,7 @@ tie MV d C6 SUM
 tie MV g C6 VCTRL
 tie MV s C7 VS
 
-set units {D M D D M D - - - - - - D D M D D}
+set units {D D M D D M D - - - - - D M D D M D}
 set i 0
 foreach unit $units {
     if {$unit eq "-"} {

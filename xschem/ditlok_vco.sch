@@ -121,21 +121,21 @@ T {V-to-I source. Low threshold so it still
 conducts at VCTRL 0.45 V at ss_1v62_m40.
 Gate only, VCTRL draws no DC current.} 60 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 -400 0 0 {name=RV
-L=60
+L=50
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -430 0 1 {name=l25 lab=VS}
 C {devices/lab_pin.sym} 300 -370 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l27 lab=VSS}
-T {Degeneration, about 29 kOhm. Sets Kvco near
-75 MHz/V at typical. Kvco scales as 1/R, so
+T {Degeneration, about 24 kOhm. Sets Kvco near
+80 MHz/V at typical on the extracted ring. Kvco scales as 1/R, so
 Ip R1 Kvco holds over the resistor corners.} 340 -430 0 0 0.2 0.2 {}
 T {---- Base and band references ---------------------------------------------} 760 -800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -600 0 0 {name=MBD
 L=2
 W=1
-nf=1 mult=8
+nf=1 mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -146,13 +146,13 @@ C {devices/lab_pin.sym} 820 -630 0 1 {name=l28 lab=IBASE}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l29 lab=IBASE}
 C {devices/lab_pin.sym} 820 -570 0 1 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 820 -600 0 1 {name=l31 lab=VSS}
-T {IBASE receiver, eight units of 1/2.
+T {IBASE receiver, nine units of 1/2.
 Holds the pin near 0.66 V (0.72 V at
 ss_1v62_m40).} 860 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -460 0 0 {name=MBM
 L=2
 W=1
-nf=1 mult=3
+nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -163,12 +163,12 @@ C {devices/lab_pin.sym} 820 -490 0 1 {name=l32 lab=SUM}
 C {devices/lab_pin.sym} 780 -460 0 0 {name=l33 lab=IBASE}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} 820 -460 0 1 {name=l35 lab=VSS}
-T {Base current, 3/8 of IBASE (1.9 uA).
+T {Base current, 4/9 of IBASE (2.2 uA).
 Places 64 MHz near code 8 at VCTRL 0.8 V.} 860 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -600 0 0 {name=MLD
 L=4
 W=2
-nf=1 mult=6
+nf=1 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -179,8 +179,8 @@ C {devices/lab_pin.sym} 1320 -630 0 1 {name=l36 lab=IBAND}
 C {devices/lab_pin.sym} 1280 -600 0 0 {name=l37 lab=IBAND}
 C {devices/lab_pin.sym} 1320 -570 0 1 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 1320 -600 0 1 {name=l39 lab=VSS}
-T {IBAND receiver, six units of the leg
-device, so a leg carries IBAND/6.} 1360 -640 0 0 0.2 0.2 {}
+T {IBAND receiver, five units of the leg
+device, so a leg carries IBAND/5.} 1360 -640 0 0 0.2 0.2 {}
 T {---- Band legs (1, 2, 4 and 8 units) --------------------------------------} -40 -320 0 0 0.3 0.3 {}
 C {ditlok_vco_leg.sym} 100 -200 0 0 {name=XL0}
 C {devices/lab_pin.sym} 200 -240 0 1 {name=l40 lab=SUM}

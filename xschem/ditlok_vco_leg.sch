@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 20 70 0 1 {name=l5 lab=X}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l6 lab=IBAND}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l8 lab=VSS}
-T {Unit mirror, one sixth of the IBAND diode
-(0.83 uA, one band step of about 3 MHz).
+T {Unit mirror, one fifth of the IBAND diode
+(1 uA, one band step of about 3 MHz).
 W 2 and L 4 keep the sigma of the MSB step
 near 0.24 MHz over mismatch.} 80 70 0 0 0.2 0.2 {}
