@@ -301,6 +301,7 @@ set channels {
 }
 set pitch 0.7
 set margin 0.8
+set ringmargin 0.45
 
 proc height {defs orient} {
     set h 0
@@ -311,15 +312,16 @@ proc height {defs orient} {
 proc channel {name ybot} {
     set nets [dict get $::channels $name]
     set n [llength $nets]
+    set edge [expr {$name eq "C2" ? $::ringmargin : $::margin}]
     set i [expr {$n - 1}]
     foreach net $nets {
-        set ::track($name,$net) [expr {$ybot + $::margin + $i * $::pitch}]
+        set ::track($name,$net) [expr {$ybot + $edge + $i * $::pitch}]
         incr i -1
     }
     if {$name eq "C2"} {
         foreach net {O1 O2 EN} other {N1 N2 N3} {set ::track(C2,$net) $::track(C2,$other)}
     }
-    expr {$ybot + 2 * $::margin + ($n - 1) * $::pitch}
+    expr {$ybot + 2 * $edge + ($n - 1) * $::pitch}
 }
 
 set y 0.0
@@ -426,8 +428,14 @@ foreach k $order {
     # steps 0.8 um away from the input to keep the Miller coupling low.
     set out N$k
     set in N[expr {$k == 1 ? 5 : $k - 1}]
+    # Drain vias sit at the channel ends next to C2, which shortens the
+    # output vertical by about 1.4 um.
     lassign [pin MP2_$k d] dx dp
     lassign [pin MN2_$k d] dx dn
+    lassign $::gate($mp2) - py1 - py2
+    lassign $::gate($mn2) - ny1 - ny2
+    set dp [expr {$dp - ($py2 - $py1) / 2.0 + 0.35}]
+    set dn [expr {$dn + ($ny2 - $ny1) / 2.0 - 0.35}]
     via1 $dx $dp v
     via1 $dx $dn v
     set ox [expr {$dx - $::jog}]
