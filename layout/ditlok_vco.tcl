@@ -282,7 +282,7 @@ set mv   [mos nfet_01v8_lvt  4    1    mid]
 set ms   [mos nfet_01v8      0.42 0.15 rot]
 set mm   [mos nfet_01v8      2    4    rot]
 set mb   [mos nfet_01v8      1    2    rot]
-set rv   [res 0.69 50]
+set rv   [res 0.69 47]
 
 # ---- Floorplan ------------------------------------------------------------
 # Rows from the bottom: R8 resistor, R7 IBAND/IBASE receivers and MV,

@@ -121,15 +121,15 @@ T {V-to-I source. Low threshold so it still
 conducts at VCTRL 0.45 V at ss_1v62_m40.
 Gate only, VCTRL draws no DC current.} 60 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 -400 0 0 {name=RV
-L=50
+L=47
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 -430 0 1 {name=l25 lab=VS}
 C {devices/lab_pin.sym} 300 -370 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l27 lab=VSS}
-T {Degeneration, about 24 kOhm. Sets Kvco near
-80 MHz/V at typical on the extracted ring. Kvco scales as 1/R, so
+T {Degeneration, about 23.5 kOhm. Sets Kvco near
+75 MHz/V at code 8 and typical, extracted. Kvco scales as 1/R, so
 Ip R1 Kvco holds over the resistor corners.} 340 -430 0 0 0.2 0.2 {}
 T {---- Base and band references ---------------------------------------------} 760 -800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -600 0 0 {name=MBD
