@@ -282,7 +282,7 @@ set mv   [mos nfet_01v8_lvt  4    1    mid]
 set ms   [mos nfet_01v8      0.42 0.15 rot]
 set mm   [mos nfet_01v8      2    4    rot]
 set mb   [mos nfet_01v8      1    2    rot]
-set rv   [res 0.69 60]
+set rv   [res 0.69 47]
 
 # ---- Floorplan ------------------------------------------------------------
 # Rows from the bottom: R8 resistor, R7 IBAND/IBASE receivers and MV,
@@ -301,6 +301,7 @@ set channels {
 }
 set pitch 0.7
 set margin 0.8
+set ringmargin 0.45
 
 proc height {defs orient} {
     set h 0
@@ -311,15 +312,16 @@ proc height {defs orient} {
 proc channel {name ybot} {
     set nets [dict get $::channels $name]
     set n [llength $nets]
+    set edge [expr {$name eq "C2" ? $::ringmargin : $::margin}]
     set i [expr {$n - 1}]
     foreach net $nets {
-        set ::track($name,$net) [expr {$ybot + $::margin + $i * $::pitch}]
+        set ::track($name,$net) [expr {$ybot + $edge + $i * $::pitch}]
         incr i -1
     }
     if {$name eq "C2"} {
         foreach net {O1 O2 EN} other {N1 N2 N3} {set ::track(C2,$net) $::track(C2,$other)}
     }
-    expr {$ybot + 2 * $::margin + ($n - 1) * $::pitch}
+    expr {$ybot + 2 * $edge + ($n - 1) * $::pitch}
 }
 
 set y 0.0
@@ -426,8 +428,14 @@ foreach k $order {
     # steps 0.8 um away from the input to keep the Miller coupling low.
     set out N$k
     set in N[expr {$k == 1 ? 5 : $k - 1}]
+    # Drain vias sit at the channel ends next to C2, which shortens the
+    # output vertical by about 1.4 um.
     lassign [pin MP2_$k d] dx dp
     lassign [pin MN2_$k d] dx dn
+    lassign $::gate($mp2) - py1 - py2
+    lassign $::gate($mn2) - ny1 - ny2
+    set dp [expr {$dp - ($py2 - $py1) / 2.0 + 0.35}]
+    set dn [expr {$dn + ($ny2 - $ny1) / 2.0 - 0.35}]
     via1 $dx $dp v
     via1 $dx $dn v
     set ox [expr {$dx - $::jog}]
@@ -521,8 +529,9 @@ foreach bit [concat D $bits D] {
 }
 
 # ---- Receivers and V-to-I -------------------------------------------------
-# MV, then the IBASE diode and base units, and the six IBAND diode units
-# under the middle of the legs.
+# MV, then the IBASE diode and base units, and the five IBAND diode units
+# centred under the middle leg. The base units are mirrored about that
+# centre, and the ninth diode unit takes the odd place at the far left.
 
 set wmv [lindex [span $mv 0] 0]
 set wmb [lindex [span $mb 90] 0]
@@ -531,7 +540,7 @@ tie MV d C6 SUM
 tie MV g C6 VCTRL
 tie MV s C7 VS
 
-set units {D M D D M D - - - - - - D D M D D}
+set units {D D M D D M D - - - - - D M D D M D}
 set i 0
 foreach unit $units {
     if {$unit eq "-"} {
