@@ -10,7 +10,7 @@ CORNERS      := tt_1v80_27 ss_1v62_m40 ff_1v98_125
 CONFIG       := signoff/ditlok.toml
 LEAVES       := ditlok_pfd ditlok_cp ditlok_lf ditlok_vco ditlok_div8
 SCHEMATICS   := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
-NETLISTS     := $(LEAVES:%=build/xschem/%.spice)
+NETLISTS     := $(LEAVES:%=build/xschem/%.spice) build/xschem/ditlok_vco_stage.spice
 SEARCH_RTL   := rtl/ditlok_bandcal.sv rtl/ditlok_bandcal_cosim.sv
 COSIM        := build/cosim/ditlok_bandcal.so
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

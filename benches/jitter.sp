@@ -3,6 +3,8 @@
 * jitter.sp -- ring period jitter from one stage's noise
 * ---------------------------------------------------------------------------
 
+.include build/xschem/ditlok_vco_stage.spice
+
 .param vctrl   = 0.8
 .param enstart = 0
 
@@ -56,16 +58,18 @@ cwcnt  count 0 10f
 * ---- Stage under test -------------------------------------------------------
 * A copy of one ring stage on the oscillator's own PB and NB, its input held
 * at the trip point and its output loaded by the next stage and the ring
-* node's wire estimate. The ring inside xdut cannot serve, because at its
-* operating point every stage sits inside a closed loop.
+* node's wire. The ring inside xdut cannot serve, because at its operating
+* point every stage sits inside a closed loop. The copy is the stage's
+* schematic, because the extracted VCO is flat, and each node carries the
+* 7 fF that extraction gives a ring node (5.9 to 7.9 fF).
 
 vtrip  sin  0  dc 0.9 ac 1
 xstage sin  sout xdut.pb xdut.nb vddvco 0 ditlok_vco_stage
 xnext  sout snext xdut.pb xdut.nb vddvco 0 ditlok_vco_stage
 xlast  snext slast xdut.pb xdut.nb vddvco 0 ditlok_vco_stage
-cwout1 sout  0 2f
-cwout2 snext 0 2f
-cwout3 slast 0 2f
+cwout1 sout  0 7f
+cwout2 snext 0 7f
+cwout3 slast 0 7f
 
 * ---- Poly resistor noise check ----------------------------------------------
 * Two res_high_po in series against their expected 4kT(R/2). btemp only
