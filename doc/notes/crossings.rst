@@ -80,3 +80,29 @@ ss_1v62_m40_rl  62.68       7.0
 ff_1v98_125_rh  56.94       17.0
 ss_1v62_125_rl  65.61       9.3
 ==============  ==========  ===========
+
+3. Loop margins on the extracted core
+-------------------------------------
+
+After the core was drawn and the VCO's currents were set again, the pm
+bench ran on the extracted VCO and pump at the corners of CI and at
+ss_1v62_125, the crossing with the lowest Kvco (``signoff sim
+crossings/ditlok_crossings.toml pm --corner NAME``, 2026-12-24). Its figures
+are listed below.
+
+==============  ==========  ===========  ===========  ==========  ============
+Corner          PM (deg)    Window (mV)  Kvco         Ip R1 (V)   Band step
+                                         (MHz/V)                  (MHz)
+==============  ==========  ===========  ===========  ==========  ============
+tt_1v80_27      58.34       83.3         64.1 - 90.7  0.216       3.24
+ss_1v62_m40     57.21       58.6         56.3 - 83.3  0.235       3.17
+ff_1v98_125     57.15       107.3        65.6 - 84.9  0.199       2.87
+ss_1v62_125_rl  54.15       102.5        51.8 - 88.3  0.193       2.85
+ss_1v62_125     56.85       23.1         43.2 - 73.2  0.257       3.04
+==============  ==========  ===========  ===========  ==========  ============
+
+At ss_1v62_125 the window margin is 3.1 mV above its 20 mV row. There the
+resistor corner is high, so Ip R1 is at its largest, and the hot slow
+transistors give the lowest Kvco at the top codes. That crossing is not a
+corner of CI. It is the first place to look if the VCO or the filter
+changes again.
