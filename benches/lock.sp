@@ -52,22 +52,28 @@ xb0load   band0 0 0 vddb vddb band0load sky130_fd_sc_hd__buf_1
 
 * ---- Ip R1 probe --------------------------------------------------------------
 
-* Two spare pumps, one held up and one held down, drive copies of R1 whose far
-* ends follow VCTRL through a bench follower. Their mean drop over the last
-* reference cycles is Ip R1 at the lock voltage of this corner.
-vprobe vddp 0 {vdd}
-vhi    hi   0 {vdd}
+* Two spare pumps, one held up and one held down, drive copies of R1. A third
+* pump with both switches off has its output on VCTRL, so its dump buffer holds
+* the copies' far end (vfollow) at VCTRL. Its up and down currents cancel on
+* vfollow. It loads VCTRL with about 0.26 pF and the leakage of its off
+* switches (0.2 pA at typical, 6 pA at ff_1v98_125). The mean drop over the
+* last reference cycles is Ip R1 at the lock voltage of this corner.
+vprobe  vddp 0 {vdd}
+vhi     hi   0 {vdd}
 iprobeu vddp irefu {iref}
 iprobed vddp irefd {iref}
-xprobeu hi 0  0 hi irefu outu vtrku ibandu ibaseu vddp 0 ditlok_cp
-xprobed 0  hi hi 0  irefd outd vtrkd ibandd ibased vddp 0 ditlok_cp
+iprobef vddp ireff {iref}
+xprobeu hi 0  0  hi irefu outu       vtrku   ibandu ibaseu vddp 0 ditlok_cp
+xprobed 0  hi hi 0  irefd outd       vtrkd   ibandd ibased vddp 0 ditlok_cp
+xfollow 0  hi 0  hi ireff xpll.vctrl vfollow ibandf ibasef vddp 0 ditlok_cp
 vbandu ibandu 0 0.7
 vbaseu ibaseu 0 0.7
 vbandd ibandd 0 0.7
 vbased ibased 0 0.7
-efollow vfollow 0 xpll.vctrl 0 1
-xr1u outu vfollow 0 sky130_fd_pr__res_high_po_0p69 l={r1_l}
-xr1d vfollow outd 0 sky130_fd_pr__res_high_po_0p69 l={r1_l}
+vbandf ibandf 0 0.7
+vbasef ibasef 0 0.7
+xr1u outu    vfollow 0 sky130_fd_pr__res_high_po_0p69 l={r1_l}
+xr1d vfollow outd    0 sky130_fd_pr__res_high_po_0p69 l={r1_l}
 
 .save v(ref) v(en) v(clk64) v(band3) v(band2) v(band1) v(band0)
 +     v(xpll.refi) v(xpll.fb) v(xpll.vctrl) v(xpll.rstba) v(xpll.up) v(xpll.dn)
@@ -84,17 +90,20 @@ run
 
 * print keeps ten digits, which echo does not.
 set numdgt = 10
-let last = length(time) - 1
-let vth  = v(vddb)[last] / 2
-let tend = time[last]
-let twin = tend - 16 * 125n
-let stop = tend
+let period = 125n
+let last   = length(time) - 1
+let vth    = v(vddb)[last] / 2
+let tend   = time[last]
+let twin   = tend - 16 * period
+let stop   = tend
+let tjudge = stop - period / 2
 print stop > edges.txt
 meas tran enable when v(en)=$&vth rise=1
 print enable >> edges.txt
 meas tran release when v(xpll.rstba)=$&vth rise=1
 print release >> edges.txt
 
+let nref = 0
 let k = 1
 dowhile k < 200
   let tedge = -1
@@ -104,6 +113,9 @@ dowhile k < 200
   end
   let ref = tedge
   print ref >> edges.txt
+  if tedge le tjudge
+    let nref = k
+  end
   let k = k + 1
 end
 
@@ -131,25 +143,46 @@ dowhile k < 200
   let k = k + 1
 end
 
+* ---- Offsets and first pulse as differences --------------------------------------
+
+* An edge time near 16 us carries 10 ps, but a trig/targ difference keeps its
+* own six digits. Each offset runs from a reference edge to the first divider
+* edge after half a period before it, so the nearest one.
+let k = nref - 15
+dowhile k le nref
+  meas tran tedge when v(xpll.refi)=$&vth rise=$&k
+  let window_ref = tedge
+  print window_ref >> edges.txt
+  let trigfrom = tedge - 1n
+  let targfrom = tedge - period / 2
+  meas tran tdiff trig v(xpll.refi) val=$&vth td=$&trigfrom rise=1
++                 targ v(xpll.fb)   val=$&vth td=$&targfrom rise=1
+  let offset = tdiff
+  print offset >> edges.txt
+  let k = k + 1
+end
+
 let tedge = -1
 meas tran tedge when v(xpll.up)=$&vth rise=1 from=$&release
 if tedge > 0
   let up_rise = tedge
   print up_rise >> edges.txt
-  let tedge = -1
-  meas tran tedge when v(xpll.up)=$&vth fall=1 from=$&up_rise
-  let up_fall = tedge
-  print up_fall >> edges.txt
+  let trigfrom = tedge - 1n
+  meas tran tdiff trig v(xpll.up) val=$&vth td=$&trigfrom rise=1
++                 targ v(xpll.up) val=$&vth td=$&trigfrom fall=1
+  let up_width = tdiff
+  print up_width >> edges.txt
 end
 let tedge = -1
 meas tran tedge when v(xpll.dn)=$&vth rise=1 from=$&release
 if tedge > 0
   let dn_rise = tedge
   print dn_rise >> edges.txt
-  let tedge = -1
-  meas tran tedge when v(xpll.dn)=$&vth fall=1 from=$&dn_rise
-  let dn_fall = tedge
-  print dn_fall >> edges.txt
+  let trigfrom = tedge - 1n
+  meas tran tdiff trig v(xpll.dn) val=$&vth td=$&trigfrom rise=1
++                 targ v(xpll.dn) val=$&vth td=$&trigfrom fall=1
+  let dn_width = tdiff
+  print dn_width >> edges.txt
 end
 
 * ---- Control voltage over the last 16 reference cycles -----------------------
@@ -168,11 +201,13 @@ let code = (v(band3)[last] gt vth) * 8 + (v(band2)[last] gt vth) * 4
 let code = code + (v(band1)[last] gt vth) * 2 + (v(band0)[last] gt vth)
 echo "band = $&code"
 
+* The record starts four cycles early, and lock.tcl cuts its own window.
+let trecord = tend - 20 * period
 let lo = 0
 let hi = last
 dowhile hi - lo > 1
   let mid = floor((lo + hi) / 2)
-  if time[mid] < twin
+  if time[mid] < trecord
     let lo = mid
   else
     let hi = mid

@@ -152,31 +152,49 @@ proc ::ditlok::meas::lock_time {edges} {
     return [expr {$last_unlocked - $enable}]
 }
 
-# Mean absolute reference-to-divider offset over the last judged cycles.
+# Mean absolute reference-to-divider offset over the last judged cycles. The
+# deck measures each offset as one difference ("offset" records) at the
+# reference edges that it lists as "window_ref", which must be exactly those
+# cycles.
 proc ::ditlok::meas::static_offset {edges} {
     variable window_cycles
     lassign [judged_refs $edges] judged period
     if {[llength $judged] < $window_cycles} {
         error "ditlok_meas: fewer than $window_cycles judged reference edges"
     }
-    set divs [series $edges div]
-    set sum 0.0
-    foreach t [lrange $judged end-[expr {$window_cycles - 1}] end] {
-        set gap [nearest $divs $t]
-        if {$gap eq "" || $gap > $period / 2.0} {
-            error "ditlok_meas: reference edge at $t has no divider edge within half a period"
+    set window  [lrange $judged end-[expr {$window_cycles - 1}] end]
+    set listed  [series $edges window_ref]
+    set offsets [series $edges offset]
+    if {[llength $listed] != $window_cycles || [llength $offsets] != $window_cycles} {
+        error "ditlok_meas: [llength $offsets] offsets at [llength $listed] reference edges, not $window_cycles"
+    }
+    foreach t $window listed_t $listed {
+        if {abs($t - $listed_t) > 1e-12} {
+            error "ditlok_meas: the offsets are not taken at the last $window_cycles judged reference edges"
         }
-        set sum [expr {$sum + $gap}]
+    }
+    set sum 0.0
+    foreach offset $offsets {
+        if {abs($offset) > $period / 2.0} {
+            error "ditlok_meas: offset $offset is more than half a period"
+        }
+        set sum [expr {$sum + abs($offset)}]
     }
     return [expr {$sum / $window_cycles}]
+}
+
+# Start of the last window of whole reference periods before the stop.
+proc ::ditlok::meas::window_start {edges} {
+    variable window_cycles
+    set period [median_spacing [series $edges ref]]
+    return [expr {[single $edges stop] - $window_cycles * $period}]
 }
 
 # Mean output frequency from the clock edges of the last window.
 proc ::ditlok::meas::mean_frequency {edges} {
     variable window_cycles
-    lassign [judged_refs $edges] judged period
     set stop  [single $edges stop]
-    set start [expr {$stop - $window_cycles * $period}]
+    set start [window_start $edges]
     set clocks {}
     foreach t [series $edges clk] {
         if {$t >= $start && $t <= $stop} {lappend clocks $t}
@@ -188,33 +206,102 @@ proc ::ditlok::meas::mean_frequency {edges} {
     return [expr {([llength $clocks] - 1) / $span}]
 }
 
-# Width of the first UP or DN pulse after release, whichever rises first.
+# Width of the first UP or DN pulse after release, whichever rises first. The
+# deck measures each width as one difference ("up_width", "dn_width").
 proc ::ditlok::meas::first_pulse {edges} {
     set release [single $edges release]
     set first ""
     foreach name {up dn} {
         set rises [series $edges ${name}_rise]
-        set falls [series $edges ${name}_fall]
         if {[llength $rises] == 0} continue
         set rise [lindex $rises 0]
         if {$rise < $release} {
             error "ditlok_meas: $name rises before release"
         }
-        set fall ""
-        foreach t $falls {
-            if {$t > $rise} {set fall $t; break}
+        set widths [series $edges ${name}_width]
+        if {[llength $widths] != 1} {
+            error "ditlok_meas: $name pulse at $rise has [llength $widths] width records, not one"
         }
-        if {$fall eq ""} {
-            error "ditlok_meas: $name pulse at $rise never ends"
+        set width [lindex $widths 0]
+        if {$width <= 0} {
+            error "ditlok_meas: $name pulse at $rise has width $width"
         }
         if {$first eq "" || $rise < [lindex $first 0]} {
-            set first [list $rise [expr {$fall - $rise}]]
+            set first [list $rise $width]
         }
     }
     if {$first eq ""} {
         error "ditlok_meas: no UP or DN pulse after release"
     }
     return [lindex $first 1]
+}
+
+# ---- Reference gap ----------------------------------------------------------------
+
+proc ::ditlok::meas::nearest_index {times t} {
+    set index ""
+    set best ""
+    set position 0
+    foreach x $times {
+        set gap [expr {abs($x - $t)}]
+        if {$best eq "" || $gap < $best} {
+            set best $gap
+            set index $position
+        }
+        incr position
+    }
+    return $index
+}
+
+# Divider phase against the reference, in seconds and unwrapped, at every
+# judged reference edge from the end of the gap ("enable") on. It is the
+# offset to the nearest divider edge plus one period for every divider edge
+# missing since the last reference edge before the gap ("gap_start"), where
+# the loop must be locked. Positive means that the divider lags.
+proc ::ditlok::meas::phase_walk {edges} {
+    variable lock_tolerance
+    set gap_start [single $edges gap_start]
+    set gap_end   [single $edges enable]
+    set stop      [single $edges stop]
+    set refs      [series $edges ref]
+    set divs      [series $edges div]
+    set period    [median_spacing $refs]
+
+    set anchor ""
+    foreach t $refs {
+        if {$t < $gap_start} {set anchor $t}
+    }
+    if {$anchor eq ""} {
+        error "ditlok_meas: no reference edge before the gap"
+    }
+    set first [nearest_index $divs $anchor]
+    if {$first eq "" || abs([lindex $divs $first] - $anchor) > $lock_tolerance} {
+        error "ditlok_meas: the loop is not locked at the last reference edge before the gap"
+    }
+
+    set walk {}
+    foreach t $refs {
+        if {$t < $gap_end || $t > $stop - $period / 2.0} continue
+        set index [nearest_index $divs $t]
+        set missing [expr {$first + round(($t - $anchor) / $period) - $index}]
+        lappend walk [expr {[lindex $divs $index] - $t + $missing * $period}]
+    }
+    if {[llength $walk] == 0} {
+        error "ditlok_meas: no reference edge after the gap"
+    }
+    return $walk
+}
+
+# The value of largest magnitude, with its sign.
+proc ::ditlok::meas::largest_magnitude {values} {
+    if {[llength $values] == 0} {
+        error "ditlok_meas: no values"
+    }
+    set largest [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($largest)} {set largest $value}
+    }
+    return $largest
 }
 
 # ---- Control voltage ------------------------------------------------------------
@@ -231,6 +318,41 @@ proc ::ditlok::meas::check_samples {samples} {
         }
         set previous $t
     }
+}
+
+# Level at one time, interpolated between the samples around it.
+proc ::ditlok::meas::level_at {samples t} {
+    foreach a [lrange $samples 0 end-1] b [lrange $samples 1 end] {
+        lassign $a ta va
+        lassign $b tb vb
+        if {$ta <= $t && $t <= $tb} {
+            if {$tb == $ta} {return $vb}
+            return [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
+        }
+    }
+    error "ditlok_meas: no control-voltage sample at $t"
+}
+
+# Samples of the last window of reference periods before the stop, with
+# levels interpolated at both ends. The record may start earlier. Its last
+# sample may fall up to 1 ps short of the stop, because the stop is printed
+# to ten digits.
+proc ::ditlok::meas::window_samples {edges samples} {
+    check_samples $samples
+    set start [window_start $edges]
+    set stop  [single $edges stop]
+    set last  [lindex $samples end 0]
+    if {[lindex $samples 0 0] > $start || $last < $stop - 1e-12} {
+        error "ditlok_meas: control-voltage samples do not cover the last window"
+    }
+    set stop [expr {min($stop, $last)}]
+    set cut [list [list $start [level_at $samples $start]]]
+    foreach sample $samples {
+        set t [lindex $sample 0]
+        if {$t > $start && $t < $stop} {lappend cut $sample}
+    }
+    lappend cut [list $stop [level_at $samples $stop]]
+    return $cut
 }
 
 proc ::ditlok::meas::ripple {samples} {
@@ -318,11 +440,24 @@ proc ::ditlok::meas::band_table {lines} {
     return $table
 }
 
-proc ::ditlok::meas::band_ends {table code} {
+# A band's records in order of control voltage, as a flat list of voltage and
+# frequency. The frequency must rise with the voltage, so two voltages that
+# are swapped in the record fail here.
+proc ::ditlok::meas::band_points {table code} {
     if {![dict exists $table $code]} {
         error "ditlok_meas: band $code has no record"
     }
     set points [lsort -real -index 0 -stride 2 [dict get $table $code]]
+    foreach {v0 f0} [lrange $points 0 end-2] {v1 f1} [lrange $points 2 end] {
+        if {$f1 <= $f0} {
+            error "ditlok_meas: band $code does not rise from $v0 V to $v1 V"
+        }
+    }
+    return $points
+}
+
+proc ::ditlok::meas::band_ends {table code} {
+    set points [band_points $table $code]
     if {[llength $points] < 4} {
         error "ditlok_meas: band $code needs records at two control voltages"
     }
@@ -361,7 +496,7 @@ proc ::ditlok::meas::overlap_counts {table {count_hz 2e6}} {
 proc ::ditlok::meas::band_gains {table} {
     set gains {}
     foreach code [lsort -integer [dict keys $table]] {
-        set points [lsort -real -index 0 -stride 2 [dict get $table $code]]
+        set points [band_points $table $code]
         foreach {v0 f0} [lrange $points 0 end-2] {v1 f1} [lrange $points 2 end] {
             lappend gains [expr {($f1 - $f0) / ($v1 - $v0)}]
         }
@@ -393,10 +528,23 @@ proc ::ditlok::meas::band_step {table vctrl} {
 # the corner of any bench bias resistor and well below the filter's pole.
 # Rows are "freq re im" in ohms.
 proc ::ditlok::meas::filter_values {rows {fit_hz 1e4}} {
-    set rows [lsort -real -index 0 $rows]
     if {[llength $rows] < 10} {
         error "ditlok_meas: too few filter impedance points"
     }
+    set row_number 0
+    foreach row $rows {
+        incr row_number
+        if {[llength $row] != 3} {
+            error "ditlok_meas: filter impedance row $row_number is not 'freq re im': $row"
+        }
+        foreach field $row {
+            number $field "filter impedance row $row_number"
+        }
+        if {[lindex $row 0] <= 0} {
+            error "ditlok_meas: filter impedance row $row_number has no positive frequency"
+        }
+    }
+    set rows [lsort -real -index 0 $rows]
     lassign [lindex $rows 0]   f_low  re_low  im_low
     lassign [lindex $rows end] f_high re_high im_high
     if {$im_low >= 0 || $im_high >= 0} {

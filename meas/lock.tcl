@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] ditlok_meas.tcl]
 ::ditlok::meas::run_script lock.tcl $argv {
     namespace import ::ditlok::meas::*
     set edges   [read_edges [file join $folder edges.txt]]
-    set samples [read_table [file join $folder vctrl.dat] 2]
+    set samples [window_samples $edges [read_table [file join $folder vctrl.dat] 2]]
     set log     [read_lines [file join $folder run.log]]
 
     set lock      [mean_level $samples]

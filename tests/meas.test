@@ -47,6 +47,49 @@ proc write_file {path text} {
     close $handle
 }
 
+# Offset records as the deck writes them, at the last count judged reference
+# edges (at least half of the 125 ns period before the stop), moved earlier
+# by shift edges.
+proc add_offsets {edges offset_of {count 16} {shift 0}} {
+    set stop [lindex [dict get $edges stop] 0]
+    set enable [lindex [dict get $edges enable] 0]
+    set judged {}
+    foreach t [dict get $edges ref] {
+        if {$t >= $enable && $t <= $stop - 62.5e-9} {lappend judged $t}
+    }
+    set last [expr {[llength $judged] - 1 - $shift}]
+    foreach t [lrange $judged [expr {$last - $count + 1}] $last] {
+        dict lappend edges window_ref $t
+        dict lappend edges offset [{*}$offset_of $t]
+    }
+    return $edges
+}
+
+proc add_clocks {edges from frequency} {
+    set stop [lindex [dict get $edges stop] 0]
+    for {set t $from} {$t < $stop} {set t [expr {$t + 1.0 / $frequency}]} {
+        dict lappend edges clk $t
+    }
+    return $edges
+}
+
+proc edge_text {edges} {
+    set text ""
+    dict for {kind times} $edges {
+        foreach t $times {append text "$kind = $t\n"}
+    }
+    return $text
+}
+
+proc figures_of {output} {
+    set figures [dict create]
+    foreach line [split $output \n] {
+        lassign [split $line =] name value
+        dict set figures [string trim $name] [string trim $value]
+    }
+    return $figures
+}
+
 # ---- Lock time -----------------------------------------------------------------
 
 test lock-1 {lock time is the last unlocked reference edge after enable} -body {
@@ -64,13 +107,15 @@ test lock-3 {calibration, with no divider edges, counts as unlocked} -body {
     expr {[lock_time $edges] * 1e6 > 2.7}
 } -result 1
 
-test lock-4 {a divider edge that lags past the end of the record is not judged} -body {
+test lock-4 {a reference edge less than half a period before the stop is not judged} -body {
     # The last reference edge lies 20 ns before the stop and its divider edge
-    # would come 0.5 ns after the stop.
+    # would come after it, so the record holds none for it. Judged, it would
+    # be unlocked at 15.905 us.
     set edges [synthetic_edges 0.23e-6 3.0e-6 16.2e-6 {apply {t {return 0.5e-9}}}]
     dict set edges stop [list [expr {[lindex [dict get $edges ref] end] + 20e-9}]]
-    expr {[lock_time $edges] * 1e6 < 3.3}
-} -result 1
+    dict set edges div [lrange [dict get $edges div] 0 end-1]
+    format %.3f [expr {[lock_time $edges] * 1e6}]
+} -result 2.780
 
 test lock-5 {an edge only just out of tolerance is unlocked} -body {
     set edges [synthetic_edges 0.23e-6 3.0e-6 16.23e-6 {apply {t {
@@ -90,18 +135,35 @@ test lock-7 {a record without an enable time fails} -body {
 
 # ---- Offset, frequency, first pulse ----------------------------------------------
 
-test offset-1 {static offset is the mean absolute gap over the last 16 cycles} -body {
-    set edges [synthetic_edges 0.23e-6 3.0e-6 16.23e-6 {apply {t {
-        return [expr {$t > 14e-6 ? -0.25e-9 : 0.75e-9}]
-    }}}]
-    format %.3f [expr {[static_offset $edges] * 1e9}]
-} -result 0.250
+proc alternating {t} {
+    if {round(($t - 10e-9) / 125e-9) % 2} {return -0.3e-9}
+    return 0.1e-9
+}
 
-test offset-2 {a missing divider edge in the window fails} -body {
+test offset-1 {static offset is the mean absolute offset over the last 16 cycles} -body {
     set edges [synthetic_edges 0.23e-6 3.0e-6 16.23e-6 {apply {t {return 0.1e-9}}}]
-    dict set edges div [lrange [dict get $edges div] 0 end-5]
-    static_offset $edges
-} -returnCodes error -match glob -result {*no divider edge*}
+    format %.3f [expr {[static_offset [add_offsets $edges alternating]] * 1e9}]
+} -result 0.200
+
+test offset-2 {15 offset records fail} -body {
+    set edges [synthetic_edges 0.23e-6 3.0e-6 16.23e-6 {apply {t {return 0.1e-9}}}]
+    static_offset [add_offsets $edges alternating 15]
+} -returnCodes error -match glob -result {*15 offsets at 15 reference edges, not 16*}
+
+test offset-3 {17 offset records fail} -body {
+    set edges [synthetic_edges 0.23e-6 3.0e-6 16.23e-6 {apply {t {return 0.1e-9}}}]
+    static_offset [add_offsets $edges alternating 17]
+} -returnCodes error -match glob -result {*17 offsets at 17 reference edges, not 16*}
+
+test offset-4 {offsets taken one period early fail} -body {
+    set edges [synthetic_edges 0.23e-6 3.0e-6 16.23e-6 {apply {t {return 0.1e-9}}}]
+    static_offset [add_offsets $edges alternating 16 1]
+} -returnCodes error -match glob -result {*not taken at the last 16 judged*}
+
+test offset-5 {an offset of more than half a period fails} -body {
+    set edges [synthetic_edges 0.23e-6 3.0e-6 16.23e-6 {apply {t {return 0.1e-9}}}]
+    static_offset [add_offsets $edges {apply {t {return 70e-9}}}]
+} -returnCodes error -match glob -result {*more than half a period*}
 
 test frequency-1 {mean frequency from clock edges of the last window} -body {
     set edges [synthetic_edges 0.23e-6 3.0e-6 16.23e-6 {apply {t {return 0.1e-9}}}]
@@ -117,25 +179,128 @@ test frequency-2 {too few clock edges fails} -body {
     mean_frequency $edges
 } -returnCodes error -match glob -result {*only 2 clock edges*}
 
+test frequency-3 {the frequency window is the last 16 reference periods} -body {
+    # 16 periods: 64.926 MHz. 15 periods give 64.000, 17 give 64.948, and
+    # 16 periods starting one period early give 65.008.
+    set edges [synthetic_edges 0.23e-6 3.0e-6 16.23e-6 {apply {t {return 0.1e-9}}}]
+    set start 14.23e-6
+    for {set k 0} {$k < 8} {incr k} {
+        dict lappend edges clk [expr {$start - 120e-9 + 15e-9 * $k}]
+    }
+    for {set i 0} {$i < 10} {incr i} {
+        dict lappend edges clk [expr {$start + 2.5e-9 + 12.5e-9 * $i}]
+    }
+    for {set j 0} {$j < 120} {incr j} {
+        dict lappend edges clk [expr {$start + 130e-9 + 15.625e-9 * $j}]
+    }
+    format %.3f [expr {[mean_frequency $edges] / 1e6}]
+} -result 64.926
+
 test pulse-1 {the UP pulse is taken when it rises first} -body {
-    set edges [dict create release 3.0e-6 up_rise 3.1e-6 up_fall 3.112e-6 \
-                   dn_rise 3.105e-6 dn_fall 3.1055e-6]
+    set edges [dict create release 3.0e-6 up_rise 3.1e-6 up_width 12e-9 \
+                   dn_rise 3.105e-6 dn_width 0.5e-9]
     format %.1f [expr {[first_pulse $edges] * 1e9}]
 } -result 12.0
 
 test pulse-2 {the DN pulse is taken when it rises first} -body {
-    set edges [dict create release 3.0e-6 dn_rise 3.1e-6 dn_fall 3.112e-6 \
-                   up_rise 3.105e-6 up_fall 3.1055e-6]
+    set edges [dict create release 3.0e-6 dn_rise 3.1e-6 dn_width 12e-9 \
+                   up_rise 3.105e-6 up_width 0.5e-9]
     format %.1f [expr {[first_pulse $edges] * 1e9}]
 } -result 12.0
 
-test pulse-3 {a pulse that never ends fails} -body {
+test pulse-3 {a pulse without its width fails} -body {
     first_pulse [dict create release 3.0e-6 up_rise 3.1e-6]
-} -returnCodes error -match glob -result {*never ends*}
+} -returnCodes error -match glob -result {*0 width records, not one*}
 
 test pulse-4 {no pulse after release fails} -body {
     first_pulse [dict create release 3.0e-6]
 } -returnCodes error -match glob -result {*no UP or DN pulse*}
+
+test pulse-5 {a width that is not positive fails} -body {
+    first_pulse [dict create release 3.0e-6 up_rise 3.1e-6 up_width -2e-9]
+} -returnCodes error -match glob -result {*has width -2e-9*}
+
+# ---- Reference gap ------------------------------------------------------------------
+
+# Lock as in synthetic_edges, then no reference edge from 8.23 us for gap
+# seconds. Divider edges follow every nominal reference edge, gap or not; with
+# dropped set, the first divider edge after 9 us is lost.
+proc gap_edges {gap offset_of {dropped 0}} {
+    set gap_end [expr {8.23e-6 + $gap}]
+    set stop [expr {$gap_end + 16e-6}]
+    set edges [dict create enable_first 0.23e-6 release 3.0e-6 gap_start 8.23e-6 \
+                   enable $gap_end stop $stop]
+    for {set k 0} {10e-9 + 125e-9 * $k < $stop} {incr k} {
+        set t [expr {10e-9 + 125e-9 * $k}]
+        if {$t < 8.23e-6 || $t > $gap_end} {dict lappend edges ref $t}
+        if {$t > 3.1e-6} {
+            set div [expr {$t + [{*}$offset_of $t]}]
+            if {$div > $stop} continue
+            if {$dropped && $t > 9e-6} {
+                set dropped 0
+                continue
+            }
+            dict lappend edges div $div
+        }
+    }
+    return $edges
+}
+
+# 40 ns behind at the first edge after a 2 us gap, falling to 0.3 ns at
+# 12.01 us, where 11.885 us is the last edge above 1 ns.
+proc recovering {t} {
+    if {$t < 8.23e-6} {return 0.3e-9}
+    if {$t < 10.25e-6} {return 5e-9}
+    if {$t < 12.01e-6} {return [expr {0.3e-9 + 39.7e-9 * (12.01e-6 - $t) / 1.75e-6}]}
+    return 0.3e-9
+}
+
+# Offsets at the first edges after a 2 us gap, in cycles from 10.26 us.
+proc ringing {first second third} {
+    return [list apply {{first second third t} {
+        if {$t < 8.23e-6} {return 0.3e-9}
+        set n [expr {round(($t - 10.26e-6) / 125e-9)}]
+        switch -- $n {
+            0 {return $first}
+            1 {return $second}
+            2 {return $third}
+        }
+        return 0.3e-9
+    }} $first $second $third]
+}
+
+test gap-1 {phase after the gap and the time to lock again} -body {
+    set edges [gap_edges 2e-6 recovering]
+    set walk [phase_walk $edges]
+    list [format %.3f [expr {[lindex $walk 0] * 1e9}]] \
+         [format %.3f [expr {[largest_magnitude $walk] * 1e9}]] \
+         [format %.4f [expr {[lock_time $edges] * 1e6}]]
+} -result {40.000 40.000 1.6550}
+
+test gap-2 {the worst phase keeps its sign, negative later} -body {
+    set walk [phase_walk [gap_edges 2e-6 [ringing 20e-9 -10e-9 -35e-9]]]
+    format %.3f [expr {[largest_magnitude $walk] * 1e9}]
+} -result -35.000
+
+test gap-3 {the worst phase keeps its sign, positive later} -body {
+    set walk [phase_walk [gap_edges 2e-6 [ringing -20e-9 35e-9 10e-9]]]
+    format %.3f [expr {[largest_magnitude $walk] * 1e9}]
+} -result 35.000
+
+test gap-4 {a divider cycle lost in the gap shows as a whole period} -body {
+    set walk [phase_walk [gap_edges 2e-6 recovering 1]]
+    list [format %.3f [expr {[lindex $walk 0] * 1e9}]] \
+         [expr {round([lindex $walk end] / 125e-9)}]
+} -result {165.000 1}
+
+test gap-5 {a loop unlocked before the gap fails} -body {
+    phase_walk [gap_edges 2e-6 {apply {t {return 3e-9}}}]
+} -returnCodes error -match glob -result {*not locked at the last reference edge before the gap*}
+
+test gap-6 {largest magnitude in both orders} -body {
+    list [largest_magnitude {3 -5}] [largest_magnitude {-5 3}] \
+         [largest_magnitude {-3 5}] [largest_magnitude {5 -3}]
+} -result {-5 -5 5 5}
 
 # ---- Control voltage ---------------------------------------------------------------
 
@@ -155,6 +320,44 @@ test ripple-2 {mean level weights uneven steps by time} -body {
 test ripple-3 {samples out of time order fail} -body {
     ripple {{0 1.0} {2e-9 1.0} {1e-9 0.0}}
 } -returnCodes error -match glob -result {*out of time order*}
+
+# Samples every 1 ns over the last 20 periods of a record that stops at
+# 16.23 us. The level is 0.80 V, except 0.90 V in the 17th period before the
+# stop, 0.84 V in the 16th and 0.78 V in the last.
+proc window_levels {} {
+    set samples {}
+    for {set i -500} {$i <= 2000} {incr i} {
+        set level 0.80
+        if {$i >= -100 && $i <= -25}  {set level 0.90}
+        if {$i >= 25 && $i <= 100}    {set level 0.84}
+        if {$i >= 1900 && $i <= 1975} {set level 0.78}
+        lappend samples [list [expr {14.23e-6 + $i * 1e-9}] $level]
+    }
+    return $samples
+}
+
+test ripple-4 {ripple is taken over the last 16 reference periods} -body {
+    # 15 periods give 20 mV, 17 give 120 mV and a window one period early
+    # gives 100 mV.
+    set edges [synthetic_edges 0.23e-6 3.0e-6 16.23e-6 {apply {t {return 0.1e-9}}}]
+    format %.1f [expr {[ripple [window_samples $edges [window_levels]]] * 1e3}]
+} -result 60.0
+
+test ripple-5 {mean level is taken over the last 16 reference periods} -body {
+    # 76 ns at +40 mV and 76 ns at -20 mV in 2000 ns
+    set edges [synthetic_edges 0.23e-6 3.0e-6 16.23e-6 {apply {t {return 0.1e-9}}}]
+    format %.5f [mean_level [window_samples $edges [window_levels]]]
+} -result 0.80076
+
+test ripple-6 {samples that start inside the window fail} -body {
+    set edges [synthetic_edges 0.23e-6 3.0e-6 16.23e-6 {apply {t {return 0.1e-9}}}]
+    window_samples $edges [lrange [window_levels] 600 end]
+} -returnCodes error -match glob -result {*do not cover the last window*}
+
+test ripple-7 {samples that end before the stop fail} -body {
+    set edges [synthetic_edges 0.23e-6 3.0e-6 16.23e-6 {apply {t {return 0.1e-9}}}]
+    window_samples $edges [lrange [window_levels] 0 end-1]
+} -returnCodes error -match glob -result {*do not cover the last window*}
 
 # ---- Pump mismatch ---------------------------------------------------------------
 
@@ -239,6 +442,35 @@ test bands-8 {a band without a record at the voltage fails} -body {
     band_step [band_table {{band 0 0.65 3e7} {band 1 0.8 3.4e7}}] 0.8
 } -returnCodes error -match glob -result {*band 0 has no record at 0.8 V*}
 
+test bands-9 {band ends from records in any voltage order} -body {
+    set table [band_table [read_lines [file join $cases bands_scrambled.log]]]
+    list [band_ends $table 0] [band_ends $table 1] [band_ends $table 2]
+} -result {{42000000.0 63000000.0} {54000000.0 75000000.0} {61000000.0 89000000.0}}
+
+test bands-10 {gains of each band in voltage order} -body {
+    set gains {}
+    foreach gain [band_gains [band_table [read_lines [file join $cases bands_scrambled.log]]]] {
+        lappend gains [format %.2f [expr {$gain / 1e6}]]
+    }
+    set gains
+} -result {53.33 86.67 66.67 73.33 106.67 80.00}
+
+test bands-11 {the bands script reads the calibration voltage, not its neighbours} -setup {
+    set folder [makeDirectory bandsrun]
+    file copy -force [file join $cases bands_scrambled.log] [file join $folder run.log]
+} -body {
+    exec tclsh [file join $root meas bands.tcl] $folder
+} -cleanup {
+    removeDirectory bandsrun
+} -result {overlap_min_counts = 4.50
+band00_mhz = 50.000
+band01_mhz = 64.000
+band02_mhz = 77.000}
+
+test bands-12 {a band with two voltages swapped fails} -body {
+    overlap_counts [band_table [read_lines [file join $cases bands_swapped.log]]]
+} -returnCodes error -match glob -result {*band 1 does not rise from 0.8 V to 0.95 V*}
+
 test mismatch-6 {pump current is the mean of up and down at one voltage} -body {
     near [pump_current [pump_rows 5.2e-6 5.1e-6] 0.8] 5.025e-6 1e-12
 } -result 1
@@ -312,6 +544,26 @@ test loop-6 {window margin takes one count when the band step is smaller} -body 
     format %.4f [window_margin 0.18 1e6 50e6]
 } -result 0.1300
 
+proc impedance_rows {name} {
+    set rows {}
+    foreach line [read_lines [file join $::cases $name]] {
+        lappend rows $line
+    }
+    return $rows
+}
+
+test loop-7 {no filter impedance fails} -body {
+    filter_values {}
+} -returnCodes error -match glob -result {*too few filter impedance points*}
+
+test loop-8 {a filter impedance row with a missing column fails} -body {
+    filter_values [impedance_rows lfz_missing_column.dat]
+} -returnCodes error -match glob -result {*row 6 is not 'freq re im'*}
+
+test loop-9 {a garbled filter impedance value fails} -body {
+    filter_values [impedance_rows lfz_garbled.dat]
+} -returnCodes error -match glob -result {*'3.6e+04x' is not a number (filter impedance row 6)*}
+
 # ---- Files ------------------------------------------------------------------------
 
 test files-1 {a missing record file fails} -body {
@@ -335,34 +587,97 @@ test files-4 {the lock script fails with a message on a missing folder} -body {
 test files-5 {the lock script prints every figure of a good record} -setup {
     set folder [makeDirectory lockrun]
     set edges [synthetic_edges 0.23e-6 3.0e-6 16.23e-6 decaying]
-    for {set t 14.0e-6} {$t < 16.23e-6} {set t [expr {$t + 1.0 / 64e6}]} {
-        dict lappend edges clk $t
-    }
+    set edges [add_offsets [add_clocks $edges 13.5e-6 64e6] alternating]
     dict set edges up_rise 3.13e-6
-    dict set edges up_fall 3.145e-6
+    dict set edges up_width 15e-9
+    write_file [file join $folder edges.txt] [edge_text $edges]
     set text ""
-    dict for {kind times} $edges {
-        foreach t $times {append text "$kind = $t\n"}
-    }
-    write_file [file join $folder edges.txt] $text
-    set text ""
-    for {set i 0} {$i <= 200} {incr i} {
-        append text "[expr {14.23e-6 + $i * 1e-8}] [expr {0.8 + ($i % 2) * 0.004}]\n"
+    for {set i 0} {$i <= 250} {incr i} {
+        append text "[expr {13.73e-6 + $i * 1e-8}] [expr {0.8 + ($i % 2) * 0.004}]\n"
     }
     write_file [file join $folder vctrl.dat] $text
     write_file [file join $folder run.log] "ipr1_up_v = 0.180\nipr1_dn_v = 0.170\n"
 } -body {
-    set output [exec tclsh [file join $root meas lock.tcl] $folder]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        lassign [split $line =] name value
-        dict set figures [string trim $name] [string trim $value]
+    set figures [figures_of [exec tclsh [file join $root meas lock.tcl] $folder]]
+    dict with figures {
+        list $t_lock_us $ripple_mv $vctrl_low_v $vctrl_high_v $first_pulse_ns $fout_mhz $offset_ns
     }
-    list [dict get $figures t_lock_us] [dict get $figures ripple_mv] \
-        [dict get $figures vctrl_low_v] [dict get $figures vctrl_high_v] \
-        [dict get $figures first_pulse_ns] [dict get $figures fout_mhz]
 } -cleanup {
     removeDirectory lockrun
-} -result {8.6550 4.000 0.6320 0.9820 15.000 64.00000}
+} -result {8.6550 4.000 0.6320 0.9820 15.000 64.00000 0.2000}
+
+proc write_vctrl {folder from count} {
+    set text ""
+    for {set i 0} {$i <= $count} {incr i} {
+        append text "[expr {$from + $i * 1e-8}] [expr {0.8 + ($i % 2) * 0.004}]\n"
+    }
+    write_file [file join $folder vctrl.dat] $text
+}
+
+test files-6 {the relock script judges both locks} -setup {
+    set folder [makeDirectory relockrun]
+    set edges [dict create enable_first 0.23e-6 release_first 3.0e-6 disable 8.23e-6 \
+                   enable 9.23e-6 release 12.0e-6 stop 25.23e-6]
+    for {set k 0} {10e-9 + 125e-9 * $k < 25.23e-6} {incr k} {
+        set t [expr {10e-9 + 125e-9 * $k}]
+        dict lappend edges ref $t
+        set offset 0.3e-9
+        if {abs($t - 5.01e-6) < 1e-9}  {set offset 1.5e-9}
+        if {abs($t - 14.26e-6) < 1e-9} {set offset -1.2e-9}
+        if {($t > 3.1e-6 && $t < 8.2e-6) || $t > 12.1e-6} {
+            dict lappend edges div [expr {$t + $offset}]
+        }
+    }
+    set edges [add_offsets [add_clocks $edges 22.5e-6 64.016e6] alternating]
+    dict set edges dn_rise 12.13e-6
+    dict set edges dn_width 7e-9
+    write_file [file join $folder edges.txt] [edge_text $edges]
+    write_vctrl $folder 22.73e-6 250
+} -body {
+    set figures [figures_of [exec tclsh [file join $root meas relock.tcl] $folder]]
+    dict with figures {
+        list $t_lock_first_us $t_lock_us $fout_mhz $offset_ns $first_pulse_ns $ripple_mv $vctrl_lock_v
+    }
+} -cleanup {
+    removeDirectory relockrun
+} -result {4.7800 5.0300 64.01600 0.2000 7.000 4.000 0.8020}
+
+test files-7 {the gap script prints the excursion, the phase and the relock} -setup {
+    set folder [makeDirectory gaprun]
+    set edges [gap_edges 2e-6 recovering]
+    set edges [add_offsets [add_clocks $edges 23.5e-6 64e6] alternating]
+    write_file [file join $folder edges.txt] [edge_text $edges]
+    write_file [file join $folder run.log] \
+        "vctrl_before_v = 0.80\nvctrl_gap_min_v = 0.55\nvctrl_gap_max_v = 0.83\n"
+} -body {
+    exec tclsh [file join $root meas relock_gap.tcl] $folder
+} -cleanup {
+    removeDirectory gaprun
+} -result {gap_us = 2.000
+vctrl_excursion_mv = -250.0
+phase_first_ns = 40.000
+phase_worst_ns = 40.000
+slipped_cycles = 0
+t_relock_us = 1.6550
+relocked = 1
+fout_mhz = 64.00000
+offset_ns = 0.2000}
+
+test files-8 {the gap script prints no lock figures when the loop stays unlocked} -setup {
+    set folder [makeDirectory gaprun]
+    set edges [gap_edges 2e-6 {apply {t {
+        if {$t < 8.23e-6} {return 0.3e-9}
+        return 5e-9
+    }}}]
+    write_file [file join $folder edges.txt] [edge_text $edges]
+    write_file [file join $folder run.log] \
+        "vctrl_before_v = 0.80\nvctrl_gap_min_v = 0.78\nvctrl_gap_max_v = 0.95\n"
+} -body {
+    set figures [figures_of [exec tclsh [file join $root meas relock_gap.tcl] $folder]]
+    list [dict get $figures vctrl_excursion_mv] [dict get $figures relocked] \
+        [dict exists $figures fout_mhz]
+} -cleanup {
+    removeDirectory gaprun
+} -result {150.0 0 0}
 
 cleanupTests
