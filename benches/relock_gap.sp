@@ -1,0 +1,203 @@
+* Ditlok reference gap bench
+* ---------------------------------------------------------------------------
+* relock_gap.sp -- lock, stop the reference, restart it
+* ---------------------------------------------------------------------------
+
+.include spice/ditlok.spice
+
+.param tenable = 230n
+.param tgapon  = 8.23u
+.param tgap    = 2u
+.param trun    = 16u
+.param tstop   = {tgapon + tgap + trun}
+.param iref    = 5u
+.param vcal    = 0.8
+
+* ---- Supplies ----------------------------------------------------------------
+
+vpll  vpllsrc 0   {vdd}
+rpll  vpllsrc vdd 0.5
+cpll  vdd     0   200p
+vbench vddb   0   {vdd}
+
+* ---- Stimulus -----------------------------------------------------------------
+
+* The gate opens and closes 95 ns after a reference edge, while the source is
+* low, so no edge is cut short. tgap must be a whole number of periods.
+vrefsrc  refsrc  0 pulse(0 {vdd} 10n 200p 200p 62.3n 125n)
+vrefon   refon   0 pwl(0 {vdd} {tgapon} {vdd} {tgapon + 200p} 0
++                      {tgapon + tgap} 0 {tgapon + tgap + 200p} {vdd})
+xrefgate refsrc refon 0 0 vddb vddb refgated sky130_fd_sc_hd__and2_1
+xrefdrv  refgated 0 0 vddb vddb ref sky130_fd_sc_hd__clkbuf_2
+venable  ensrc  0 pwl(0 0 {tenable} 0 {tenable + 200p} {vdd})
+xendrv   ensrc  0 0 vddb vddb en sky130_fd_sc_hd__buf_2
+
+iref  vdd iref {iref}
+
+vcalsrc vcalsrc 0 {vcal}
+rcal    vcalsrc vcal 200
+ccal    vcal    0    2p
+
+* ---- Device under test --------------------------------------------------------
+
+xpll vdd 0 ref en iref vcal clk64 done band3 band2 band1 band0 ditlok
+
+* ---- Loads --------------------------------------------------------------------
+
+xclkload clk64 0 0 vddb vddb clkload sky130_fd_sc_hd__clkbuf_4
+cclkwire clk64 0 20f
+xdoneload done  0 0 vddb vddb doneload  sky130_fd_sc_hd__buf_1
+xb3load   band3 0 0 vddb vddb band3load sky130_fd_sc_hd__buf_1
+xb2load   band2 0 0 vddb vddb band2load sky130_fd_sc_hd__buf_1
+xb1load   band1 0 0 vddb vddb band1load sky130_fd_sc_hd__buf_1
+xb0load   band0 0 0 vddb vddb band0load sky130_fd_sc_hd__buf_1
+
+.save v(ref) v(refon) v(en) v(clk64) v(band3) v(band2) v(band1) v(band0)
++     v(xpll.refi) v(xpll.fb) v(xpll.vctrl) v(xpll.rstba) v(xpll.up) v(xpll.dn)
++     v(vddb) i(vpll)
+
+.option klu
+.tran 0.1n {tstop}
+
+.control
+run
+wrdata vctrl_run.dat v(xpll.vctrl)
+
+* ---- Edge record --------------------------------------------------------------
+
+* The gap's end is recorded as enable, so the lock measurements judge the
+* return to lock from the first reference edge after the gap.
+set numdgt = 10
+let period = 125n
+let last   = length(time) - 1
+let vth    = v(vddb)[last] / 2
+let tend   = time[last]
+let twin   = tend - 16 * period
+let stop   = tend
+let tjudge = stop - period / 2
+print stop > edges.txt
+meas tran enable_first when v(en)=$&vth rise=1
+print enable_first >> edges.txt
+meas tran release when v(xpll.rstba)=$&vth rise=1
+print release >> edges.txt
+meas tran gap_start when v(refon)=$&vth fall=1
+print gap_start >> edges.txt
+meas tran enable when v(refon)=$&vth rise=1
+print enable >> edges.txt
+
+let nref = 0
+let k = 1
+dowhile k < 400
+  let tedge = -1
+  meas tran tedge when v(xpll.refi)=$&vth rise=$&k
+  if tedge < 0
+    break
+  end
+  let ref = tedge
+  print ref >> edges.txt
+  if tedge le tjudge
+    let nref = k
+  end
+  let k = k + 1
+end
+
+let k = 1
+dowhile k < 400
+  let tedge = -1
+  meas tran tedge when v(xpll.fb)=$&vth rise=$&k
+  if tedge < 0
+    break
+  end
+  let div = tedge
+  print div >> edges.txt
+  let k = k + 1
+end
+
+let k = 1
+dowhile k < 200
+  let tedge = -1
+  meas tran tedge when v(clk64)=$&vth rise=$&k from=$&twin
+  if tedge < 0
+    break
+  end
+  let clk = tedge
+  print clk >> edges.txt
+  let k = k + 1
+end
+
+* ---- Offsets and first pulse as differences --------------------------------------
+
+let k = nref - 15
+dowhile k le nref
+  meas tran tedge when v(xpll.refi)=$&vth rise=$&k
+  let window_ref = tedge
+  print window_ref >> edges.txt
+  let trigfrom = tedge - 1n
+  let targfrom = tedge - period / 2
+  meas tran tdiff trig v(xpll.refi) val=$&vth td=$&trigfrom rise=1
++                 targ v(xpll.fb)   val=$&vth td=$&targfrom rise=1
+  let offset = tdiff
+  print offset >> edges.txt
+  let k = k + 1
+end
+
+let tedge = -1
+meas tran tedge when v(xpll.up)=$&vth rise=1 from=$&release
+if tedge > 0
+  let up_rise = tedge
+  print up_rise >> edges.txt
+  let trigfrom = tedge - 1n
+  meas tran tdiff trig v(xpll.up) val=$&vth td=$&trigfrom rise=1
++                 targ v(xpll.up) val=$&vth td=$&trigfrom fall=1
+  let up_width = tdiff
+  print up_width >> edges.txt
+end
+let tedge = -1
+meas tran tedge when v(xpll.dn)=$&vth rise=1 from=$&release
+if tedge > 0
+  let dn_rise = tedge
+  print dn_rise >> edges.txt
+  let trigfrom = tedge - 1n
+  meas tran tdiff trig v(xpll.dn) val=$&vth td=$&trigfrom rise=1
++                 targ v(xpll.dn) val=$&vth td=$&trigfrom fall=1
+  let dn_width = tdiff
+  print dn_width >> edges.txt
+end
+
+* ---- Band and control voltage ----------------------------------------------------
+
+let code = (v(band3)[last] gt vth) * 8 + (v(band2)[last] gt vth) * 4
+let code = code + (v(band1)[last] gt vth) * 2 + (v(band0)[last] gt vth)
+echo "band = $&code"
+
+let tbefore = gap_start - 16 * period
+meas tran vbefore avg v(xpll.vctrl) from=$&tbefore to=$&gap_start
+meas tran vlow    min v(xpll.vctrl) from=$&gap_start to=$&tend
+meas tran vhigh   max v(xpll.vctrl) from=$&gap_start to=$&tend
+meas tran vreturn find v(xpll.vctrl) at=$&enable
+echo "vctrl_before_v = $&vbefore"
+echo "vctrl_gap_min_v = $&vlow"
+echo "vctrl_gap_max_v = $&vhigh"
+echo "vctrl_gap_end_v = $&vreturn"
+
+let trecord = tend - 20 * period
+let lo = 0
+let hi = last
+dowhile hi - lo > 1
+  let mid = floor((lo + hi) / 2)
+  if time[mid] < trecord
+    let lo = mid
+  else
+    let hi = mid
+  end
+end
+let wtime  = time[lo, last]
+let wvctrl = v(xpll.vctrl)[lo, last]
+setplot new
+let wtime  = tran1.wtime
+let wvctrl = tran1.wvctrl
+setscale wtime
+wrdata vctrl.dat wvctrl
+.endc
+
+.end
