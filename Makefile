@@ -6,8 +6,8 @@ SHELL        := /bin/bash
 CORNER       ?= tt_1v80_27
 PDK_ROOT     ?= /opt/pdk
 export PDK_ROOT
-CORNERS      := tt_1v80_27 ss_1v62_m40 ff_1v98_125
 CONFIG       := signoff/ditlok.toml
+RELOCK       := benches/relock.toml
 LEAVES       := ditlok_pfd ditlok_cp ditlok_lf ditlok_vco ditlok_div8
 SCHEMATICS   := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
 NETLISTS     := $(LEAVES:%=build/xschem/%.spice)
@@ -18,9 +18,23 @@ CORE         := ditlok_vco ditlok_cp
 LAYOUTS      := $(CORE:%=build/layout/%.gds)
 XSCHEM_HOME  := $(CURDIR)/build/home
 
-.PHONY: all tools netlist cosim lock cal-sweep test layout lock-pex model-compare clean
+.PHONY: all tools netlist cosim lock relock cal-sweep test layout lock-pex model-compare clean
 
 all: tools netlist cosim
+
+# ---- Corners -------------------------------------------------------------------
+
+# The corners are those named in the configuration and the files it includes.
+# A run that names another is refused before anything is built or emptied.
+CONFIG_FILES := $(CONFIG) $(shell sed -n 's/^include *= *"\(.*\)"/\1/p' $(CONFIG))
+CORNERS      := $(shell awk '/^\[/ {corner = ($$1 == "[[corner]]")} \
+                  corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' $(CONFIG_FILES))
+
+ifneq ($(filter lock relock,$(MAKECMDGOALS)),)
+ifeq ($(filter $(CORNER),$(CORNERS)),)
+$(error no corner '$(CORNER)' in $(CONFIG); the corners are $(CORNERS))
+endif
+endif
 
 # ---- Tools -------------------------------------------------------------------
 
@@ -76,18 +90,45 @@ build/layout/%.gds: layout/%.tcl
 
 # ---- Simulation ----------------------------------------------------------------
 
+# Each corner runs in its own folder, build/lock/CORNER, so corners can run
+# side by side.
 lock: tools netlist cosim
-	signoff sim $(CONFIG) lock --corner $(CORNER)
-	@run=build/signoff/ditlok.sim.lock/spec/lock/$(CORNER); \
-	grep -hE '^(band|power_mw) =' $$run/run.log; \
-	grep -hE '^(fout_mhz|t_lock_us|vctrl_lock_v|vctrl_low_v|vctrl_high_v) =' $$run/post.log
+	signoff sim $(CONFIG) lock --corner $(CORNER) --out build/lock/$(CORNER)
+	@run=build/lock/$(CORNER)/spec/lock/$(CORNER); \
+	{ grep -hE '^(band|power_mw) =' $$run/run.log; \
+	  grep -hE '^(fout_mhz|t_lock_us|vctrl_lock_v|vctrl_low_v|vctrl_high_v|ripple_mv|offset_ns|first_pulse_ns) =' \
+	    $$run/post.log; } | sed 's/^/$(CORNER) /'
 
+# Relock after enable, and a reference gap of 2 us and 5 us, outside CI. The
+# first two run side by side, then the third.
+relock: tools netlist cosim
+	@mkdir -p build/relock/$(CORNER)
+	@out=build/relock/$(CORNER); \
+	signoff sim $(RELOCK) relock --corner $(CORNER) --out $$out/relock > $$out/relock.log 2>&1 & \
+	first=$$!; \
+	signoff sim $(RELOCK) refgap --corner $(CORNER) --out $$out/refgap > $$out/refgap.log 2>&1; \
+	status=$$?; \
+	wait $$first || status=1; \
+	signoff sim $(RELOCK) refgap --corner $(CORNER) --at tgap=5u --out $$out/refgap5 \
+	  > $$out/refgap5.log 2>&1 || status=1; \
+	cat $$out/relock.log $$out/refgap.log $$out/refgap5.log; \
+	for run in relock:relock/spec/relock/$(CORNER) refgap:refgap/spec/refgap/$(CORNER) \
+	           refgap5:refgap5/spec/refgap/$(CORNER)_tgap_5u; do \
+	  { grep -hE '^(band|band_first|vctrl_[a-z_]*_v) =' $$out/$${run#*:}/run.log; \
+	    cat $$out/$${run#*:}/post.log; } 2>/dev/null | sed "s/^/$(CORNER) $${run%%:*} /"; \
+	done; \
+	exit $$status
+
+# About 9 minutes for the three corners.
 cal-sweep: tools netlist
+	@mkdir -p build/cal-sweep
 	@for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) bands --corner $$corner > /dev/null || exit 1; \
+	  out=build/cal-sweep/$$corner; \
+	  signoff sim $(CONFIG) bands --corner $$corner --out $$out > $$out.log 2>&1 \
+	    || { cat $$out.log >&2; exit 1; }; \
 	  echo "---- $$corner (VCTRL = 0.8 V)"; \
-	  grep -hE '^(band[0-9]+_mhz|overlap_min_counts) =' \
-	    build/signoff/ditlok.sim.bands/spec/bands/$$corner/post.log || exit 1; \
+	  grep -hE '^(band[0-9]+_mhz|overlap_min_counts) =' $$out/spec/bands/$$corner/post.log \
+	    || { cat $$out.log >&2; exit 1; }; \
 	done
 
 # ---- Tests -----------------------------------------------------------------------

@@ -81,18 +81,26 @@ Two commands set everything up on a fresh machine of this kind and run:
     make lock            # enable, calibrate and lock at tt_1v80_27
     make test            # the measurement scripts' tcltest cases
 
-`make lock CORNER=ss_1v62_m40` runs another corner, and prints the output
-frequency, the lock time and VCTRL at lock among the bench's figures. The
-other targets are listed below.
+`make lock CORNER=ss_1v62_m40` runs another corner. A name that is not a
+corner of `signoff/ditlok.toml` is refused with the list of corners. Each
+corner runs in its own folder, `build/lock/CORNER`, so two corners can run
+side by side, and the run itself is in `build/lock/CORNER/spec/lock/CORNER`.
+Its `edges.txt` is the edge record (every REF, divider and last-window CLK64
+edge, the offsets and the first pulse width), `vctrl.dat` holds VCTRL over
+the last 20 reference cycles, and `run.log` and `post.log` hold the deck's
+and the measurement script's output. A run takes about 13 minutes, and it
+ends by printing its main figures, each after the corner's name. The other
+targets are listed below.
 
-| Target            | Action                                                         |
-|-------------------|----------------------------------------------------------------|
-| `make cal-sweep`  | prints every band's frequency at VCTRL = 0.8 V at each corner   |
-| `make netlist`    | netlists the xschem leaf cells into `build/xschem/`             |
-| `make cosim`      | builds the band search for ngspice's d_cosim with Verilator     |
-| `make layout`     | fails with its reason, because the core is not drawn yet        |
-| `make lock-pex`   | fails with its reason, because there is no extracted core yet   |
-| `make model-compare` | fails with its reason, because the model is not written yet  |
+| Target               | Action                                                                  |
+|----------------------|-------------------------------------------------------------------------|
+| `make relock`        | relock after EN and a 2 us and a 5 us REF gap at `CORNER`, into `build/relock/CORNER` (about 45 minutes, outside CI) |
+| `make cal-sweep`     | prints every band's frequency at VCTRL = 0.8 V at each corner (about 9 minutes) |
+| `make netlist`       | netlists the xschem leaf cells into `build/xschem/`                     |
+| `make cosim`         | builds the band search for ngspice's d_cosim with Verilator             |
+| `make layout`        | runs each core block's Magic script (`layout/CELL.tcl`) into `build/layout/`, and stops while none is written |
+| `make lock-pex`      | fails with its reason, because there is no extracted core yet           |
+| `make model-compare` | fails with its reason, because the model is not written yet             |
 
 ## 4. Sign-off
 
