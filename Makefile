@@ -30,6 +30,12 @@ CONFIG_FILES := $(CONFIG) $(shell sed -n 's/^include *= *"\(.*\)"/\1/p' $(CONFIG
 CORNERS      := $(shell awk '/^\[/ {corner = ($$1 == "[[corner]]")} \
                   corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' $(CONFIG_FILES))
 
+ifneq ($(filter lock relock cal-sweep,$(MAKECMDGOALS)),)
+ifeq ($(CORNERS),)
+$(error no corner found in $(CONFIG_FILES))
+endif
+endif
+
 ifneq ($(filter lock relock,$(MAKECMDGOALS)),)
 ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error no corner '$(CORNER)' in $(CONFIG); the corners are $(CORNERS))

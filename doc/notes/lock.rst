@@ -1,26 +1,84 @@
 Lock bench
 ==========
 
-1. Edge time resolution
+1. Design
+---------
+
+The lock bench (``benches/lock.sp``) enables the whole PLL at 230 ns, 95 ns
+after a REF edge, and runs for 16 us from there. REF and EN come from kit
+buffers on the bench supply, and the PLL has its own supply for the power
+figure. The deck writes an edge record, ``edges.txt``, and VCTRL over the
+last 20 reference cycles, ``vctrl.dat``. ``meas/lock.tcl`` reads both and
+prints the figures. The kinds in the edge record are listed below. Times
+are in seconds.
+
+==============  ======================================================
+Kind            Content
+==============  ======================================================
+stop            end of the run
+enable          EN rising
+release         RSTB rising, the end of calibration
+ref, div        every rising edge of REF (at the PFD) and of the divider
+clk             every CLK64 edge of the last 16 reference cycles
+window_ref      the 16 REF edges at which the offsets are taken
+offset          divider edge minus REF edge, one for each window_ref
+up_rise         first UP rising edge after release, likewise dn_rise
+up_width        width of that UP pulse, likewise dn_width
+==============  ======================================================
+
+2. Measurement
+--------------
+
+A REF edge is judged when it lies after EN and at least half a period
+before the stop, because the divider edge of a later one may fall after the
+stop. The lock time is counted to the last judged REF edge whose nearest
+divider edge is more than 1 ns away, or more than half a period away.
+
+Every figure of the locked loop is taken over the same last 16 reference
+periods before the stop. ``fout_mhz`` uses the CLK64 edges in that window.
+``ripple_mv`` and ``vctrl_lock_v`` use VCTRL in that window, cut by the
+script from the longer record with levels interpolated at both ends.
+``offset_ns`` is the mean absolute offset at the last 16 judged REF edges,
+and the script checks that the deck took the offsets at exactly those edges.
+
+Ip R1 is read from two spare pumps, one held up and one held down, each
+driving a copy of R1 (``r1_l``, the length of R1 in ``ditlok_lf``, which a
+test compares with the schematic). The far end of both copies is held at
+VCTRL by a third pump with both switches off, whose output is tied to
+VCTRL and whose dump buffer drives the copies (``vfollow``). Its up and down
+currents cancel on that node. The follower loads VCTRL with the
+capacitance and leakage listed below, from an AC and an operating-point
+run of one such pump at 0.8 V. Note that 0.26 pF is about 6% of C2.
+
+===========  ==================  ================  ===============
+Corner       C at 10 kHz (pF)    C at 10 MHz (pF)  Leakage (pA)
+===========  ==================  ================  ===============
+tt_1v80_27   0.258               0.413             0.2
+ss_1v62_m40  0.273               0.439             0.02
+ff_1v98_125  0.249               0.414             6
+===========  ==================  ================  ===============
+
+3. Edge time resolution
 -----------------------
 
 The first lock run printed ``offset_ns = 0.0000`` at typical. The edge
 times that ngspice's ``meas`` returns carry six significant digits, so near
-16 us an edge is known to 10 ps, and ``echo`` printed no more. The deck now
-writes each edge with ``print`` under ``numdgt = 10`` (records read
-``kind = time``), but the 10 ps step of ``meas`` remains. Offsets and lock
-errors are therefore read in steps of 10 ps, which is 2.5% of the 0.4 ns
-offset limit and 1% of the 1 ns lock tolerance. The typical run now reads
-0.03 ns.
+16 us an edge is known to 10 ps. The deck writes each record with ``print``
+under ``numdgt = 10``, but that does not restore the lost digits. The
+offsets and the first pulse width are therefore measured as differences
+(``meas tran ... trig ... targ ...``), whose own six digits resolve
+0.1 ps. Each offset runs from a REF edge to the first divider edge after
+half a period before it. Lock errors are still read from edge times in
+steps of 10 ps, which is 1% of the 1 ns lock tolerance.
 
-2. Band code lost to a redirect
+4. Band code lost to a redirect
 -------------------------------
 
 ``let code = (v(band3)[last] > vth) * 8`` failed with "ambiguous output
 redirect", because ngspice's control language reads ``>`` as a redirect.
-The comparison is written with ``gt``.
+The comparison is written with ``gt``, and "less or equal" with ``le``.
 
-3. Run time
+5. Run time
 -----------
 
 A 16.23 us run of the whole PLL takes about 18 minutes at typical with the
