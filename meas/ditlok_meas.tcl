@@ -254,10 +254,12 @@ proc ::ditlok::meas::nearest_index {times t} {
 }
 
 # Divider phase against the reference, in seconds and unwrapped, at every
-# judged reference edge from the end of the gap ("enable") on. It is the
-# offset to the nearest divider edge plus one period for every divider edge
-# missing since the last reference edge before the gap ("gap_start"), where
-# the loop must be locked. Positive means that the divider lags.
+# judged reference edge from the end of the gap ("enable") on. Divider edges
+# are counted on from the one nearest the last reference edge before the gap
+# ("gap_start"), where the loop must be locked, so a slipped cycle shows as a
+# whole period. Positive means that the divider lags. After a slip the last
+# reference edges have no divider edge of their count before the stop, and
+# the walk ends there.
 proc ::ditlok::meas::phase_walk {edges} {
     variable lock_tolerance
     set gap_start [single $edges gap_start]
@@ -282,9 +284,9 @@ proc ::ditlok::meas::phase_walk {edges} {
     set walk {}
     foreach t $refs {
         if {$t < $gap_end || $t > $stop - $period / 2.0} continue
-        set index [nearest_index $divs $t]
-        set missing [expr {$first + round(($t - $anchor) / $period) - $index}]
-        lappend walk [expr {[lindex $divs $index] - $t + $missing * $period}]
+        set count [expr {$first + round(($t - $anchor) / $period)}]
+        if {$count >= [llength $divs]} break
+        lappend walk [expr {[lindex $divs $count] - $t}]
     }
     if {[llength $walk] == 0} {
         error "ditlok_meas: no reference edge after the gap"

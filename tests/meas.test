@@ -288,10 +288,24 @@ test gap-3 {the worst phase keeps its sign, positive later} -body {
 } -result 35.000
 
 test gap-4 {a divider cycle lost in the gap shows as a whole period} -body {
+    # The first edge after the gap meets the divider edge of the next one,
+    # 125 ns plus its 37.164 ns.
     set walk [phase_walk [gap_edges 2e-6 recovering 1]]
     list [format %.3f [expr {[lindex $walk 0] * 1e9}]] \
          [expr {round([lindex $walk end] / 125e-9)}]
-} -result {165.000 1}
+} -result {162.164 1}
+
+test gap-7 {the divider is counted edge by edge while it runs slow} -body {
+    # Nearest edges alone would read the second and third as 50 ns.
+    set walk [phase_walk [gap_edges 2e-6 {apply {t {
+        if {$t < 8.23e-6} {return 0.3e-9}
+        set n [expr {round(($t - 10.26e-6) / 125e-9)}]
+        return [expr {min(50e-9 + 70e-9 * max($n, 0), 190e-9)}]
+    }}}]]
+    set first {}
+    foreach value [lrange $walk 0 3] {lappend first [format %.3f [expr {$value * 1e9}]]}
+    set first
+} -result {50.000 120.000 190.000 190.000}
 
 test gap-5 {a loop unlocked before the gap fails} -body {
     phase_walk [gap_edges 2e-6 {apply {t {return 3e-9}}}]

@@ -58,7 +58,39 @@ ss_1v62_m40  0.273               0.439             0.02
 ff_1v98_125  0.249               0.414             6
 ===========  ==================  ================  ===============
 
-3. Edge time resolution
+3. Results at typical
+---------------------
+
+The figures below come from two schematic runs of ``signoff sim
+signoff/ditlok.toml lock --corner tt_1v80_27`` on 2026-12-24, the first
+with the deck before the follower and the difference measurements, and the
+second with the deck as it stands (``make lock``).
+
+=================  ==========  =========
+Figure             Before      Now
+=================  ==========  =========
+fout_mhz           64.00016    63.99984
+t_lock_us          4.0301      4.0301
+band               8           8
+vctrl_lock_v       0.7967      0.7967
+vctrl_low_v        0.6168      0.6168
+vctrl_high_v       0.9766      0.9766
+ripple_mv          0.139       0.128
+offset_ns          0.0300      0.0326
+first_pulse_ns     6.397       6.426
+power_mw           0.2015      0.2015
+=================  ==========  =========
+
+The output frequency moved by one step of its resolution. It is counted
+over about 2 us of CLK64 edges whose times are known to 10 ps, which is
+5 ppm or 0.32 kHz. The offset is now resolved to 0.1 ps, where it was an
+average of 10 ps steps before. The ripple window of the new script gives
+0.139 mV on the earlier record too, so the lower ripple comes from the
+follower's 0.26 pF, which adds to C2. The first pulse is 29 ps wider, which
+is more than the 1 ps that edge times carry near 3 us. The follower is the
+only change to the circuit, so that shift is put down to it as well.
+
+4. Edge time resolution
 -----------------------
 
 The first lock run printed ``offset_ns = 0.0000`` at typical. The edge
@@ -71,14 +103,14 @@ offsets and the first pulse width are therefore measured as differences
 half a period before it. Lock errors are still read from edge times in
 steps of 10 ps, which is 1% of the 1 ns lock tolerance.
 
-4. Band code lost to a redirect
+5. Band code lost to a redirect
 -------------------------------
 
 ``let code = (v(band3)[last] > vth) * 8`` failed with "ambiguous output
 redirect", because ngspice's control language reads ``>`` as a redirect.
 The comparison is written with ``gt``, and "less or equal" with ``le``.
 
-5. Run time
+6. Run time
 -----------
 
 A 16.23 us run of the whole PLL takes about 18 minutes at typical with the
