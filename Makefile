@@ -125,7 +125,7 @@ relock: tools netlist cosim
 	done; \
 	exit $$status
 
-# About 9 minutes for the three corners.
+# About 9 to 11 minutes for the three corners.
 cal-sweep: tools netlist
 	@mkdir -p build/cal-sweep
 	@for corner in $(CORNERS); do \

@@ -119,3 +119,75 @@ transistors). KLU is about a quarter faster on a 0.73 us run of the same
 deck and is set in the lock deck alone, because it breaks ``.noise``.
 Restoring XSPICE's lowered ``trtol`` (``set xtrtol=7``) saved only 7% and
 was not kept.
+
+7. Relock and reference gap
+---------------------------
+
+Two decks outside CI reuse the lock bench's stimulus, loads and edge
+record. Neither has the Ip R1 probe, so VCTRL carries no follower.
+``benches/relock.sp`` locks, takes EN low at 8.23 us for 1 us and runs for
+16 us after EN rises again. Its second EN and release are recorded as
+``enable`` and ``release``, so ``meas/relock.tcl`` judges the second lock
+with the lock bench's measurements, and the first lock up to EN falling.
+``benches/relock_gap.sp`` gates REF low through a kit AND gate from 8.23 us
+for ``tgap`` (2 us, and 5 us with ``--at tgap=5u``) and runs for 16 us
+after REF returns. ``meas/relock_gap.tcl`` prints the largest VCTRL
+excursion from its mean over the 16 cycles before the gap, the divider's
+unwrapped phase lag at the first REF edge after the gap and its worst, the
+whole cycles slipped, and the lock time counted from the end of the gap
+with the 1 ns criterion. Both targets run with ``benches/relock.toml``,
+which includes ``signoff/ditlok.toml``.
+
+The figures below come from the three runs that ``make relock
+CORNER=ss_1v62_m40`` and ``make relock CORNER=ff_1v98_125`` make
+(``signoff sim benches/relock.toml relock``, ``refgap`` and ``refgap --at
+tgap=5u``), run on 2026-12-24 with every block simulated from its
+schematic. One corner takes about 40 minutes, with the relock and the 2 us
+gap side by side.
+
+=====================  =============  =============  ==================
+Relock after EN        ss_1v62_m40    ff_1v98_125    Limit
+=====================  =============  =============  ==================
+t_lock_first_us        4.0302         6.9051         14
+t_lock_us (second)     4.0302         6.9051         14
+fout_mhz (second)      64.00016       64.00016       63.936 to 64.064
+band_first, band       10, 10         9, 9
+offset_ns              0.0545         0.0311         0.4
+first_pulse_ns         3.938          15.668         25
+ripple_mv              0.197          0.165          12
+=====================  =============  =============  ==================
+
+The second lock meets the output frequency and lock time limits at both
+corners. With EN low the search holds VCTRL at VCAL and the divider in
+reset, and EN rises 95 ns after a REF edge as it did the first time, so the
+second calibration repeats the first and chooses the same band.
+
+The reference gap figures are listed below.
+
+=====================  =============  =============  =============  =============
+Reference gap          ss_1v62_m40    ff_1v98_125    ss_1v62_m40    ff_1v98_125
+=====================  =============  =============  =============  =============
+gap_us                 2              2              5              5
+vctrl_before_v         0.798          0.788          0.798          FF5_BEFORE
+vctrl_gap_min_v        0.461          0.418          0.197          FF5_MIN
+vctrl_gap_max_v        0.854          0.858          0.851          FF5_MAX
+phase_first_ns         538.5          713.7          1638.4         FF5_FIRST
+phase_worst_ns         610.1          867.1          2475.4         FF5_WORST
+slipped_cycles         4              6              19             FF5_SLIP
+t_relock_us            6.41           7.91           11.91          FF5_RELOCK
+fout_mhz after         63.99984       63.99984       64.00016       FF5_FOUT
+=====================  =============  =============  =============  =============
+
+While REF is missing, divider edges keep setting the PFD's DN flip-flop and
+no REF edge clears it, so DN stays high for the whole gap. VCTRL drops by
+about Ip R1 within 0.5 us and then falls at about 0.1 V/us, and the
+oscillator slows (13 divider edges in the 16 periods of the 2 us gap at
+ss_1v62_m40, 31 in the 40 periods of the 5 us gap). A 2 us gap takes VCTRL
+to 0.42 to 0.46 V, at the bottom of the 0.45 V to 1.15 V range that the
+window rows hold at lock, and a 5 us gap takes it to 0.2 V. When REF
+returns the divider lags by several periods, so the PFD gives UP for most
+of each cycle until the oscillator is fast enough to turn the phase, and
+VCTRL overshoots to about 0.85 V. The loop locks again in every run. The
+slipped cycles only move the divider's count against REF, and the output
+returns to 64 MHz. The specification sets no limit on the recovery from a
+reference gap.

@@ -94,8 +94,8 @@ targets are listed below.
 
 | Target               | Action                                                                  |
 |----------------------|-------------------------------------------------------------------------|
-| `make relock`        | relock after EN and a 2 us and a 5 us REF gap at `CORNER`, into `build/relock/CORNER` (about 45 minutes, outside CI) |
-| `make cal-sweep`     | prints every band's frequency at VCTRL = 0.8 V at each corner (about 9 minutes) |
+| `make relock`        | relock after EN and a 2 us and a 5 us REF gap at `CORNER`, into `build/relock/CORNER` (about 40 minutes, outside CI) |
+| `make cal-sweep`     | prints every band's frequency at VCTRL = 0.8 V at each corner (about 9 to 11 minutes) |
 | `make netlist`       | netlists the xschem leaf cells into `build/xschem/`                     |
 | `make cosim`         | builds the band search for ngspice's d_cosim with Verilator             |
 | `make layout`        | runs each core block's Magic script (`layout/CELL.tcl`) into `build/layout/`, and stops while none is written |
