@@ -214,9 +214,12 @@ was drawn.
    * - D5
      - The lock bench's Ip·R1 probe followed VCTRL through an ideal VCVS.
      - minor
-     - Replaced with kit devices.
+     - A third pump with both switches off has its output on VCTRL, and its
+       own kit-transistor dump buffer holds the R1 copies' far end at
+       VCTRL. It loads VCTRL with about 0.26 pF and the leakage of its off
+       switches.
      - Reading ``benches/lock.sp``.
-     - See ``doc/notes/lock.rst``.
+     - Fixed (``doc/notes/lock.rst``, section 1).
    * - D6
      - The search opens its count window half a REF cycle after a band
        change, where the plan said one cycle.
@@ -236,3 +239,21 @@ was drawn.
        row.
      - Met on the schematic: 55.44 degrees at ss_1v62_125_rl, at least
        55.4 degrees at the five corners run (pm bench by ``signoff sim``).
+   * - D8
+     - The measurement tests missed slips that change figures. Case lock-4
+       never exercised the guard on the last half period, filter_values had
+       no missing or garbled input case, and nothing pinned the 16-cycle
+       window, the start of the frequency window or the band table's
+       voltage order.
+     - minor
+     - Cases added for each, so that a slip in any of them fails.
+     - ``make test`` (tests/meas.test).
+     - 76 cases pass.
+   * - D9
+     - Edge times from ngspice's ``meas`` carry six digits, so offsets and
+       the first pulse near 16 us were read in 10 ps steps.
+     - minor
+     - Offsets and the first pulse are measured as differences, which keep
+       their precision.
+     - The lock bench's offset and first_pulse rows.
+     - Fixed (``doc/notes/lock.rst``, section 4).
