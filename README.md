@@ -81,26 +81,35 @@ Two commands set everything up on a fresh machine of this kind and run:
     make lock            # enable, calibrate and lock at tt_1v80_27
     make test            # the measurement scripts' tcltest cases
 
-`make lock CORNER=ss_1v62_m40` runs another corner. A name that is not a
-corner of `signoff/ditlok.toml` is refused with the list of corners. Each
-corner runs in its own folder, `build/lock/CORNER`, so two corners can run
-side by side, and the run itself is in `build/lock/CORNER/spec/lock/CORNER`.
-Its `edges.txt` is the edge record (every REF, divider and last-window CLK64
-edge, the offsets and the first pulse width), `vctrl.dat` holds VCTRL over
-the last 20 reference cycles, and `run.log` and `post.log` hold the deck's
-and the measurement script's output. A run takes about 13 minutes, and it
-ends by printing its main figures, each after the corner's name. The other
-targets are listed below.
+`make lock` simulates every block from its schematic, and `make lock-pex`
+simulates the drawn core (the VCO and the pump) from its extracted netlist,
+after `make layout`. `make lock CORNER=ss_1v62_m40` runs another corner. A
+name that is not a corner of `signoff/ditlok.toml` is refused with the list
+of corners. Each corner runs in its own folder, `build/lock/CORNER` or
+`build/lock-pex/CORNER`, so two corners can run side by side, and the run
+itself is in `spec/lock/CORNER` below it. Its `edges.txt` is the edge
+record (every REF, divider and last-window CLK64 edge, the offsets and the
+first pulse width), `vctrl.dat` holds VCTRL over the last 20 reference
+cycles, and `run.log` and `post.log` hold the deck's and the measurement
+script's output. A run takes about 13 minutes, and it ends by printing its
+main figures, each after the corner's name. The other targets are listed
+below.
 
 | Target               | Action                                                                  |
 |----------------------|-------------------------------------------------------------------------|
+| `make lock-pex`      | the lock bench with the extracted core at `CORNER`, into `build/lock-pex/CORNER` |
 | `make relock`        | relock after EN and a 2 us and a 5 us REF gap at `CORNER`, into `build/relock/CORNER` (about 40 minutes, outside CI) |
-| `make cal-sweep`     | prints every band's frequency at VCTRL = 0.8 V at each corner (about 9 to 11 minutes) |
+| `make cal-sweep`     | prints every band's frequency at VCTRL = 0.8 V at each corner of CI (about 12 to 15 minutes) |
 | `make netlist`       | netlists the xschem leaf cells into `build/xschem/`                     |
 | `make cosim`         | builds the band search for ngspice's d_cosim with Verilator             |
-| `make layout`        | runs each core block's Magic script (`layout/CELL.tcl`) into `build/layout/`, and stops while none is written |
-| `make lock-pex`      | fails with its reason, because there is no extracted core yet           |
+| `make layout`        | runs each core block's Magic script (`layout/CELL.tcl`) into `build/layout/CELL.gds` |
+| `make layout-plots`  | draws `doc/plots/CELL_layout.png` from each layout with KLayout          |
 | `make model-compare` | fails with its reason, because the model is not written yet             |
+
+The crossings of the corner ranges are corners of
+`crossings/ditlok_crossings.toml`, which includes `signoff/ditlok.toml`, so
+`signoff sim crossings/ditlok_crossings.toml BENCH --corner NAME` runs any
+bench at any of them.
 
 ## 4. Sign-off
 
@@ -116,13 +125,15 @@ most of it the lock bench (about 13 minutes a corner, run side by side).
 
 The folders follow the design's views.
 
-| Folder      | Contents                                                  |
-|-------------|-----------------------------------------------------------|
-| `xschem/`   | leaf schematics and symbols, and the generator of those that are typed out by script |
-| `spice/`    | the top level `ditlok.spice`                              |
-| `rtl/`      | band search and its d_cosim wrapper                       |
-| `benches/`  | ngspice decks and the pm command bench                     |
-| `meas/`     | Tcl measurement scripts                                   |
-| `tests/`    | tcltest cases and their inputs                             |
-| `signoff/`  | sign-off configuration, locked limits and the pending list |
-| `doc/`      | design review record and design notes                      |
+| Folder        | Contents                                                  |
+|---------------|-----------------------------------------------------------|
+| `xschem/`     | leaf schematics and symbols, and the generator of those that are typed out by script |
+| `spice/`      | the top level `ditlok.spice`                              |
+| `layout/`     | Magic scripts of the drawn core and the layout plot script |
+| `rtl/`        | band search and its d_cosim wrapper                       |
+| `benches/`    | ngspice decks, the pm command bench and the relock configuration |
+| `meas/`       | Tcl measurement scripts                                   |
+| `tests/`      | tcltest cases, their inputs and the planted faults        |
+| `signoff/`    | sign-off configurations, locked limits and the pending list |
+| `crossings/`  | the configuration that adds the crossings as corners      |
+| `doc/`        | design review record, design notes and plots              |
