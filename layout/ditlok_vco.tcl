@@ -71,6 +71,17 @@ proc hook {chan net x kind} {lappend ::hooks($chan,$net) [list $x $kind]}
 # gate contacts, ring metal on the sides that become top and bottom when the
 # device is turned by 90 degrees.
 
+# Guard-ring metal and outline of a loaded device, then back to the top cell
+proc measure {def} {
+    select clear
+    select area li
+    set ::ring($def) [select bbox]
+    select clear
+    select top cell
+    set ::bbox($def) [box values]
+    load ditlok_vco
+}
+
 array set gatelayer {nfet_01v8 nfet nfet_01v8_lvt nfetlvt pfet_01v8 pfet pfet_01v8_lvt pfetlvt}
 
 proc mos {type w l style} {
@@ -94,13 +105,7 @@ proc mos {type w l style} {
     box values -50um -50um 50um 50um
     select area $::gatelayer($type)
     set ::gate($def) [select bbox]
-    select clear
-    select area li
-    set ::ring($def) [select bbox]
-    select clear
-    select top cell
-    set ::bbox($def) [box values]
-    load ditlok_vco
+    measure $def
     if {[string match p* $type]} {set ::gap($def) 0.32} else {set ::gap($def) 0.275}
     set ::defs($key) $def
 }
@@ -124,13 +129,7 @@ proc res {w l} {
     select area mcon
     set ::ends($def) [select bbox]
     box values -50um -50um 50um 50um
-    select clear
-    select area li
-    set ::ring($def) [select bbox]
-    select clear
-    select top cell
-    set ::bbox($def) [box values]
-    load ditlok_vco
+    measure $def
     return $def
 }
 
