@@ -168,14 +168,14 @@ The reference gap figures are listed below.
 Reference gap          ss_1v62_m40    ff_1v98_125    ss_1v62_m40    ff_1v98_125
 =====================  =============  =============  =============  =============
 gap_us                 2              2              5              5
-vctrl_before_v         0.798          0.788          0.798          FF5_BEFORE
-vctrl_gap_min_v        0.461          0.418          0.197          FF5_MIN
-vctrl_gap_max_v        0.854          0.858          0.851          FF5_MAX
-phase_first_ns         538.5          713.7          1638.4         FF5_FIRST
-phase_worst_ns         610.1          867.1          2475.4         FF5_WORST
-slipped_cycles         4              6              19             FF5_SLIP
-t_relock_us            6.41           7.91           11.91          FF5_RELOCK
-fout_mhz after         63.99984       63.99984       64.00016       FF5_FOUT
+vctrl_before_v         0.798          0.788          0.798          0.788
+vctrl_gap_min_v        0.461          0.418          0.197          0.144
+vctrl_gap_max_v        0.854          0.858          0.851          0.854
+phase_first_ns         538.5          713.7          1638.4         2693.7
+phase_worst_ns         610.1          867.1          2475.4         3232.9
+slipped_cycles         4              6              19             25
+t_relock_us            6.41           7.91           11.91          11.66
+fout_mhz after         63.99984       63.99984       64.00016       64.01242
 =====================  =============  =============  =============  =============
 
 While REF is missing, divider edges keep setting the PFD's DN flip-flop and
@@ -184,10 +184,15 @@ about Ip R1 within 0.5 us and then falls at about 0.1 V/us, and the
 oscillator slows (13 divider edges in the 16 periods of the 2 us gap at
 ss_1v62_m40, 31 in the 40 periods of the 5 us gap). A 2 us gap takes VCTRL
 to 0.42 to 0.46 V, at the bottom of the 0.45 V to 1.15 V range that the
-window rows hold at lock, and a 5 us gap takes it to 0.2 V. When REF
-returns the divider lags by several periods, so the PFD gives UP for most
-of each cycle until the oscillator is fast enough to turn the phase, and
-VCTRL overshoots to about 0.85 V. The loop locks again in every run. The
-slipped cycles only move the divider's count against REF, and the output
-returns to 64 MHz. The specification sets no limit on the recovery from a
-reference gap.
+window rows hold at lock, and a 5 us gap takes it to 0.14 to 0.20 V. When
+REF returns the divider lags by several periods, so the PFD gives UP for
+most of each cycle until the oscillator is fast enough to turn the phase,
+and VCTRL overshoots to about 0.85 V. The loop locks again in every run.
+The slipped cycles only move the divider's count against REF, and the
+output returns to 64 MHz. The specification sets no limit on the recovery
+from a reference gap.
+
+After the 5 us gap at ff_1v98_125 the phase error is inside 1 ns 11.66 us
+after REF returns but still rings by 0.5 ns, so the last 16 cycles read
+64.01242 MHz and an offset of 0.19 ns. Both are inside the lock bench's
+limits, and a longer run would be needed to see the loop settle fully.
