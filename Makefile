@@ -143,7 +143,7 @@ relock: tools netlist cosim
 	done; \
 	exit $$status
 
-# About 12 to 15 minutes for the four corners.
+# One corner after another, about 4 minutes each.
 cal-sweep: tools netlist
 	@mkdir -p build/cal-sweep
 	@for corner in $(CORNERS); do \

@@ -99,7 +99,7 @@ below.
 |----------------------|-------------------------------------------------------------------------|
 | `make lock-pex`      | the lock bench with the extracted core at `CORNER`, into `build/lock-pex/CORNER` |
 | `make relock`        | relock after EN and a 2 us and a 5 us REF gap at `CORNER`, into `build/relock/CORNER` (about 40 minutes, outside CI) |
-| `make cal-sweep`     | prints every band's frequency at VCTRL = 0.8 V at each corner of CI (about 12 to 15 minutes) |
+| `make cal-sweep`     | prints every band's frequency at VCTRL = 0.8 V at each corner of CI, one corner after another (11.2 minutes for three corners on a shared machine, before ss_1v62_125_rl was added) |
 | `make netlist`       | netlists the xschem leaf cells into `build/xschem/`                     |
 | `make cosim`         | builds the band search for ngspice's d_cosim with Verilator             |
 | `make layout`        | runs each core block's Magic script (`layout/CELL.tcl`) into `build/layout/CELL.gds` |
