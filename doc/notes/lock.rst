@@ -142,8 +142,10 @@ The figures below come from the three runs that ``make relock
 CORNER=ss_1v62_m40`` and ``make relock CORNER=ff_1v98_125`` make
 (``signoff sim benches/relock.toml relock``, ``refgap`` and ``refgap --at
 tgap=5u``), run on 2026-12-24 with every block simulated from its
-schematic. One corner takes about 40 minutes, with the relock and the 2 us
-gap side by side.
+schematic. Note that these runs came before the filter (then R1 36 kOhm and
+C2 at C1/10) and the dump buffer were changed and before the core was
+drawn. They have not been repeated on the present circuit. One corner
+takes about 40 minutes, with the relock and the 2 us gap side by side.
 
 =====================  =============  =============  ==================
 Relock after EN        ss_1v62_m40    ff_1v98_125    Limit
