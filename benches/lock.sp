@@ -10,8 +10,6 @@
 .param tstop   = {tenable + trun}
 .param iref    = 5u
 .param vcal    = 0.8
-.param r1_l    = 90.4
-* r1_l is the length of R1 in ditlok_lf, for the Ip R1 probe below.
 
 * ---- Supplies ----------------------------------------------------------------
 
@@ -50,34 +48,9 @@ xb2load   band2 0 0 vddb vddb band2load sky130_fd_sc_hd__buf_1
 xb1load   band1 0 0 vddb vddb band1load sky130_fd_sc_hd__buf_1
 xb0load   band0 0 0 vddb vddb band0load sky130_fd_sc_hd__buf_1
 
-* ---- Ip R1 probe --------------------------------------------------------------
-
-* Two spare pumps, one held up and one held down, drive copies of R1. A third
-* pump with both switches off has its output on VCTRL, so its dump buffer holds
-* the copies' far end (vfollow) at VCTRL. Its up and down currents cancel on
-* vfollow. It loads VCTRL with about 0.26 pF and the leakage of its off
-* switches (0.2 pA at typical, 6 pA at ff_1v98_125). The mean drop over the
-* last reference cycles is Ip R1 at the lock voltage of this corner.
-vprobe  vddp 0 {vdd}
-vhi     hi   0 {vdd}
-iprobeu vddp irefu {iref}
-iprobed vddp irefd {iref}
-iprobef vddp ireff {iref}
-xprobeu hi 0  0  hi irefu outu       vtrku   vtrku   ibandu ibaseu vddp 0 ditlok_cp
-xprobed 0  hi hi 0  irefd outd       vtrkd   vtrkd   ibandd ibased vddp 0 ditlok_cp
-xfollow 0  hi 0  hi ireff xpll.vctrl vfollow vfollow ibandf ibasef vddp 0 ditlok_cp
-vbandu ibandu 0 0.7
-vbaseu ibaseu 0 0.7
-vbandd ibandd 0 0.7
-vbased ibased 0 0.7
-vbandf ibandf 0 0.7
-vbasef ibasef 0 0.7
-xr1u outu    vfollow 0 sky130_fd_pr__res_high_po_0p69 l={r1_l}
-xr1d vfollow outd    0 sky130_fd_pr__res_high_po_0p69 l={r1_l}
-
 .save v(ref) v(en) v(clk64) v(band3) v(band2) v(band1) v(band0)
 +     v(xpll.refi) v(xpll.fb) v(xpll.vctrl) v(xpll.rstba) v(xpll.up) v(xpll.dn)
-+     v(outu) v(outd) v(vfollow) v(vddb) i(vpll)
++     v(vddb) i(vpll)
 
 * KLU is about a quarter faster here than the default solver.
 .option klu
@@ -187,12 +160,6 @@ end
 
 * ---- Control voltage over the last 16 reference cycles -----------------------
 
-let dropup = v(outu) - v(vfollow)
-let dropdn = v(vfollow) - v(outd)
-meas tran ipr1up avg dropup from=$&twin to=$&tend
-meas tran ipr1dn avg dropdn from=$&twin to=$&tend
-echo "ipr1_up_v = $&ipr1up"
-echo "ipr1_dn_v = $&ipr1dn"
 meas tran ipll avg i(vpll) from=$&twin to=$&tend
 let power = -ipll * v(vddb)[last] * 1e3
 echo "power_mw = $&power"

@@ -30,10 +30,9 @@ proc run_deck {name} {
         exec sh -c "cd '$folder' && ngspice -b '$deck'" > $log 2>@1
     } message]
     set lines [read_lines $log]
-    foreach line $lines {
-        if {[regexp -nocase {^\s*error|fatal|failed!|singular matrix|timestep too small} $line]} {
-            error "ngspice reports for $name: $line"
-        }
+    set failure [ngspice_failure $lines]
+    if {$failure ne ""} {
+        error "ngspice reports for $name: $failure"
     }
     if {$status} {
         error "ngspice failed on $name: $message"

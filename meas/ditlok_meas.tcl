@@ -622,6 +622,59 @@ proc ::ditlok::meas::run_script {name arguments body} {
     }
 }
 
+# ---- Follow-up decks ------------------------------------------------------------
+
+# Lines of a run's deck that sign-off wrote in front of the bench's own: the
+# title, the corner's models and parameters, and the cells.
+proc ::ditlok::meas::signoff_header {lines} {
+    set header {}
+    foreach line $lines {
+        lappend header $line
+        if {[regexp {^\.include\s+cells\.spice\s*$} $line]} {
+            return $header
+        }
+    }
+    error "ditlok_meas: the run's deck has no '.include cells.spice' line"
+}
+
+# The first line of an ngspice log that reports a failure, or "".
+proc ::ditlok::meas::ngspice_failure {lines} {
+    foreach line $lines {
+        if {[regexp -nocase {^\s*error|fatal|failed!|singular matrix|timestep too small} $line]} {
+            return $line
+        }
+    }
+    return ""
+}
+
+# Runs a deck of the project in a lock run's folder, behind that run's own
+# header, with the given parameters, and returns its log lines.
+proc ::ditlok::meas::follow_up {folder deck parameters} {
+    set header [signoff_header [read_lines [file join $folder run.sp]]]
+    set body [lrange [read_lines $deck] 1 end]
+    set name [file rootname [file tail $deck]]
+    set path [file join $folder $name.sp]
+    set handle [open $path w]
+    puts $handle [join $header \n]
+    foreach {parameter value} $parameters {
+        puts $handle ".param $parameter = $value"
+    }
+    puts $handle [join $body \n]
+    close $handle
+
+    set log [file join $folder $name.log]
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b '$name.sp'" > $log 2>@1} message]
+    set lines [read_lines $log]
+    set failure [ngspice_failure $lines]
+    if {$failure ne ""} {
+        error "ditlok_meas: ngspice reports for $name: $failure"
+    }
+    if {$status} {
+        error "ditlok_meas: ngspice failed on $name: $message"
+    }
+    return $lines
+}
+
 # Value of a "name = number" line of a log.
 proc ::ditlok::meas::logged {lines name} {
     foreach line $lines {

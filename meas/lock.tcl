@@ -4,16 +4,19 @@
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] ditlok_meas.tcl]
+set probe_deck [file join [file dirname [file dirname [file normalize [info script]]]] \
+    benches lock_probe.sp]
 
 ::ditlok::meas::run_script lock.tcl $argv {
     namespace import ::ditlok::meas::*
     set edges   [read_edges [file join $folder edges.txt]]
     set samples [window_samples $edges [read_table [file join $folder vctrl.dat] 2]]
-    set log     [read_lines [file join $folder run.log]]
+    set lock    [mean_level $samples]
 
-    set lock      [mean_level $samples]
-    set up_drop   [logged $log ipr1_up_v]
-    set down_drop [logged $log ipr1_dn_v]
+    # Ip R1 at the lock voltage, from the probe deck at this run's corner
+    set probe     [follow_up $folder $::probe_deck [list vlock $lock]]
+    set up_drop   [logged $probe ipr1_up_v]
+    set down_drop [logged $probe ipr1_dn_v]
 
     puts [format "fout_mhz = %.5f"       [expr {[mean_frequency $edges] / 1e6}]]
     puts [format "t_lock_us = %.4f"      [expr {[lock_time $edges] * 1e6}]]

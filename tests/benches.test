@@ -14,14 +14,14 @@ proc read_text {path} {
     return $text
 }
 
-test benches-1 {the lock bench's copies of R1 have R1's length} -body {
+test benches-1 {the lock probe's copies of R1 have R1's length} -body {
     set schematic [read_text [file join $root xschem ditlok_lf.sch]]
-    set deck      [read_text [file join $root benches lock.sp]]
+    set deck      [read_text [file join $root benches lock_probe.sp]]
     if {![regexp {\{name=R1\s+L=(\S+)} $schematic -> length]} {
         error "no R1 length in ditlok_lf.sch"
     }
     if {![regexp -line {^\.param\s+r1_l\s*=\s*(\S+)} $deck -> copy]} {
-        error "no r1_l in lock.sp"
+        error "no r1_l in lock_probe.sp"
     }
     expr {$copy == $length}
 } -result 1

@@ -610,15 +610,64 @@ test files-5 {the lock script prints every figure of a good record} -setup {
         append text "[expr {13.73e-6 + $i * 1e-8}] [expr {0.8 + ($i % 2) * 0.004}]\n"
     }
     write_file [file join $folder vctrl.dat] $text
-    write_file [file join $folder run.log] "ipr1_up_v = 0.180\nipr1_dn_v = 0.170\n"
+    write_file [file join $folder run.sp] "* run at tt\n.temp 27\n.include cells.spice\nxdut a b c\n"
+
+    # A stand-in for ngspice answers the probe deck with known drops.
+    set tools [makeDirectory locktools]
+    write_file [file join $tools ngspice] \
+        "#!/bin/sh\necho 'ipr1_up_v = 0.180'\necho 'ipr1_dn_v = 0.170'\n"
+    file attributes [file join $tools ngspice] -permissions 0755
+    set saved_path $::env(PATH)
+    set ::env(PATH) "$tools:$saved_path"
 } -body {
     set figures [figures_of [exec tclsh [file join $root meas lock.tcl] $folder]]
     dict with figures {
         list $t_lock_us $ripple_mv $vctrl_low_v $vctrl_high_v $first_pulse_ns $fout_mhz $offset_ns
     }
 } -cleanup {
+    set ::env(PATH) $saved_path
     removeDirectory lockrun
+    removeDirectory locktools
 } -result {8.6550 4.000 0.6320 0.9820 15.000 64.00000 0.2000}
+
+test files-5b {the probe deck runs behind the run's header with the lock voltage} -setup {
+    set folder [makeDirectory probe]
+    write_file [file join $folder run.sp] "* run at ss\n.temp -40\n.include cells.spice\nxdut a b c\n"
+    set tools [makeDirectory probetools]
+    write_file [file join $tools ngspice] "#!/bin/sh\necho 'ipr1_up_v = 0.2'\n"
+    file attributes [file join $tools ngspice] -permissions 0755
+    set saved_path $::env(PATH)
+    set ::env(PATH) "$tools:$saved_path"
+} -body {
+    follow_up $folder [file join $root benches lock_probe.sp] {vlock 0.8125}
+    set deck [read_lines [file join $folder lock_probe.sp]]
+    list [lrange $deck 0 3] [lsearch -exact $deck "xdut a b c"] \
+        [expr {[lsearch -glob $deck "xprobeu *"] > 3}]
+} -cleanup {
+    set ::env(PATH) $saved_path
+    removeDirectory probe
+    removeDirectory probetools
+} -result {{{* run at ss} {.temp -40} {.include cells.spice} {.param vlock = 0.8125}} -1 1}
+
+test files-5c {a run deck without its cells fails} -body {
+    signoff_header {{* run at tt} {.temp 27} {xdut a b c}}
+} -returnCodes error -match glob -result {*no '.include cells.spice'*}
+
+test files-5d {a failed probe run fails the lock script} -setup {
+    set folder [makeDirectory failedprobe]
+    write_file [file join $folder run.sp] "* run at tt\n.include cells.spice\n"
+    set tools [makeDirectory failedtools]
+    write_file [file join $tools ngspice] "#!/bin/sh\necho 'Error: unknown subckt: ditlok_cp'\n"
+    file attributes [file join $tools ngspice] -permissions 0755
+    set saved_path $::env(PATH)
+    set ::env(PATH) "$tools:$saved_path"
+} -body {
+    follow_up $folder [file join $root benches lock_probe.sp] {vlock 0.8}
+} -cleanup {
+    set ::env(PATH) $saved_path
+    removeDirectory failedprobe
+    removeDirectory failedtools
+} -returnCodes error -match glob -result {*ngspice reports for lock_probe: Error: unknown subckt*}
 
 proc write_vctrl {folder from count} {
     set text ""
