@@ -214,10 +214,10 @@ was drawn.
    * - D5
      - The lock bench's Ip·R1 probe followed VCTRL through an ideal VCVS.
      - minor
-     - A third pump with both switches off has its output on VCTRL, and its
-       own kit-transistor dump buffer holds the R1 copies' far end at
-       VCTRL. It loads VCTRL with about 0.26 pF and the leakage of its off
-       switches.
+     - The probe left the transient. After the run, an operating point of
+       two pumps driving copies of R1, whose far end a bench source holds at
+       the measured lock VCTRL, gives Ip R1 at the run's corner. Nothing is
+       added to the loop.
      - Reading ``benches/lock.sp``.
      - Fixed (``doc/notes/lock.rst``, section 1).
    * - D6

@@ -41,22 +41,22 @@ script from the longer record with levels interpolated at both ends.
 ``offset_ns`` is the mean absolute offset at the last 16 judged REF edges,
 and the script checks that the deck took the offsets at exactly those edges.
 
-Ip R1 is read from two spare pumps, one held up and one held down, each
-driving a copy of R1 (``r1_l``, the length of R1 in ``ditlok_lf``, which a
-test compares with the schematic). The far end of both copies is held at
-VCTRL by a third pump with both switches off, whose output is tied to
-VCTRL and whose dump buffer drives the copies (``vfollow``). Its up and down
-currents cancel on that node. The follower loads VCTRL with the
-capacitance and leakage listed below, from an AC and an operating-point
-run of one such pump at 0.8 V. Note that 0.26 pF is about 6% of C2.
+Ip R1 is read at the lock voltage after the transient. ``meas/lock.tcl``
+runs ``benches/lock_probe.sp`` in the run's folder, behind the header that
+sign-off wrote for the run (the corner's models, temperature, supply and
+cells), with ``vlock`` set to VCTRL at lock. In that deck two pumps, one held
+up and one held down, each drive a copy of R1 (``r1_l``, the length of R1 in
+``ditlok_lf``, which a test compares with the schematic) whose far end a
+bench source holds at ``vlock`` through 100 Ohm, and an operating point
+gives both drops. A failed probe run fails the lock bench.
 
-===========  ==================  ================  ===============
-Corner       C at 10 kHz (pF)    C at 10 MHz (pF)  Leakage (pA)
-===========  ==================  ================  ===============
-tt_1v80_27   0.258               0.413             0.2
-ss_1v62_m40  0.273               0.439             0.02
-ff_1v98_125  0.249               0.414             6
-===========  ==================  ================  ===============
+The probe first sat in the transient itself, with a third pump whose dump
+buffer held the copies' far end at VCTRL. On the extracted core the three
+extra pumps took more than half of the run time (4 min 23 s against
+1 min 40 s for the first 1.73 us at typical), and the follower loaded VCTRL
+with 0.26 pF, about 6% of C2. The operating point gives the same drops
+within 0.1 mV (schematic run at typical, VCTRL low 0.5996 V and high
+1.0305 V either way) and loads nothing in the loop.
 
 3. Results at typical
 ---------------------
@@ -64,7 +64,8 @@ ff_1v98_125  0.249               0.414             6
 The figures below come from two schematic runs of ``signoff sim
 signoff/ditlok.toml lock --corner tt_1v80_27`` on 2026-12-24, the first
 with the deck before the follower and the difference measurements, and the
-second with the deck as it stands (``make lock``).
+second with the follower in the transient. Both ran on the circuit before
+the filter and the dump buffer were changed.
 
 =================  ==========  =========
 Figure             Before      Now
