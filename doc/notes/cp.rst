@@ -32,27 +32,33 @@ over the whole 0.45 to 1.15 V window, and both do in its middle.
 2. Results
 ----------
 
-The figures below are schematic simulations. Mismatch samples are the 30
-fixed seeds of ``signoff sim ... --samples 30``. VTRK errors are the worst
-of OUT at 0.6, 0.8 and 1.0 V.
+The figures below are schematic simulations of the pump as it now stands,
+made with ``signoff sim signoff/ditlok.toml cp cpbuf`` on 2026-12-24.
+Mismatch samples are the 30 fixed seeds of the cp row, each one pump swept
+with UP held on and then with DN held on. The dump offsets are the worst
+over OUT from 0.45 to 1.15 V while the buffer carries the full current of
+the side that is off, and the idle offset is VTRK against OUT with both
+sides off.
 
 =================================  ======  ============  ============  ============
 Figure                             Bench   tt_1v80_27    ss_1v62_m40   ff_1v98_125
 =================================  ======  ============  ============  ============
 Mismatch, nominal (%)              cp      0.059         0.070         0.176
-Mismatch, worst of 30 samples (%)  cp      2.42          2.92          1.95
-Mismatch, sigma of 30 samples (%)  cp      0.57          0.68          0.47
-Buffer phase margin (deg)          cpbuf   71.1          73.1          69.7
-VTRK error sourcing 5 uA (mV)      cp      -34.6         -42.0         -38.1
-VTRK error sinking 5 uA (mV)       cp      36.2          31.4          44.2
-VTRK offset, no load, 0.8 V (mV)   lf      -0.04         -2.4          2.3
+Mismatch, worst of 30 samples (%)  cp      2.43          2.94          1.93
+Mismatch, sigma of 30 samples (%)  cp      0.62          0.75          0.50
+Buffer phase margin (deg)          cpbuf   73.5          76.3          71.6
+Buffer unity gain at 0.45, 1.15 V  cpbuf   11.5          8.49          13.7
+(least, MHz)
+Dump offset sourcing (mV)          cp      23.1          31.8          20.9
+Dump offset sinking (mV)           cp      29.1          34.2          29.2
+Idle offset, worst (mV)            cp      4.7           4.0           6.5
 IBAND, IBASE, 0.3 to 1.1 V (uA)    cp      4.998-5.000   4.996-4.998   5.003-5.006
-Power at OUT = 0.8 V (uW)          cpbuf   80.3          71.9          88.8
+Power at OUT = 0.8 V (uW)          cpbuf   126.1         94.6          140.3
 =================================  ======  ============  ============  ============
 
-The power includes the 5 uA reference and the 10 uA that IBAND and IBASE
-deliver to the VCO. With no load and OUT at 0.45 or 1.15 V the offset
-stays within 5.3 mV, except at 1.15 V at ss_1v62_m40 (-64 mV).
+The power includes the 5 uA reference, the 10 uA that IBAND and IBASE
+deliver to the VCO, and the bench's switch drivers. The extracted pump's
+figures are in section 3.
 
 A 1 ns pulse on both UP and DN every 125 ns with no skew between each
 signal and its complement leaves less than 0.04 fC a cycle in the filter
