@@ -56,8 +56,8 @@ IBAND, IBASE, 0.3 to 1.1 V (uA)    cp      4.998-5.000   4.996-4.998   5.003-5.0
 Power at OUT = 0.8 V (uW)          cpbuf   126.1         94.6          140.3
 =================================  ======  ============  ============  ============
 
-The power includes the 5 uA reference, the 10 uA that IBAND and IBASE
-deliver to the VCO, and the bench's switch drivers. The extracted pump's
+The power includes the 5 uA reference and the 10 uA that IBAND and IBASE
+deliver to the VCO. The extracted pump's
 figures are in section 3.
 
 A 1 ns pulse on both UP and DN every 125 ns with no skew between each
