@@ -26,12 +26,9 @@ xdn      dnb      0 0 vdd vdd dn       sky130_fd_sc_hd__inv_2
 
 xpump    up upb dn dnb iref out trk trk band base vdd 0 ditlok_cp
 
-* filter held open
-xcal     0        0 0 vdd vdd calb     sky130_fd_sc_hd__inv_2
-xcalb    calb     0 0 vdd vdd cal      sky130_fd_sc_hd__inv_2
-vcal     vcalsrc  0        0.8
-rcal     vcalsrc  vcal     100
-xlf      out vcal trk cal calb vdd 0 ditlok_lf
+* OUT is held by the sweep source, so the filter would carry only the
+* leakage of its open hold switches here (0.19 nA at most, lf bench), and it
+* is left out. The drawn pump is then judged with no schematic beside it.
 
 * VCO receivers as drawn there (MLD, six units, and MBD, eight)
 xband    band band 0 0   sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
@@ -43,7 +40,6 @@ xbase    base base 0 0   sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
 
 irefb    vdd      irefb    5u
 xpumpb   0 vdd 0 vdd irefb outb trkb trkb bandb baseb vdd 0 ditlok_cp
-xlfb     outb vcal trkb cal calb vdd 0 ditlok_lf
 voutb    outb     0        0.8
 vband    receive  bandb    0
 vbase    receive  baseb    0
