@@ -38,38 +38,69 @@ edge.
 
 ## 2. Results
 
-The figures below come from one whole `signoff run signoff/ditlok.toml`, in
-which every block was simulated from its schematic (no layout is drawn
-yet). The bench that printed each figure is named in the second column.
-The model and the extracted core have no figures yet.
+The core (the VCO with its band legs, and the pump with its dump buffer) is
+drawn in Magic and extracted. The main figures of the whole loop are listed
+below for two views. The schematic columns come from `signoff sim
+signoff/ditlok.toml lock --schematic` at each corner, with every block
+simulated from its schematic and no wire loads (the Ip·R1 probe then still
+ran inside the transient). The extracted columns come from the whole
+`signoff run signoff/ditlok.toml` of a clean-clone CI run, with the drawn VCO
+and pump simulated from their extracted netlists and the rest from their
+schematics. All runs are of 2026-12-24.
 
-| Figure                              | Bench  | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 | Limit          |
-|-------------------------------------|--------|-----------:|------------:|------------:|----------------|
-| Output frequency (MHz)              | lock   | 64.0002    | 64.0002     | 64.0002     | 63.936–64.064  |
-| Lock time from EN (us)              | lock   | 4.03       | 4.03        | 6.91        | 14 (8 at tt, stretch) |
-| Band chosen                         | lock   | 8          | 10          | 9           |                |
-| VCTRL at lock (V)                   | lock   | 0.797      | 0.798       | 0.788       |                |
-| VCTRL − Ip·R1 (V)                   | lock   | 0.617      | 0.602       | 0.622       | ≥ 0.45         |
-| VCTRL + Ip·R1 (V)                   | lock   | 0.977      | 0.993       | 0.953       | ≤ 1.15         |
-| Ip·R1 (V)                           | lock   | 0.180      | 0.196       | 0.165       |                |
-| VCTRL ripple, p-p (mV)              | lock   | 0.14       | 0.18        | 0.16        | ≤ 12           |
-| Static offset (ns)                  | lock   | 0.03       | 0.06        | 0.03        | ≤ 0.4          |
-| First pulse after release (ns)      | lock   | 6.4        | 3.9         | 15.8        | ≤ 25           |
-| Supply power (mW)                   | lock   | 0.202      | 0.163       | 0.275       | ≤ 0.6 at tt    |
-| Up/down mismatch, worst of 30 (%)   | cp     | 2.42       | 2.92        | 1.95        | ≤ 5            |
-| Dump buffer phase margin (deg)      | cpbuf  | 71.1       | 73.1        | 69.7        | ≥ 60           |
-| Loop phase margin, least band (deg) | pm     | 54.7       | 55.7        | 51.9        | ≥ 50           |
-| Window margin (mV)                  | pm     | 119.6      | 97.2        | 140.9       | ≥ 20           |
-| Kvco over all bands (MHz/V)         | pm     | 66–90      | 59–85       | 66–82       |                |
-| Least band overlap (counts)         | bands  | 8.9        | 8.0         | 8.9         | ≥ 1            |
-| Hold settling (mV)                  | lf     | 0.0002     | 0.71        | 0.0003      | ≤ 2            |
-| Hold leakage (nA)                   | lf     | 0.0009     | 0.0007      | 0.18        | ≤ 10           |
-| Period jitter, estimate (ps rms)    | jitter | 10.3       | 7.7         | 13.8        | ≤ 20 (stretch) |
+| Figure                         | Schematic tt | Schematic ss | Schematic ff | Extracted tt | Extracted ss | Extracted ff | Extracted ss_1v62_125_rl | Limit |
+|--------------------------------|-----:|-----:|-----:|-----:|-----:|-----:|-----:|----------------|
+| Output frequency (MHz)         | 64.00048 | 63.99952 | 64.00016 | 64.00016 | 64.00048 | 64.00016 | 63.99984 | 63.936–64.064 |
+| Lock time from EN (us)         | 7.28 | 5.41 | 7.03 | 6.28 | 6.78 | 6.53 | 6.16 | 14 (8 at tt, stretch) |
+| Band chosen                    | 3    | 5    | 3    | 8    | 11   | 8    | 8    |               |
+| VCTRL at lock (V)              | 0.815 | 0.803 | 0.827 | 0.809 | 0.805 | 0.815 | 0.814 |             |
+| VCTRL − Ip·R1 (V)              | 0.600 | 0.569 | 0.629 | 0.594 | 0.570 | 0.617 | 0.623 | ≥ 0.45      |
+| VCTRL + Ip·R1 (V)              | 1.031 | 1.038 | 1.025 | 1.025 | 1.039 | 1.013 | 1.006 | ≤ 1.15      |
+| VCTRL ripple, p-p (mV)         | 0.17 | 0.19 | 0.15 | 0.31 | 0.56 | 0.31 | 0.38 | ≤ 12          |
+| Static offset (ns)             | 0.04 | 0.06 | 0.03 | 0.10 | 0.04 | 0.10 | 0.02 | ≤ 0.4         |
+| First pulse after release (ns) | 6.1  | 5.9  | 4.7  | 1.5  | 12.0 | 2.5  | 1.7  | ≤ 25          |
+| Supply power (mW)              | 0.240 | 0.178 | 0.318 | 0.270 | 0.207 | 0.355 | 0.238 | ≤ 0.6 at tt |
+
+Several figures moved by more than 10% between the views. The bare
+schematic carries no wire capacitance on the ring nodes, while the drawn
+ring carries 6 to 8 fF on each, so the VCO's currents were set for the
+extracted ring (`doc/notes/vco.rst`). The schematic VCO therefore runs fast
+and locks in bands 3 to 5 instead of 8 to 11, which changes the loop's Kvco
+and the phase at release, and with them the lock time and the first pulse.
+The extracted VCO draws more supply current for the same frequency, which
+raises the power. In the schematic runs the probe's follower loaded VCTRL
+with 0.26 pF (`doc/notes/lock.rst`), which lowered the ripple there. The
+larger offsets of the extracted runs are put down to the steering nodes'
+wire capacitance in the drawn pump. No run separates that cause from the
+others.
+
+The block rows of the same extracted CI run are listed below.
+
+| Figure                              | Bench  | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 | ss_1v62_125_rl | Limit |
+|-------------------------------------|--------|-----------:|------------:|------------:|---------------:|----------------|
+| Up/down mismatch, worst of 30 (%)   | cp     | 2.86       | 3.37        | 2.45        |                | ≤ 5            |
+| Dump buffer phase margin (deg)      | cpbuf  | 73.0       | 75.4        | 71.3        | 72.7           | ≥ 60           |
+| Dump buffer unity gain, ends (MHz)  | cpbuf  | 10.4       | 7.8         | 12.3        | 10.7           | ≥ 5            |
+| Loop phase margin, least band (deg) | pm     | 58.3       | 57.2        | 57.2        | 54.2           | ≥ 50           |
+| Window margin (mV)                  | pm     | 83.3       | 58.6        | 107.3       | 102.5          | ≥ 20           |
+| Kvco over all bands (MHz/V)         | pm     | 64–91      | 56–83       | 66–85       | 52–88          |                |
+| Ip·R1 (V)                           | pm     | 0.216      | 0.235       | 0.199       | 0.193          |                |
+| Least band overlap (counts)         | bands  | 8.6        | 7.7         | 8.8         | 7.1            | ≥ 1            |
+| Hold settling (mV)                  | lf     | 0.0009     | 0.72        | 0.0007      | 0.0033         | ≤ 2            |
+| Hold leakage (nA)                   | lf     | 0.0009     | 0.0007      | 0.18        | 0.18           | ≤ 10           |
+| Period jitter, estimate (ps rms)    | jitter | 7.3        | 6.6         | 9.3         | 7.6            | ≤ 20 (stretch) |
+
+The drawn pump is 17,482 um² and the drawn VCO 4,438 um² (`signoff run`
+on `signoff/ditlok_cp.toml` and `signoff/ditlok_vco.toml`, which also judge
+cp_mismatch and band_overlap on each block alone). Their pictures are
+`doc/plots/ditlok_cp_layout.png` and `doc/plots/ditlok_vco_layout.png`.
 
 Mismatch is the worst over VCTRL 0.45 to 1.15 V in each of 30 fixed-seed
 mismatch samples per corner.
 The jitter figure is an estimate from `.noise` of one delay stage and an
 impulse-sensitivity factor, because ngspice has no periodic noise analysis.
+The stage is a copy from its schematic, biased by the extracted VCO, with
+the 7 fF that extraction gives a ring node.
 The power figure contains the transistor-level circuit, its bench
 reference current and the std-cell buffers, but not the band search, which
 runs as RTL in d_cosim and draws nothing in the simulation.
