@@ -29,28 +29,28 @@ latest result, with the run that produced it.
        res_high_po.
      - Locked row t_lock on the lock bench at the three corners. The model's
        lock time at every crossing.
-     - Met on the schematic: t_lock 4.03, 4.03 and 6.91 us (whole sign-off run). The model at the crossings is pending.
+     - Met with the extracted core: t_lock 6.28, 6.78, 6.53 and 6.16 us at tt_1v80_27, ss_1v62_m40, ff_1v98_125 and ss_1v62_125_rl (whole sign-off run in CI). The model at the crossings is pending.
    * - R2
      - Hold-switch leakage holds a static phase offset above 1 ns.
      - serious
      - Ip 5 uA. T-switches whose middle node VTRK follows VCTRL.
      - Project rows offset (lock bench, at most 0.4 ns) and hold_leak (lf
        bench, at most 10 nA), at every corner.
-     - Met on the schematic: offset at most 0.06 ns, leakage at most 0.18 nA (whole sign-off run).
+     - Met with the extracted core: offset at most 0.10 ns, leakage at most 0.18 nA (whole sign-off run in CI).
    * - R3
      - Charge sharing through a dump node held at VCAL.
      - serious
      - Dump node driven from VCTRL by a unity-gain buffer inside ditlok_cp.
      - Locked row cp_buffer_pm (cpbuf bench) and project row offset, at
        every corner.
-     - Met on the schematic: buffer phase margin at least 69.7 degrees (whole sign-off run).
+     - Met on the extracted pump: buffer phase margin at least 71.3 degrees over 0.45 to 1.15 V (whole sign-off run in CI).
    * - R4
      - The loop starts with most of a cycle of phase error.
      - serious
      - Divider reset so that its first rising edge is the eighth VCO edge
        after release. PFD and divider released on one REF edge.
      - Project row first_pulse (lock bench, at most 25 ns) at every corner.
-     - Met on the schematic: first pulse at most 15.8 ns (ff_1v98_125, whole sign-off run).
+     - Met with the extracted core: first pulse at most 12.0 ns (ss_1v62_m40, whole sign-off run in CI).
    * - R5
      - 64 MHz cannot sit in the middle bands, and the top band falls short
        at slow, cold and 1.98 V.
@@ -58,7 +58,7 @@ latest result, with the run that produced it.
      - Fixed base current from IREF places 64 MHz near code 8.
      - Locked row band_overlap (bands bench) at three corners. The crossings
        run and the cal sweep over every crossing.
-     - Met on the schematic: overlap at least 8.0 counts, 64 MHz at codes 8, 10 and 9 (whole sign-off run). The bands bench at the six crossings found 64 MHz between codes 6 and 11. The cal sweep over the crossings is pending.
+     - Met on the extracted VCO: overlap at least 7.1 counts, bands 8, 11, 8 and 8 chosen (whole sign-off run in CI). The bands bench on the extracted VCO at the crossings found 64 MHz between codes 6 and 11 (``doc/notes/vco.rst``).
    * - R6
      - Hold switches barely conduct at VCAL at ss_1v62_m40.
      - serious
@@ -66,7 +66,7 @@ latest result, with the run that produced it.
        trial settles for two REF cycles.
      - Project row hold_settle (lf bench, at most 2 mV from 0 V and from
        1.15 V) at every corner. The relock run at ss_1v62_m40.
-     - Met on the schematic: settling at most 0.71 mV (ss_1v62_m40, whole sign-off run). The relock run is pending.
+     - Met: settling at most 0.72 mV (ss_1v62_m40, whole sign-off run in CI). The relock ran on the circuit before the repairs (``doc/notes/lock.rst``, 7) and is pending on the present one.
    * - R7
      - The model and the transistors can pick different bands.
      - serious
@@ -81,13 +81,13 @@ latest result, with the run that produced it.
        leave room in the window.
      - Project row window_margin (pm bench, at least 20 mV) at every corner.
        The band steps over 30 mismatch samples at typical.
-     - Met on the schematic: window margin at least 97.2 mV (ss_1v62_m40, whole sign-off run). The MSB step over 30 mismatch samples at typical ran once: 2.34 to 3.25 MHz.
+     - Met with the extracted core: window margin at least 58.6 mV (ss_1v62_m40, whole sign-off run in CI), 23.1 mV at the crossing ss_1v62_125. The MSB step over 30 mismatch samples at typical ran once on the earlier schematic VCO: 2.34 to 3.25 MHz.
    * - M1
      - Calibration time given three ways.
      - minor
      - One figure, 24 REF cycles.
      - The lock bench's t_lock includes calibration.
-     - Met: release 2.91 us after EN at every corner (lock bench, whole sign-off run).
+     - Met: release 2.91 us after EN at every corner (lock bench, whole sign-off run in CI).
    * - M2
      - Phase-margin allotment used typical passives and ignored the PFD's
        sampling lag.
@@ -95,7 +95,7 @@ latest result, with the run that produced it.
      - The pm bench takes the filter from its simulated impedance at each
        corner. The sampling lag is carried by the lock-time budget.
      - Locked row phase_margin (pm bench) at every corner.
-     - Met on the schematic: least margin 51.9 degrees (ff_1v98_125, whole sign-off run).
+     - Met with the extracted core: least margin 54.2 degrees (ss_1v62_125_rl, whole sign-off run in CI).
    * - M3
      - The lock-time rule read the last REF edge as unlocked when DIV lags.
      - minor
@@ -114,13 +114,13 @@ latest result, with the run that produced it.
      - minor
      - That crossing is in the crossings run.
      - Crossings run (ss_1v62_m40_rl).
-     - Pending: the bands bench ran at ss_1v62_m40_rl (overlap 10.5 counts), but the phase margin at the crossings waits for the model.
+     - Met: the pm bench gave 56.18 degrees at ss_1v62_m40_rl on the schematic core after the filter repair (``doc/notes/lf.rst``).
    * - M6
      - The output buffer was counted twice in the power budget.
      - minor
      - One allotment each.
      - Locked row power (lock bench) at typical.
-     - Met on the schematic: 0.202 mW at typical (whole sign-off run).
+     - Met with the extracted core: 0.270 mW at typical (whole sign-off run in CI).
 
 
 2. Findings from the first build
@@ -150,7 +150,7 @@ plan's findings.
        REF cycle.
      - Lock bench: the search chooses bands 8, 10 and 9 and releases
        2.91 us after EN. The logic bench, when written.
-     - Met on the schematic (whole sign-off run).
+     - Met with the extracted core (whole sign-off run in CI).
 
 
 3. Review of the first circuit
