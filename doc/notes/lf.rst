@@ -105,3 +105,17 @@ with the highest Kvco, whose crossover lies past the peak. ss_1v62_125_rl stays 
 of ``signoff/ditlok.toml``, so every row, the phase margin among them, is
 judged there on every landing.
 
+
+7. Planted fault that moved nothing
+-----------------------------------
+
+The first planted fault of the filter tied the middle node of the VCTRL
+T-switch to VCAL instead of VTRK. The clean-clone CI run showed the hold
+leakage unchanged at every corner (0.18 nA at most), so the fault was not
+caught. With the switches open, both ends of the inner devices lie between
+0.45 and 1.15 V while their gates sit at the rails, so each inner device is
+off by at least 0.45 V whatever its middle node does, and only junction
+leakage is left. The planted fault is now the outer PMOS of the C1 T-switch
+drawn 3.5 um long instead of 0.35 um. A scratch run of the lf bench with
+that slip gave 3.0 mV of settling at ss_1v62_m40, against 0.72 mV without
+it and the 2 mV row.
