@@ -165,6 +165,24 @@ corners. With EN low the search holds VCTRL at VCAL and the divider in
 reset, and EN rises 95 ns after a REF edge as it did the first time, so the
 second calibration repeats the first and chooses the same band.
 
+The relock was repeated on the present circuit, with the drawn VCO and
+pump simulated from their extracted netlists (``signoff sim
+benches/relock.toml relock --corner NAME``, the first half of ``make
+relock``, 2026-12-24). Its figures are listed below. The reference gaps
+were not repeated.
+
+=====================  =============  =============  ==================
+Relock, extracted      ss_1v62_m40    ff_1v98_125    Limit
+=====================  =============  =============  ==================
+t_lock_first_us        6.7802         6.5301         14
+t_lock_us (second)     6.7802         6.4051         14
+fout_mhz (second)      64.00113       64.00016       63.936 to 64.064
+band_first, band       11, 11         8, 8
+offset_ns              0.0608         0.1041         0.4
+first_pulse_ns         11.921         1.773          25
+ripple_mv              0.553          0.308          12
+=====================  =============  =============  ==================
+
 The reference gap figures are listed below.
 
 =====================  =============  =============  =============  =============
