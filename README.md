@@ -145,12 +145,26 @@ bench at any of them.
 ## 4. Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the machine.
-`bash .ci/run` builds everything from source, runs `make test` and then
-`signoff run` on each configuration in `signoff/`. Only a last line of
+`bash .ci/run` builds everything from source (netlists, the d_cosim
+library and the core's layout), runs `make test` and then `signoff run` on
+each configuration in `signoff/`, side by side. Only a last line of
 SIGNOFF PASS is signed off. Every row not yet met, and every part of the
 specification not yet built, is listed in `signoff/pending`, which CI
-prints. On a clean clone with 8 cores `bash .ci/run` took about 16 minutes,
-most of it the lock bench (about 13 minutes a corner, run side by side).
+prints. The configurations are listed below.
+
+| Configuration              | Kind   | Judges                                                        |
+|----------------------------|--------|---------------------------------------------------------------|
+| `signoff/ditlok.toml`      | models | every row of the whole PLL, with the drawn core extracted, at the three corners and ss_1v62_125_rl |
+| `signoff/ditlok_vco.toml`  | analog | DRC, LVS and extraction of the VCO and the pump, and band_overlap on the extracted VCO |
+| `signoff/ditlok_cp.toml`   | analog | DRC, LVS and extraction of the pump, and cp_mismatch on the extracted pump |
+
+Planted faults are `tests/faults/*.patch`: a hold switch of the filter drawn
+ten times too long (caught by hold_settle) and a band leg's switch left off
+SUM in the VCO's layout (caught by LVS). On a clean clone with 8 cores
+`bash .ci/run` took 2079 s (35 minutes) on 2026-12-24, which is over the
+30 minutes that CI aims at. Most of it is the whole PLL: each lock run with
+the extracted core took about 18 minutes of one core, and the sign-off tool
+started the pm and bands runs only after the lock runs had ended.
 
 ## 5. Folders
 
