@@ -24,20 +24,7 @@ proc run_deck {name} {
         puts $handle $line
     }
     close $handle
-
-    set log [file join $folder $name.log]
-    set status [catch {
-        exec sh -c "cd '$folder' && ngspice -b '$deck'" > $log 2>@1
-    } message]
-    set lines [read_lines $log]
-    set failure [ngspice_failure $lines]
-    if {$failure ne ""} {
-        error "ngspice reports for $name: $failure"
-    }
-    if {$status} {
-        error "ngspice failed on $name: $message"
-    }
-    return $lines
+    return [run_ngspice $folder $name]
 }
 
 proc write_spiceinit {folder} {

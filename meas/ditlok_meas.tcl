@@ -662,6 +662,12 @@ proc ::ditlok::meas::follow_up {folder deck parameters} {
     puts $handle [join $body \n]
     close $handle
 
+    return [run_ngspice $folder $name]
+}
+
+# Runs NAME.sp in a folder into NAME.log, and returns the log's lines. A
+# failure that ngspice reports or its exit status fails the call.
+proc ::ditlok::meas::run_ngspice {folder name} {
     set log [file join $folder $name.log]
     set status [catch {exec sh -c "cd '$folder' && ngspice -b '$name.sp'" > $log 2>@1} message]
     set lines [read_lines $log]
