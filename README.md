@@ -160,11 +160,12 @@ prints. The configurations are listed below.
 
 Planted faults are `tests/faults/*.patch`: a hold switch of the filter drawn
 ten times too long (caught by hold_settle) and a band leg's switch left off
-SUM in the VCO's layout (caught by LVS). On a clean clone with 8 cores
-`bash .ci/run` took 2079 s (35 minutes) on 2026-12-24, which is over the
-30 minutes that CI aims at. Most of it is the whole PLL: each lock run with
-the extracted core took about 18 minutes of one core, and the sign-off tool
-started the pm and bands runs only after the lock runs had ended.
+SUM in the VCO's layout (caught by LVS). Two clean-clone runs of `bash .ci/run`
+with 8 cores on 2026-12-24 took 2079 s and 1698 s (35 and 28 minutes),
+against the 30 minutes that CI aims at. Most of it is the whole PLL: each
+lock run with the extracted core took about 18 minutes of one core, and
+the pm and bands runs were seen to start only after the lock runs had
+ended.
 
 ## 5. Folders
 
