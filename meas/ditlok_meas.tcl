@@ -103,13 +103,25 @@ proc ::ditlok::meas::median_spacing {times} {
     return [lindex $gaps [expr {[llength $gaps] / 2}]]
 }
 
-proc ::ditlok::meas::nearest {times t} {
+proc ::ditlok::meas::nearest_index {times t} {
+    set index ""
     set best ""
+    set position 0
     foreach x $times {
         set gap [expr {abs($x - $t)}]
-        if {$best eq "" || $gap < $best} {set best $gap}
+        if {$best eq "" || $gap < $best} {
+            set best $gap
+            set index $position
+        }
+        incr position
     }
-    return $best
+    return $index
+}
+
+proc ::ditlok::meas::nearest {times t} {
+    set index [nearest_index $times $t]
+    if {$index eq ""} {return ""}
+    return [expr {abs([lindex $times $index] - $t)}]
 }
 
 # Reference edges after enable and at least half a period before the stop.
@@ -237,21 +249,6 @@ proc ::ditlok::meas::first_pulse {edges} {
 }
 
 # ---- Reference gap ----------------------------------------------------------------
-
-proc ::ditlok::meas::nearest_index {times t} {
-    set index ""
-    set best ""
-    set position 0
-    foreach x $times {
-        set gap [expr {abs($x - $t)}]
-        if {$best eq "" || $gap < $best} {
-            set best $gap
-            set index $position
-        }
-        incr position
-    }
-    return $index
-}
 
 # Divider phase against the reference, in seconds and unwrapped, at every
 # judged reference edge from the end of the gap ("enable") on. Divider edges
