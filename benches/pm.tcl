@@ -9,30 +9,11 @@ namespace import ::ditlok::meas::*
 
 # ---- Deck runs ----------------------------------------------------------------
 
-# Runs a bench deck of the project at this corner, with the corner's header
-# and cells in front of it, and returns its log lines.
 proc run_deck {name} {
     global root env
     set folder $env(SIGNOFF_DIR)
-    set source [read_lines [file join $root benches $name.sp]]
-    set deck [file join $folder $name.sp]
-    set handle [open $deck w]
-    puts $handle [lindex $source 0]
-    puts $handle ".include $env(SIGNOFF_HEADER)"
-    puts $handle ".include $env(SIGNOFF_NETLIST)"
-    foreach line [lrange $source 1 end] {
-        puts $handle $line
-    }
-    close $handle
+    bench_deck $root $folder $name $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
     return [run_ngspice $folder $name]
-}
-
-proc write_spiceinit {folder} {
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1"
-    puts $handle "set ng_nomodcheck"
-    puts $handle "set ngbehavior=hsa"
-    close $handle
 }
 
 # ---- Figures ----------------------------------------------------------------------

@@ -678,6 +678,77 @@ proc ::ditlok::meas::run_ngspice {folder name} {
     return $lines
 }
 
+# ---- Command benches ------------------------------------------------------------
+
+# Writes a bench deck of the project into a command bench's folder, behind
+# the corner's header and cells. A project-relative .include is written out
+# in place and $ROOT becomes the project's folder, as sign-off does for its
+# own deck benches. Each given parameter replaces the deck's .param line of
+# that name, which must exist.
+proc ::ditlok::meas::bench_deck {root folder name header netlist {parameters {}}} {
+    set source [read_lines [file join $root benches $name.sp]]
+    set body {}
+    foreach line [lrange $source 1 end] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> included]
+                && [file pathtype $included] eq "relative"} {
+            set body [concat $body [read_lines [file join $root $included]]]
+        } else {
+            lappend body $line
+        }
+    }
+    foreach {parameter value} $parameters {
+        set found 0
+        set index 0
+        foreach line $body {
+            if {[regexp "^\\.param\\s+$parameter\\s*=" $line]} {
+                lset body $index ".param $parameter = $value"
+                set found 1
+            }
+            incr index
+        }
+        if {!$found} {
+            error "ditlok_meas: $name.sp has no .param $parameter"
+        }
+    }
+    set path [file join $folder $name.sp]
+    set handle [open $path w]
+    puts $handle [lindex $source 0]
+    puts $handle ".include $header"
+    puts $handle ".include $netlist"
+    puts $handle [string map [list {$ROOT} $root] [join $body \n]]
+    close $handle
+    return $path
+}
+
+# ngspice start-up file of a command bench's folder: one thread, as in
+# sign-off's own runs.
+proc ::ditlok::meas::write_spiceinit {folder} {
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1"
+    puts $handle "set ng_nomodcheck"
+    puts $handle "set ngbehavior=hsa"
+    close $handle
+}
+
+# Starts NAME.sp in a folder and returns the channel that finish_ngspice
+# waits on, so several decks can run side by side.
+proc ::ditlok::meas::start_ngspice {folder name} {
+    return [open |[list sh -c "cd '$folder' && exec ngspice -b '$name.sp' > '$name.log' 2>&1"] r]
+}
+
+proc ::ditlok::meas::finish_ngspice {channel folder name} {
+    set status [catch {close $channel} message]
+    set lines [read_lines [file join $folder $name.log]]
+    set failure [ngspice_failure $lines]
+    if {$failure ne ""} {
+        error "ditlok_meas: ngspice reports for $name: $failure"
+    }
+    if {$status} {
+        error "ditlok_meas: ngspice failed on $name: $message"
+    }
+    return $lines
+}
+
 # Value of a "name = number" line of a log.
 proc ::ditlok::meas::logged {lines name} {
     foreach line $lines {
