@@ -48,7 +48,7 @@ xb2load   band2 0 0 vddb vddb band2load sky130_fd_sc_hd__buf_1
 xb1load   band1 0 0 vddb vddb band1load sky130_fd_sc_hd__buf_1
 xb0load   band0 0 0 vddb vddb band0load sky130_fd_sc_hd__buf_1
 
-.save v(ref) v(en) v(clk64) v(band3) v(band2) v(band1) v(band0)
+.save v(ref) v(en) v(clk64) v(band3) v(band2) v(band1) v(band0) v(done)
 +     v(xpll.refi) v(xpll.fb) v(xpll.vctrl) v(xpll.rstba) v(xpll.up) v(xpll.dn)
 +     v(vddb) i(vpll)
 
@@ -167,6 +167,24 @@ echo "power_mw = $&power"
 let code = (v(band3)[last] gt vth) * 8 + (v(band2)[last] gt vth) * 4
 let code = code + (v(band1)[last] gt vth) * 2 + (v(band0)[last] gt vth)
 echo "band = $&code"
+
+* ---- Whole run, every 20 ns, for the datasheet's plot -----------------------
+
+let tsample = 0
+echo "* time vctrl band done" > record.dat
+dowhile tsample < tend
+  meas tran sample_vctrl find v(xpll.vctrl) at=$&tsample
+  meas tran sample_b3    find v(band3)      at=$&tsample
+  meas tran sample_b2    find v(band2)      at=$&tsample
+  meas tran sample_b1    find v(band1)      at=$&tsample
+  meas tran sample_b0    find v(band0)      at=$&tsample
+  meas tran sample_done  find v(done)       at=$&tsample
+  let sample_code = (sample_b3 gt vth) * 8 + (sample_b2 gt vth) * 4
+  let sample_code = sample_code + (sample_b1 gt vth) * 2 + (sample_b0 gt vth)
+  let sample_high = sample_done gt vth
+  echo "$&tsample $&sample_vctrl $&sample_code $&sample_high" >> record.dat
+  let tsample = tsample + 20n
+end
 
 * The record starts four cycles early, and lock.tcl cuts its own window.
 let trecord = tend - 20 * period

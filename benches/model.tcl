@@ -36,19 +36,6 @@ proc parameter_lines {filter pump bands reset_delay release_delay start_delay fo
     return $lines
 }
 
-# Delay from the reference edge that ends the search to the release.
-proc release_delay {edges} {
-    set release [single $edges release]
-    set before ""
-    foreach t [series $edges ref] {
-        if {$t <= $release} {set before $t}
-    }
-    if {$before eq ""} {
-        error "no reference edge before the release"
-    }
-    return [expr {$release - $before}]
-}
-
 proc run_model {folder edges} {
     global root
     set model [file join $root model]

@@ -248,6 +248,19 @@ proc ::ditlok::meas::first_pulse {edges} {
     return [lindex $first 1]
 }
 
+# Delay from the reference edge that ends the search to the release.
+proc ::ditlok::meas::release_delay {edges} {
+    set release [single $edges release]
+    set before ""
+    foreach t [series $edges ref] {
+        if {$t <= $release} {set before $t}
+    }
+    if {$before eq ""} {
+        error "ditlok_meas: no reference edge before the release"
+    }
+    return [expr {$release - $before}]
+}
+
 # ---- Reference gap ----------------------------------------------------------------
 
 # Divider phase against the reference, in seconds and unwrapped, at every

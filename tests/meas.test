@@ -743,4 +743,42 @@ test files-8 {the gap script prints no lock figures when the loop stays unlocked
     removeDirectory gaprun
 } -result {150.0 0 0}
 
+# ---- Command benches -------------------------------------------------------------
+
+test bench-1 {the release delay counts from the last reference edge before it} -body {
+    set edges [dict create ref {1.0e-6 1.125e-6 1.25e-6} release 1.1256e-6]
+    format %.3e [release_delay $edges]
+} -result 6.000e-10
+
+test bench-2 {a release before every reference edge fails} -body {
+    release_delay [dict create ref {1.0e-6 1.125e-6} release 0.5e-6]
+} -returnCodes error -result {ditlok_meas: no reference edge before the release}
+
+test bench-3 {a bench deck gets the header, its includes written out and a parameter set} -setup {
+    set project [makeDirectory project]
+    file mkdir [file join $project benches] [file join $project spice] [file join $project run]
+    write_file [file join $project benches probe.sp] \
+        "* probe bench\n.include spice/top.spice\n.param trun = 16u\n.param tstop = {trun}\n.end\n"
+    write_file [file join $project spice top.spice] \
+        "* top level\n.model cosim d_cosim (simulation=\"\$ROOT/build/x.so\")\n"
+} -body {
+    set path [bench_deck $project [file join $project run] probe /h/header.spice /h/cells.spice \
+        {trun 12u}]
+    read_lines $path
+} -cleanup {
+    removeDirectory project
+} -match glob -result [list {* probe bench} {.include /h/header.spice} {.include /h/cells.spice} \
+    {* top level} {.model cosim d_cosim (simulation="*/project/build/x.so")} \
+    {.param trun = 12u} {.param tstop = {trun}} .end]
+
+test bench-4 {a parameter that the deck does not set fails} -setup {
+    set project [makeDirectory project]
+    file mkdir [file join $project benches] [file join $project run]
+    write_file [file join $project benches probe.sp] "* probe bench\n.param trun = 16u\n.end\n"
+} -body {
+    bench_deck $project [file join $project run] probe h.spice c.spice {tstop 12u}
+} -cleanup {
+    removeDirectory project
+} -returnCodes error -result {ditlok_meas: probe.sp has no .param tstop}
+
 cleanupTests
