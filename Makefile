@@ -18,7 +18,8 @@ CORE         := ditlok_vco ditlok_cp
 LAYOUTS      := $(CORE:%=build/layout/%.gds)
 XSCHEM_HOME  := $(CURDIR)/build/home
 
-.PHONY: all tools netlist cosim lock lock-pex relock cal-sweep test layout layout-plots model-compare clean
+.PHONY: all tools netlist cosim lock lock-pex relock cal-sweep test layout layout-plots model-compare \
+        records datasheet-plots clean
 
 all: tools netlist cosim layout
 
@@ -162,8 +163,29 @@ test: tools
 
 # ---- Later work ------------------------------------------------------------------
 
-model-compare:
-	@echo "model-compare: the event-driven model is not written yet" >&2; exit 1
+# The model bench at typical: block runs, the transistor lock with the
+# extracted core, then the model on the transistors' band.
+model-compare: tools netlist cosim layout
+	signoff sim $(CONFIG) model --corner tt_1v80_27 --out build/model-compare
+	@grep -hE '^(t_lock_[a-z_]*|band_[a-z_]*) =' \
+	  build/model-compare/spec/model/tt_1v80_27/command.log
+
+# ---- Long records ----------------------------------------------------------------
+
+# The model's records at every corner and crossing, three corners at a time,
+# gathered into doc/records/ with the command and date. A corner whose run
+# fails is listed there as failed.
+RECORDS      := benches/records.toml
+RECORD_FILES := crossings/ditlok_crossings.toml $(CONFIG_FILES)
+RECORD_CORNERS := $(shell awk '/^\[/ {corner = ($$1 == "[[corner]]")} \
+                  corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' $(RECORD_FILES))
+
+records: tools netlist cosim layout
+	@mkdir -p build/records
+	@echo $(RECORD_CORNERS) | tr ' ' '\n' | xargs -P 3 -I{} sh -c \
+	  'signoff sim $(RECORDS) records --corner {} --out build/records/{} \
+	     > build/records/{}.log 2>&1 || echo "records: {} failed" >&2'
+	tclsh model/records.tcl build/records doc/records $(RECORD_CORNERS)
 
 clean:
 	rm -rf build

@@ -244,6 +244,7 @@ module ditlok_model (
   int  lock_v2_count;
   real lock_phase_start, lock_time_start;
   real fout, vctrl_lock, vctrl_min, vctrl_max;
+  logic overload = 1'b0;
 
   always @(posedge en) enable_time = $realtime * 1e-9;
 
@@ -332,6 +333,16 @@ module ditlok_model (
       end
       if (v2 < vctrl_min) vctrl_min = v2;
       if (v2 > vctrl_max) vctrl_max = v2;
+
+      // The tables end 0.3 V outside the pump's swept range, so the run
+      // stops there as an overload instead of carrying the lines on.
+      if (v2 < pump_v[0] - 0.3 || v2 > pump_v[pump_points - 1] + 0.3) begin
+        overload = 1'b1;
+        vctrl_lock = v2;
+        fout = band_frequency(loop_band, v2);
+        if (edges_file != 0) $fdisplay(edges_file, "stop = %.12e", t);
+        return;
+      end
     end
 
     if (lock_v2_count == 0) $fatal(1, "model: the run ends before its last 16 reference cycles");

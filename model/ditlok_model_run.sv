@@ -27,6 +27,7 @@ module ditlok_model_run;
   real   ref_first  = 10.1e-9;
   real   enable_at  = 230.1e-9;
   real   stop_at    = 16.2301e-6;
+  real   ref_period = 125e-9;
 
   initial begin
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "model: no +params=FILE");
@@ -34,6 +35,8 @@ module ditlok_model_run;
     void'($value$plusargs("ref_first=%f", ref_first));
     void'($value$plusargs("enable=%f", enable_at));
     void'($value$plusargs("stop=%f", stop_at));
+    void'($value$plusargs("ref_period=%f", ref_period));
+    pll.ref_period = ref_period;
     pll.load_parameters(params_path);
     pll.loop_stop = stop_at;
     pll.edges_file = $fopen(edges_path, "w");
@@ -50,9 +53,9 @@ module ditlok_model_run;
     #(ref_first * 1e9);
     forever begin
       ref_clk = 1'b1;
-      #62.5;
+      #(ref_period * 0.5e9);
       ref_clk = 1'b0;
-      #62.5;
+      #(ref_period * 0.5e9);
     end
   end
 
@@ -86,6 +89,7 @@ module ditlok_model_run;
     #0.001;
     $display("search_band = %0d", band);
     $display("loop_band = %0d", pll.loop_band);
+    $display("overload = %0d", pll.overload);
     $display("fout_mhz = %.5f", pll.fout / 1e6);
     $display("vctrl_lock_v = %.4f", pll.vctrl_lock);
     $display("vctrl_min_v = %.4f", pll.vctrl_min);
