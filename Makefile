@@ -156,6 +156,31 @@ cal-sweep: tools netlist
 	    || { cat $$out.log >&2; exit 1; }; \
 	done
 
+# ---- Datasheet plots ---------------------------------------------------------------
+
+# The curves come from runs made before: make lock-pex at the three corners,
+# make model-compare and make records.
+PLOT_CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_125
+
+datasheet-plots:
+	@for corner in $(PLOT_CORNERS); do \
+	  for file in build/lock-pex/$$corner/spec/lock/$$corner/record.dat \
+	              build/records/$$corner/spec/records/$$corner/records.txt; do \
+	    test -s $$file || { echo "datasheet-plots: no $$file" >&2; exit 1; }; \
+	  done; \
+	done
+	@test -s build/model-compare/spec/model/tt_1v80_27/model_record.dat \
+	  || { echo "datasheet-plots: run make model-compare first" >&2; exit 1; }
+	gnuplot -e "out='doc/plots'" \
+	  -e "lock_tt='build/lock-pex/tt_1v80_27/spec/lock/tt_1v80_27'" \
+	  -e "lock_ss='build/lock-pex/ss_1v62_m40/spec/lock/ss_1v62_m40'" \
+	  -e "lock_ff='build/lock-pex/ff_1v98_125/spec/lock/ff_1v98_125'" \
+	  -e "model_tt='build/model-compare/spec/model/tt_1v80_27'" \
+	  -e "records_tt='build/records/tt_1v80_27/spec/records/tt_1v80_27'" \
+	  -e "records_ss='build/records/ss_1v62_m40/spec/records/ss_1v62_m40'" \
+	  -e "records_ff='build/records/ff_1v98_125/spec/records/ff_1v98_125'" \
+	  doc/plots/datasheet.gp
+
 # ---- Tests -----------------------------------------------------------------------
 
 test: tools
