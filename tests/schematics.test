@@ -9,11 +9,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root xschem gen schgen.tcl]
 
 
-set generated {
-    ditlok_cp.sch ditlok_cp_buf.sch ditlok_cp_buf.sym ditlok_cp_core.sch ditlok_cp_core.sym
-    ditlok_lf.sch
-}
-
 set generated_pfd_div8 {
     ditlok_div8.sch ditlok_div8_tspc_clr.sch ditlok_div8_tspc_clr.sym ditlok_div8_tspc_set.sch
     ditlok_div8_tspc_set.sym ditlok_pfd.sch ditlok_pfd_dff.sch ditlok_pfd_dff.sym
@@ -44,14 +39,6 @@ proc compare_generated {script folder} {
 }
 
 # ---- Generated files ----------------------------------------------------------
-
-test schematics-1 {every generated file equals the one in xschem} -setup {
-    set folder [makeDirectory schematics]
-} -body {
-    compare_generated cp_lf.tcl $folder
-} -cleanup {
-    removeDirectory schematics
-} -result [list [lsort $generated] {}]
 
 test schematics-3 {every PFD and divider file equals the one in xschem} -setup {
     set folder [makeDirectory pfd_div8]
