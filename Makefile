@@ -102,6 +102,32 @@ layout-plots: $(LAYOUTS)
 	    -r layout/plot_layout.py || exit 1; \
 	done
 
+# ---- Schematic plots -------------------------------------------------------------
+
+# A plot is named after its sheet unless PLOT_SHEET says otherwise. PLOT_SIZE
+# is the picture in pixels, chosen so that the smallest texts stay legible.
+SCHEMATIC_PLOTS += doc/plots/ditlok_cp_schematic.png doc/plots/ditlok_cp_buf_schematic.png \
+                   doc/plots/ditlok_lf_schematic.png
+doc/plots/ditlok_cp_schematic.png:     PLOT_SHEET := ditlok_cp_core
+doc/plots/ditlok_cp_schematic.png:     PLOT_SIZE  := 1900 1200
+doc/plots/ditlok_cp_buf_schematic.png: PLOT_SIZE  := 1400 860
+doc/plots/ditlok_lf_schematic.png:     PLOT_SIZE  := 2200 1300
+
+.PHONY: schematic-plots
+schematic-plots: $(SCHEMATIC_PLOTS)
+
+# xschem prints only to a display, so it runs under Xvfb. The picture is then
+# cut to 32 colours, which keeps it near a third of its size.
+doc/plots/%_schematic.png: $(SCHEMATICS)
+	@mkdir -p build/plots doc/plots $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xvfb-run -a xschem -q --rcfile xschem/xschemrc \
+	  --tcl 'set dark_colorscheme 0' \
+	  --command 'xschem zoom_full; xschem print png $(CURDIR)/build/plots/$(@F) \
+	    $(or $(PLOT_SIZE),1600 1000); xschem exit closewindow force' \
+	  xschem/$(or $(PLOT_SHEET),$*).sch > build/plots/$*.log 2>&1
+	@test -s build/plots/$(@F) || { cat build/plots/$*.log; exit 1; }
+	convert build/plots/$(@F) -colors 32 PNG8:$@
+
 # ---- Simulation ----------------------------------------------------------------
 
 # Each corner runs in its own folder, so corners can run side by side. make
