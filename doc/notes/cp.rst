@@ -29,6 +29,16 @@ from TB and the PMOS one from PG, and both drive the same output with its
 up to about 1.0 V at ss_1v62_m40, so at least one half carries the buffer
 over the whole 0.45 to 1.15 V window, and both do in its middle.
 
+The pump is drawn on three xschem sheets with wires. ``ditlok_cp`` joins
+the core to the buffer, and ``ditlok_cp_core`` and ``ditlok_cp_buf`` hold
+the devices, each with the reason for its size beside it. Internal nets
+keep their names through wire labels, so the netlist that the layout
+script and LVS follow is unchanged. After the redraw, case netlists-7 of
+``tests/netlists.test`` found the netlist of ``ditlok_cp`` equal to the
+recorded one device for device. ``make schematic-plots`` prints the core
+to ``doc/plots/ditlok_cp_schematic.png`` and the buffer to
+``doc/plots/ditlok_cp_buf_schematic.png``.
+
 2. Results
 ----------
 

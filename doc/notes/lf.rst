@@ -17,6 +17,13 @@ the smallest LVT gate that has a model (0.42 um), so the inner gate sees
 only the buffer's offset. The inner gate's own drain junctions then set the
 leakage, which is why it is the same at every level in the table below.
 
+The sheet ``ditlok_lf`` is drawn with wires. Each T-switch is drawn around
+its middle node, with the PMOS devices above and the NMOS devices below, and
+the filter sits to the right with VCTRL as the output. After the redraw,
+case netlists-9 of ``tests/netlists.test`` found the netlist equal to the
+recorded one device for device. ``make schematic-plots`` prints the sheet
+to ``doc/plots/ditlok_lf_schematic.png``.
+
 2. Results
 ----------
 
@@ -119,3 +126,12 @@ leakage is left. The planted fault is now the outer PMOS of the C1 T-switch
 drawn 3.5 um long instead of 0.35 um. A scratch run of the lf bench with
 that slip gave 3.0 mV of settling at ss_1v62_m40, against 0.72 mV without
 it and the 2 mV row.
+
+8. Unnamed link in the redrawn sheet
+------------------------------------
+
+The first redraw joined the tie switches of the two T-switches with a bare
+wire, and xschem named that net ``net1`` instead of VTRK, because a net
+takes its name only from a label or a pin and never from a wire's ``lab``
+attribute. Case netlists-9 reported the two changed tie devices. The wire
+now carries a VTRK wire label, and the netlist matches again.
