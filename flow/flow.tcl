@@ -98,7 +98,7 @@ proc ::bandcal::antenna_violations {path} {
             if {![llength $nets]} {
                 error "ratio before the first net in $path: $line"
             }
-            if {[string match {*(VIOLATED)} [string trim $line]]} {
+            if {[string first "(VIOLATED)" $line] >= 0} {
                 set marked([lindex $nets end]) 1
             }
         } elseif {[string trim $line] ne ""} {
@@ -128,7 +128,7 @@ proc ::bandcal::worst_slack {path} {
     }
     set worst ""
     foreach line [lrange $lines 2 end] {
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+        if {[llength $line] != 2 || ![regexp {^-?[0-9]+\.[0-9]+$} [lindex $line 1]]} {
             error "unexpected row in $path: $line"
         }
         set slack [lindex $line 1]
