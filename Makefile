@@ -18,7 +18,7 @@ CORE         := ditlok_vco ditlok_cp
 LAYOUTS      := $(CORE:%=build/layout/%.gds)
 XSCHEM_HOME  := $(CURDIR)/build/home
 
-.PHONY: all tools netlist cosim lock lock-pex relock cal-sweep test layout layout-plots model-compare clean
+.PHONY: all tools netlist cosim lock lock-pex relock cal-sweep flow test layout layout-plots model-compare clean
 
 all: tools netlist cosim layout
 
@@ -154,6 +154,14 @@ cal-sweep: tools netlist
 	  grep -hE '^(band[0-9]+_mhz|overlap_min_counts) =' $$out/spec/bands/$$corner/post.log \
 	    || { cat $$out.log >&2; exit 1; }; \
 	done
+
+# ---- Band search layout --------------------------------------------------------
+
+# The stock OpenROAD flow on sky130hd into build/flow, outside CI (about two
+# minutes). It ends by printing the routing and antenna violations and the
+# slacks at both Liberty corners.
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build/flow tclsh flow/flow.tcl
 
 # ---- Tests -----------------------------------------------------------------------
 

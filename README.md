@@ -135,6 +135,7 @@ below.
 | `make cosim`         | builds the band search for ngspice's d_cosim with Verilator             |
 | `make layout`        | runs each core block's Magic script (`layout/CELL.tcl`) into `build/layout/CELL.gds` |
 | `make layout-plots`  | draws `doc/plots/CELL_layout.png` from each layout with KLayout          |
+| `make flow`          | takes the band search through the stock OpenROAD flow on sky130hd into `build/flow` and prints its routing and antenna violations and its slacks at the slow and fast Liberty corners (about 2 minutes, outside CI) |
 | `make model-compare` | fails with its reason, because the model is not written yet             |
 
 The crossings of the corner ranges are corners of
