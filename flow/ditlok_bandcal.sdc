@@ -25,7 +25,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 
 # Each crossing passes a two-flop synchroniser, or is the over flag, which
 # REF samples half a cycle after the count window closes. The enable's
-# release reaches the VCO registers while each holds its reset value.
+# release reaches the VCO registers while the next value of each equals its
+# reset value.
 set_clock_groups -name crossings -asynchronous -group ref_clk -group vco_clk
 
 # ---- Derates ---------------------------------------------------------------

@@ -3,10 +3,6 @@
 # flow.tcl -- band search through the stock OpenROAD flow on sky130hd
 # ---------------------------------------------------------------------------
 
-# This file runs in three places. The flow sources it after clock tree
-# synthesis (POST_CTS_TCL), openroad runs it once for each corner to time the
-# final design, and tclsh runs it to drive both and print the figures.
-
 namespace eval ::bandcal {
     variable corners {slow fast}
     variable copied  {flow/config.mk flow/ditlok_bandcal.sdc flow/flow.tcl rtl/ditlok_bandcal.sv}
@@ -113,8 +109,8 @@ proc ::bandcal::antenna_violations {path} {
     return [llength $nets]
 }
 
-# report_checks -format slack_only gives one row for each path group; the
-# worst of them is the figure.
+# report_checks -format slack_only gives one row for each path group, and
+# the worst row is the figure.
 proc ::bandcal::worst_slack {path} {
     set lines {}
     foreach line [split [read_report $path] \n] {
@@ -224,6 +220,9 @@ proc ::bandcal::main {} {
 
 # ---- Entry -----------------------------------------------------------------
 
+# This file runs in three places. The flow sources it after clock tree
+# synthesis (POST_CTS_TCL), openroad runs it once for each corner to time the
+# final design, and tclsh runs it to drive both and print the figures.
 if {[info commands repair_timing_helper] ne ""} {
     ::bandcal::repair_after_tree
 } elseif {[info commands read_db] ne ""} {
