@@ -76,7 +76,7 @@ driven by sky130_fd_sc_hd__buf_2 and each output carries 10 fF.
 The figures below come from ``make flow`` (``tclsh flow/flow.tcl`` into
 ``build/flow``) on 2026-12-24. The same six figures came from ``signoff
 sim`` running the script as a command bench of a scratch configuration.
-The run took 1 min 40 s of wall time on two cores. The flow's own KLayout
+The run took about 1.5 minutes of wall time on two cores. The flow's own KLayout
 deck (its ``drc`` target, run by hand in the same folder) found no violation
 in the final GDS.
 
