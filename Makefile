@@ -18,7 +18,7 @@ CORE         := ditlok_vco ditlok_cp
 LAYOUTS      := $(CORE:%=build/layout/%.gds)
 XSCHEM_HOME  := $(CURDIR)/build/home
 
-.PHONY: all tools netlist cosim lock lock-pex relock cal-sweep test layout layout-plots model-compare \
+.PHONY: all tools netlist cosim lock lock-pex relock cal-sweep flow test layout layout-plots model-compare \
         records datasheet-plots clean
 
 all: tools netlist cosim layout
@@ -206,6 +206,13 @@ datasheet-plots:
 	  -e "records_ss='build/records/ss_1v62_m40/spec/records/ss_1v62_m40'" \
 	  -e "records_ff='build/records/ff_1v98_125/spec/records/ff_1v98_125'" \
 	  doc/plots/datasheet.gp
+# ---- Band search layout --------------------------------------------------------
+
+# The stock OpenROAD flow on sky130hd into build/flow, outside CI (about two
+# minutes). It ends by printing the routing and antenna violations and the
+# slacks at both Liberty corners.
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build/flow tclsh flow/flow.tcl
 
 # ---- Tests -----------------------------------------------------------------------
 

@@ -136,7 +136,10 @@ below.
 | `make layout`        | runs each core block's Magic script (`layout/CELL.tcl`) into `build/layout/CELL.gds` |
 | `make layout-plots`  | draws `doc/plots/CELL_layout.png` from each layout with KLayout          |
 | `make schematic-plots` | prints the drawn sheets to `doc/plots/NAME_schematic.png` under Xvfb  |
-| `make model-compare` | fails with its reason, because the model is not written yet             |
+| `make flow`          | takes the band search through the stock OpenROAD flow on sky130hd into `build/flow` and prints its routing and antenna violations and its slacks at the slow and fast Liberty corners (about 2 minutes, outside CI) |
+| `make model-compare` | the model bench at tt_1v80_27: block runs and the transistor lock with the extracted core, then the model; prints both lock times and their difference (about 20 minutes) |
+| `make records`       | the model's long records (bands, lock range, overload margin) at every corner and crossing into `doc/records/` |
+| `make datasheet-plots` | draws the datasheet's curves into `doc/plots/` with gnuplot, from runs of `make lock-pex`, `make model-compare` and `make records` |
 
 The crossings of the corner ranges are corners of
 `crossings/ditlok_crossings.toml`, which includes `signoff/ditlok.toml`, so
