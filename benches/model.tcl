@@ -109,7 +109,7 @@ proc compare {folder header netlist} {
         bench_deck $root $folder $name $header $netlist
         set block_logs($name) [run_ngspice $folder $name]
     }
-    set lock_log [finish_ngspice $lock $folder lock]
+    set lock_log [finish_ngspice $lock $folder lock {tedge}]
     set blocks [block_parameters $folder block_logs]
 
     # Transistor figures

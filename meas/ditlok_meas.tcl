@@ -647,9 +647,15 @@ proc ::ditlok::meas::signoff_header {lines} {
     error "ditlok_meas: the run's deck has no '.include cells.spice' line"
 }
 
-# The first line of an ngspice log that reports a failure, or "".
-proc ::ditlok::meas::ngspice_failure {lines} {
+# The first line of an ngspice log that reports a failure, or "". A failed
+# measure of a name in may_fail is expected (an edge search that runs past
+# the last edge) and passes.
+proc ::ditlok::meas::ngspice_failure {lines {may_fail {}}} {
     foreach line $lines {
+        if {[regexp -nocase {^\s*error: measure\s+(\S+)\s} $line -> measure]
+                && $measure in $may_fail} {
+            continue
+        }
         if {[regexp -nocase {^\s*error|fatal|failed!|singular matrix|timestep too small} $line]} {
             return $line
         }
@@ -749,10 +755,10 @@ proc ::ditlok::meas::start_ngspice {folder name} {
     return [open |[list sh -c "cd '$folder' && exec ngspice -b '$name.sp' > '$name.log' 2>&1"] r]
 }
 
-proc ::ditlok::meas::finish_ngspice {channel folder name} {
+proc ::ditlok::meas::finish_ngspice {channel folder name {may_fail {}}} {
     set status [catch {close $channel} message]
     set lines [read_lines [file join $folder $name.log]]
-    set failure [ngspice_failure $lines]
+    set failure [ngspice_failure $lines $may_fail]
     if {$failure ne ""} {
         error "ditlok_meas: ngspice reports for $name: $failure"
     }

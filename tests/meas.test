@@ -781,4 +781,13 @@ test bench-4 {a parameter that the deck does not set fails} -setup {
     removeDirectory project
 } -returnCodes error -result {ditlok_meas: probe.sp has no .param tstop}
 
+test bench-5 {a failed measure is passed only when its name may fail} -body {
+    set lines {{Note: ok} {Error: measure  tedge  when(WHEN) : out of interval} {ref = 1}}
+    list [ngspice_failure $lines {tedge}] [ngspice_failure $lines {other}] [ngspice_failure $lines]
+} -result {{} {Error: measure  tedge  when(WHEN) : out of interval} {Error: measure  tedge  when(WHEN) : out of interval}}
+
+test bench-6 {another error still fails beside an expected measure} -body {
+    ngspice_failure {{Error: measure  tedge  when(WHEN) : out of interval} {Error: no such vector x}} {tedge}
+} -result {Error: no such vector x}
+
 cleanupTests
