@@ -1,53 +1,111 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2
+}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {---------------------------------------------------------------
-ditlok_pfd.sch -- tri-state phase-frequency detector
----------------------------------------------------------------
-* typed out by xschem/gen/pfd_div8.tcl; edit that script, not this file} -40 -260 0 0 0.35 0.35 {}
-C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=REF}
-C {devices/ipin.sym} -300 -170 0 0 {name=p2 lab=FB}
-C {devices/ipin.sym} -300 -140 0 0 {name=p3 lab=RSTB}
-C {devices/opin.sym} -300 -110 0 1 {name=p4 lab=UP}
-C {devices/opin.sym} -300 -80 0 1 {name=p5 lab=UPB}
-C {devices/opin.sym} -300 -50 0 1 {name=p6 lab=DN}
-C {devices/opin.sym} -300 -20 0 1 {name=p7 lab=DNB}
-C {devices/iopin.sym} -300 10 0 1 {name=p8 lab=VDD}
-C {devices/iopin.sym} -300 40 0 1 {name=p9 lab=VSS}
+T {* ---------------------------------------------------------------------------
+* ditlok_pfd.sch -- tri-state phase-frequency detector
+* ---------------------------------------------------------------------------} 0 -560 0 0 0.35 0.35 {}
+C {devices/ipin.sym} 0 -230 0 0 {name=p1 lab=REF}
+C {devices/ipin.sym} 0 70 0 0 {name=p2 lab=FB}
+C {devices/ipin.sym} 0 800 0 0 {name=p3 lab=RSTB}
+C {devices/opin.sym} 2300 -230 0 0 {name=p4 lab=UP}
+C {devices/opin.sym} 2300 -150 0 0 {name=p5 lab=UPB}
+C {devices/opin.sym} 2300 70 0 0 {name=p6 lab=DN}
+C {devices/opin.sym} 2300 150 0 0 {name=p7 lab=DNB}
+C {devices/iopin.sym} 0 -400 0 1 {name=p8 lab=VDD}
+C {devices/iopin.sym} 0 -360 0 1 {name=p9 lab=VSS}
 T {Reset path: NAND of both Q, four inverters of delay, then gated with RSTB.
-The loop sets the least UP and DN pulse, about 0.55 ns at tt.} 100 -200 0 0 0.3 0.3 {}
-C {ditlok_pfd_dff.sym} 0 0 0 0 {name=x1}
-C {devices/lab_pin.sym} -80 -30 0 0 {name=l1 lab=REF}
-C {devices/lab_pin.sym} -80 -10 0 0 {name=l2 lab=CLRB}
-C {devices/lab_pin.sym} 80 -30 0 1 {name=l3 lab=QU}
-C {devices/lab_pin.sym} -80 10 0 0 {name=l4 lab=VDD}
-C {devices/lab_pin.sym} -80 30 0 0 {name=l5 lab=VSS}
-T {REF flip-flop} -60 60 0 0 0.15 0.15 {}
-C {ditlok_pfd_dff.sym} 300 0 0 0 {name=x2}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l6 lab=FB}
-C {devices/lab_pin.sym} 220 -10 0 0 {name=l7 lab=CLRB}
-C {devices/lab_pin.sym} 380 -30 0 1 {name=l8 lab=QD}
-C {devices/lab_pin.sym} 220 10 0 0 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l10 lab=VSS}
-T {FB flip-flop} 240 60 0 0 0.15 0.15 {}
-C {ditlok_pfd_out.sym} 600 0 0 0 {name=x3}
-C {devices/lab_pin.sym} 520 -20 0 0 {name=l11 lab=QU}
-C {devices/lab_pin.sym} 680 -20 0 1 {name=l12 lab=UP}
-C {devices/lab_pin.sym} 680 0 0 1 {name=l13 lab=UPB}
-C {devices/lab_pin.sym} 520 0 0 0 {name=l14 lab=VDD}
-C {devices/lab_pin.sym} 520 20 0 0 {name=l15 lab=VSS}
-T {UP driver} 540 60 0 0 0.15 0.15 {}
-C {ditlok_pfd_out.sym} 900 0 0 0 {name=x4}
-C {devices/lab_pin.sym} 820 -20 0 0 {name=l16 lab=QD}
-C {devices/lab_pin.sym} 980 -20 0 1 {name=l17 lab=DN}
-C {devices/lab_pin.sym} 980 0 0 1 {name=l18 lab=DNB}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l19 lab=VDD}
-C {devices/lab_pin.sym} 820 20 0 0 {name=l20 lab=VSS}
-T {DN driver} 840 60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=M1
+The loop sets the least UP and DN pulse, about 0.55 ns at tt.} 0 -470 0 0 0.2 0.2 {}
+C {ditlok_pfd_dff.sym} 300 -200 0 0 {name=x1}
+C {devices/lab_pin.sym} 220 -190 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l2 lab=VSS}
+T {REF flip-flop} 245 -120 0 0 0.2 0.2 {}
+C {ditlok_pfd_dff.sym} 300 100 0 0 {name=x2}
+C {devices/lab_pin.sym} 220 110 0 0 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 220 130 0 0 {name=l4 lab=VSS}
+T {FB flip-flop} 245 180 0 0 0.2 0.2 {}
+C {ditlok_pfd_out.sym} 1800 -210 0 0 {name=x3}
+C {devices/lab_pin.sym} 1720 -210 0 0 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 1720 -190 0 0 {name=l6 lab=VSS}
+T {UP driver} 1745 -140 0 0 0.2 0.2 {}
+C {ditlok_pfd_out.sym} 1800 90 0 0 {name=x4}
+C {devices/lab_pin.sym} 1720 90 0 0 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 1720 110 0 0 {name=l8 lab=VSS}
+T {DN driver} 1745 160 0 0 0.2 0.2 {}
+N 0 -230 220 -230 {lab=REF}
+N 0 70 220 70 {lab=FB}
+N 380 -230 600 -230 {lab=QU}
+N 600 -230 1720 -230 {lab=QU}
+C {devices/lab_wire.sym} 500 -230 0 0 {name=l9 lab=QU}
+N 380 70 520 70 {lab=QD}
+N 520 70 1720 70 {lab=QD}
+C {devices/lab_wire.sym} 470 70 0 0 {name=l10 lab=QD}
+N 600 -230 600 500 {lab=QU}
+N 600 500 660 500 {lab=QU}
+N 520 70 520 780 {lab=QD}
+N 520 780 820 780 {lab=QD}
+N 820 780 820 680 {lab=QD}
+N 1880 -230 2100 -230 {lab=UP}
+N 2100 -230 2300 -230 {lab=UP}
+N 1880 -210 1920 -210 {lab=UPB}
+N 1920 -210 1920 -150 {lab=UPB}
+N 1920 -150 2100 -150 {lab=UPB}
+N 2100 -150 2300 -150 {lab=UPB}
+N 1880 70 2100 70 {lab=DN}
+N 2100 70 2300 70 {lab=DN}
+N 1880 90 1920 90 {lab=DNB}
+N 1920 90 1920 150 {lab=DNB}
+N 1920 150 2100 150 {lab=DNB}
+N 2100 150 2300 150 {lab=DNB}
+C {devices/capa.sym} 2100 -260 2 0 {name=CW1
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2100 -290 0 0 {name=l11 lab=VSS}
+C {devices/capa.sym} 2100 -120 0 0 {name=CW2
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2100 -90 0 0 {name=l12 lab=VSS}
+C {devices/capa.sym} 2100 40 2 0 {name=CW3
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2100 10 0 0 {name=l13 lab=VSS}
+C {devices/capa.sym} 2100 180 0 0 {name=CW4
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2100 210 0 0 {name=l14 lab=VSS}
+T {CW1 to CW4: wire load
+estimates towards the pump.} 2160 200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 640 380 0 0 {name=l15 lab=VDD}
+N 640 380 720 380 {lab=VDD}
+N 720 380 880 380 {lab=VDD}
+N 880 380 1060 380 {lab=VDD}
+N 1060 380 1300 380 {lab=VDD}
+N 1300 380 1540 380 {lab=VDD}
+N 1540 380 1780 380 {lab=VDD}
+N 1780 380 2060 380 {lab=VDD}
+N 2060 380 2220 380 {lab=VDD}
+N 2220 380 2340 380 {lab=VDD}
+C {devices/lab_pin.sym} 610 740 0 0 {name=l16 lab=VSS}
+N 720 740 1060 740 {lab=VSS}
+N 1060 740 1300 740 {lab=VSS}
+N 1300 740 1540 740 {lab=VSS}
+N 1540 740 1780 740 {lab=VSS}
+N 1780 740 1950 740 {lab=VSS}
+N 1950 740 2060 740 {lab=VSS}
+N 2060 740 2340 740 {lab=VSS}
+T {Minimum size.} 620 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 440 0 0 {name=M1
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -57,12 +115,31 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l21 lab=BOTHB}
-C {devices/lab_pin.sym} -20 240 0 0 {name=l22 lab=QU}
-C {devices/lab_pin.sym} 20 210 0 1 {name=l23 lab=VDD}
-C {devices/lab_pin.sym} 20 240 0 1 {name=l24 lab=VDD}
-T {minimum size} -60 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 240 0 0 {name=M2
+N 720 380 720 410 {lab=VDD}
+N 720 410 720 440 {lab=VDD}
+N 720 470 720 500 {lab=BOTHB}
+N 720 500 880 500 {lab=BOTHB}
+C {sky130_fd_pr/nfet_01v8.sym} 740 560 0 1 {name=M3
+L=0.15
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 720 590 720 650 {lab=BOTHS_1}
+C {devices/lab_wire.sym} 720 620 0 1 {name=lBOTHS1 lab=BOTHS_1}
+N 720 560 610 560 {lab=VSS}
+N 610 560 610 680 {lab=VSS}
+N 680 440 660 440 {lab=QU}
+N 660 440 660 500 {lab=QU}
+N 660 500 660 510 {lab=QU}
+N 660 510 780 510 {lab=QU}
+N 780 510 780 560 {lab=QU}
+N 780 560 760 560 {lab=QU}
+C {sky130_fd_pr/pfet_01v8.sym} 860 440 0 0 {name=M2
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -72,12 +149,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 280 270 0 1 {name=l25 lab=BOTHB}
-C {devices/lab_pin.sym} 240 240 0 0 {name=l26 lab=QD}
-C {devices/lab_pin.sym} 280 210 0 1 {name=l27 lab=VDD}
-C {devices/lab_pin.sym} 280 240 0 1 {name=l28 lab=VDD}
-T {minimum size} 200 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 240 0 0 {name=M3
+N 880 380 880 410 {lab=VDD}
+N 880 410 880 440 {lab=VDD}
+N 880 470 880 500 {lab=BOTHB}
+C {sky130_fd_pr/nfet_01v8.sym} 740 680 0 1 {name=M4
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -87,27 +162,18 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 210 0 1 {name=l29 lab=BOTHB}
-C {devices/lab_pin.sym} 500 240 0 0 {name=l30 lab=QU}
-C {devices/lab_pin.sym} 540 270 0 1 {name=l31 lab=BOTHS_1}
-C {devices/lab_pin.sym} 540 240 0 1 {name=l32 lab=VSS}
-T {minimum size} 460 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 240 0 0 {name=M4
-L=0.15
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 800 210 0 1 {name=l33 lab=BOTHS_1}
-C {devices/lab_pin.sym} 760 240 0 0 {name=l34 lab=QD}
-C {devices/lab_pin.sym} 800 270 0 1 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 800 240 0 1 {name=l36 lab=VSS}
-T {minimum size} 720 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M5
+N 720 680 720 710 {lab=VSS}
+N 720 710 720 740 {lab=VSS}
+N 610 680 610 740 {lab=VSS}
+N 610 740 720 740 {lab=VSS}
+N 840 440 820 440 {lab=QD}
+N 820 440 820 680 {lab=QD}
+N 820 680 760 680 {lab=QD}
+N 720 500 720 530 {lab=BOTHB}
+N 880 500 1000 500 {lab=BOTHB}
+C {devices/lab_wire.sym} 960 500 0 0 {name=l17 lab=BOTHB}
+T {Reset delay stages, 2:1 for even edges.} 1000 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 440 0 0 {name=M5
 L=0.15
 W=0.84
 nf=1 mult=1
@@ -117,12 +183,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 510 0 1 {name=l37 lab=DLY1}
-C {devices/lab_pin.sym} -20 480 0 0 {name=l38 lab=BOTHB}
-C {devices/lab_pin.sym} 20 450 0 1 {name=l39 lab=VDD}
-C {devices/lab_pin.sym} 20 480 0 1 {name=l40 lab=VDD}
-T {reset delay stage, 2:1 for even edges} -60 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 480 0 0 {name=M6
+C {sky130_fd_pr/nfet_01v8.sym} 1040 560 0 0 {name=M6
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -132,12 +193,17 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 280 450 0 1 {name=l41 lab=DLY1}
-C {devices/lab_pin.sym} 240 480 0 0 {name=l42 lab=BOTHB}
-C {devices/lab_pin.sym} 280 510 0 1 {name=l43 lab=VSS}
-C {devices/lab_pin.sym} 280 480 0 1 {name=l44 lab=VSS}
-T {reset delay stage, 2:1 for even edges} 200 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 480 0 0 {name=M7
+N 1020 440 1000 440 {lab=BOTHB}
+N 1000 440 1000 500 {lab=BOTHB}
+N 1000 500 1000 560 {lab=BOTHB}
+N 1000 560 1020 560 {lab=BOTHB}
+N 1060 380 1060 410 {lab=VDD}
+N 1060 410 1060 440 {lab=VDD}
+N 1060 470 1060 500 {lab=DLY1}
+N 1060 500 1060 530 {lab=DLY1}
+N 1060 560 1060 590 {lab=VSS}
+N 1060 590 1060 740 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 440 0 0 {name=M7
 L=0.15
 W=0.84
 nf=1 mult=1
@@ -147,12 +213,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 510 0 1 {name=l45 lab=DLY2}
-C {devices/lab_pin.sym} 500 480 0 0 {name=l46 lab=DLY1}
-C {devices/lab_pin.sym} 540 450 0 1 {name=l47 lab=VDD}
-C {devices/lab_pin.sym} 540 480 0 1 {name=l48 lab=VDD}
-T {reset delay stage, 2:1 for even edges} 460 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 480 0 0 {name=M8
+C {sky130_fd_pr/nfet_01v8.sym} 1280 560 0 0 {name=M8
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -162,12 +223,17 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 800 450 0 1 {name=l49 lab=DLY2}
-C {devices/lab_pin.sym} 760 480 0 0 {name=l50 lab=DLY1}
-C {devices/lab_pin.sym} 800 510 0 1 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 800 480 0 1 {name=l52 lab=VSS}
-T {reset delay stage, 2:1 for even edges} 720 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 480 0 0 {name=M9
+N 1260 440 1240 440 {lab=DLY1}
+N 1240 440 1240 500 {lab=DLY1}
+N 1240 500 1240 560 {lab=DLY1}
+N 1240 560 1260 560 {lab=DLY1}
+N 1300 380 1300 410 {lab=VDD}
+N 1300 410 1300 440 {lab=VDD}
+N 1300 470 1300 500 {lab=DLY2}
+N 1300 500 1300 530 {lab=DLY2}
+N 1300 560 1300 590 {lab=VSS}
+N 1300 590 1300 740 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 440 0 0 {name=M9
 L=0.15
 W=0.84
 nf=1 mult=1
@@ -177,12 +243,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 510 0 1 {name=l53 lab=DLY3}
-C {devices/lab_pin.sym} 1020 480 0 0 {name=l54 lab=DLY2}
-C {devices/lab_pin.sym} 1060 450 0 1 {name=l55 lab=VDD}
-C {devices/lab_pin.sym} 1060 480 0 1 {name=l56 lab=VDD}
-T {reset delay stage, 2:1 for even edges} 980 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 480 0 0 {name=M10
+C {sky130_fd_pr/nfet_01v8.sym} 1520 560 0 0 {name=M10
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -192,12 +253,17 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 450 0 1 {name=l57 lab=DLY3}
-C {devices/lab_pin.sym} 1280 480 0 0 {name=l58 lab=DLY2}
-C {devices/lab_pin.sym} 1320 510 0 1 {name=l59 lab=VSS}
-C {devices/lab_pin.sym} 1320 480 0 1 {name=l60 lab=VSS}
-T {reset delay stage, 2:1 for even edges} 1240 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=M11
+N 1500 440 1480 440 {lab=DLY2}
+N 1480 440 1480 500 {lab=DLY2}
+N 1480 500 1480 560 {lab=DLY2}
+N 1480 560 1500 560 {lab=DLY2}
+N 1540 380 1540 410 {lab=VDD}
+N 1540 410 1540 440 {lab=VDD}
+N 1540 470 1540 500 {lab=DLY3}
+N 1540 500 1540 530 {lab=DLY3}
+N 1540 560 1540 590 {lab=VSS}
+N 1540 590 1540 740 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 440 0 0 {name=M11
 L=0.15
 W=0.84
 nf=1 mult=1
@@ -207,12 +273,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 750 0 1 {name=l61 lab=DLY4}
-C {devices/lab_pin.sym} -20 720 0 0 {name=l62 lab=DLY3}
-C {devices/lab_pin.sym} 20 690 0 1 {name=l63 lab=VDD}
-C {devices/lab_pin.sym} 20 720 0 1 {name=l64 lab=VDD}
-T {reset delay stage, 2:1 for even edges} -60 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 720 0 0 {name=M12
+C {sky130_fd_pr/nfet_01v8.sym} 1760 560 0 0 {name=M12
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -222,12 +283,26 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 280 690 0 1 {name=l65 lab=DLY4}
-C {devices/lab_pin.sym} 240 720 0 0 {name=l66 lab=DLY3}
-C {devices/lab_pin.sym} 280 750 0 1 {name=l67 lab=VSS}
-C {devices/lab_pin.sym} 280 720 0 1 {name=l68 lab=VSS}
-T {reset delay stage, 2:1 for even edges} 200 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M13
+N 1740 440 1720 440 {lab=DLY3}
+N 1720 440 1720 500 {lab=DLY3}
+N 1720 500 1720 560 {lab=DLY3}
+N 1720 560 1740 560 {lab=DLY3}
+N 1780 380 1780 410 {lab=VDD}
+N 1780 410 1780 440 {lab=VDD}
+N 1780 470 1780 500 {lab=DLY4}
+N 1780 500 1780 530 {lab=DLY4}
+N 1780 560 1780 590 {lab=VSS}
+N 1780 590 1780 740 {lab=VSS}
+N 1060 500 1240 500 {lab=DLY1}
+C {devices/lab_wire.sym} 1210 500 0 0 {name=l18 lab=DLY1}
+N 1300 500 1480 500 {lab=DLY2}
+C {devices/lab_wire.sym} 1450 500 0 0 {name=l19 lab=DLY2}
+N 1540 500 1720 500 {lab=DLY3}
+C {devices/lab_wire.sym} 1690 500 0 0 {name=l20 lab=DLY3}
+N 1780 500 2000 500 {lab=DLY4}
+C {devices/lab_wire.sym} 1970 500 0 0 {name=l21 lab=DLY4}
+T {Minimum size.} 2000 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 440 0 0 {name=M13
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -237,12 +312,31 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 990 0 1 {name=l69 lab=CLR}
-C {devices/lab_pin.sym} -20 960 0 0 {name=l70 lab=DLY4}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l71 lab=VDD}
-C {devices/lab_pin.sym} 20 960 0 1 {name=l72 lab=VDD}
-T {minimum size} -60 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 960 0 0 {name=M14
+N 2060 380 2060 410 {lab=VDD}
+N 2060 410 2060 440 {lab=VDD}
+N 2060 470 2060 500 {lab=CLR}
+N 2060 500 2220 500 {lab=CLR}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 560 0 1 {name=M15
+L=0.15
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 2060 590 2060 650 {lab=CLRS_1}
+C {devices/lab_wire.sym} 2060 620 0 1 {name=lCLRS1 lab=CLRS_1}
+N 2060 560 1950 560 {lab=VSS}
+N 1950 560 1950 680 {lab=VSS}
+N 2020 440 2000 440 {lab=DLY4}
+N 2000 440 2000 500 {lab=DLY4}
+N 2000 500 2000 510 {lab=DLY4}
+N 2000 510 2120 510 {lab=DLY4}
+N 2120 510 2120 560 {lab=DLY4}
+N 2120 560 2100 560 {lab=DLY4}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 440 0 0 {name=M14
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -252,12 +346,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 280 990 0 1 {name=l73 lab=CLR}
-C {devices/lab_pin.sym} 240 960 0 0 {name=l74 lab=RSTB}
-C {devices/lab_pin.sym} 280 930 0 1 {name=l75 lab=VDD}
-C {devices/lab_pin.sym} 280 960 0 1 {name=l76 lab=VDD}
-T {minimum size} 200 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 960 0 0 {name=M15
+N 2220 380 2220 410 {lab=VDD}
+N 2220 410 2220 440 {lab=VDD}
+N 2220 470 2220 500 {lab=CLR}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 680 0 1 {name=M16
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -267,27 +359,17 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 930 0 1 {name=l77 lab=CLR}
-C {devices/lab_pin.sym} 500 960 0 0 {name=l78 lab=DLY4}
-C {devices/lab_pin.sym} 540 990 0 1 {name=l79 lab=CLRS_1}
-C {devices/lab_pin.sym} 540 960 0 1 {name=l80 lab=VSS}
-T {minimum size} 460 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 960 0 0 {name=M16
-L=0.15
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 800 930 0 1 {name=l81 lab=CLRS_1}
-C {devices/lab_pin.sym} 760 960 0 0 {name=l82 lab=RSTB}
-C {devices/lab_pin.sym} 800 990 0 1 {name=l83 lab=VSS}
-C {devices/lab_pin.sym} 800 960 0 1 {name=l84 lab=VSS}
-T {minimum size} 720 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 960 0 0 {name=M17
+N 2060 680 2060 710 {lab=VSS}
+N 2060 710 2060 740 {lab=VSS}
+N 1950 680 1950 740 {lab=VSS}
+N 1950 740 2060 740 {lab=VSS}
+N 2180 440 2160 440 {lab=RSTB}
+N 2160 440 2160 680 {lab=RSTB}
+N 2160 680 2100 680 {lab=RSTB}
+N 2060 500 2060 530 {lab=CLR}
+N 2220 500 2280 500 {lab=CLR}
+C {devices/lab_wire.sym} 2275 500 0 0 {name=l23 lab=CLR}
+C {sky130_fd_pr/pfet_01v8.sym} 2320 440 0 0 {name=M17
 L=0.15
 W=1.68
 nf=1 mult=1
@@ -297,12 +379,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 990 0 1 {name=l85 lab=CLRB}
-C {devices/lab_pin.sym} 1020 960 0 0 {name=l86 lab=CLR}
-C {devices/lab_pin.sym} 1060 930 0 1 {name=l87 lab=VDD}
-C {devices/lab_pin.sym} 1060 960 0 1 {name=l88 lab=VDD}
-T {drives six flip-flop inputs} 980 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 960 0 0 {name=M18
+C {sky130_fd_pr/nfet_01v8.sym} 2320 560 0 0 {name=M18
 L=0.15
 W=0.84
 nf=1 mult=1
@@ -312,40 +389,25 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 930 0 1 {name=l89 lab=CLRB}
-C {devices/lab_pin.sym} 1280 960 0 0 {name=l90 lab=CLR}
-C {devices/lab_pin.sym} 1320 990 0 1 {name=l91 lab=VSS}
-C {devices/lab_pin.sym} 1320 960 0 1 {name=l92 lab=VSS}
-T {drives six flip-flop inputs} 1240 1010 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 1540 0 0 {name=CW1
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1510 0 1 {name=l93 lab=UP}
-C {devices/lab_pin.sym} 0 1570 0 1 {name=l94 lab=VSS}
-T {wire load estimate} -40 1590 0 0 0.15 0.15 {}
-C {devices/capa.sym} 200 1540 0 0 {name=CW2
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 1510 0 1 {name=l95 lab=UPB}
-C {devices/lab_pin.sym} 200 1570 0 1 {name=l96 lab=VSS}
-T {wire load estimate} 160 1590 0 0 0.15 0.15 {}
-C {devices/capa.sym} 400 1540 0 0 {name=CW3
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 1510 0 1 {name=l97 lab=DN}
-C {devices/lab_pin.sym} 400 1570 0 1 {name=l98 lab=VSS}
-T {wire load estimate} 360 1590 0 0 0.15 0.15 {}
-C {devices/capa.sym} 600 1540 0 0 {name=CW4
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 1510 0 1 {name=l99 lab=DNB}
-C {devices/lab_pin.sym} 600 1570 0 1 {name=l100 lab=VSS}
-T {wire load estimate} 560 1590 0 0 0.15 0.15 {}
+N 2300 440 2280 440 {lab=CLR}
+N 2280 440 2280 500 {lab=CLR}
+N 2280 500 2280 560 {lab=CLR}
+N 2280 560 2300 560 {lab=CLR}
+N 2340 380 2340 410 {lab=VDD}
+N 2340 410 2340 440 {lab=VDD}
+N 2340 470 2340 500 {lab=CLRB}
+N 2340 500 2340 530 {lab=CLRB}
+N 2340 560 2340 590 {lab=VSS}
+N 2340 590 2340 740 {lab=VSS}
+T {Drives six flip-flop
+inputs.} 2420 330 0 0 0.2 0.2 {}
+N 0 800 2160 800 {lab=RSTB}
+N 2160 800 2160 680 {lab=RSTB}
+N 2340 500 2400 500 {lab=CLRB}
+N 2400 500 2400 840 {lab=CLRB}
+N 2400 840 180 840 {lab=CLRB}
+N 180 840 180 90 {lab=CLRB}
+N 180 90 180 -210 {lab=CLRB}
+N 180 90 220 90 {lab=CLRB}
+N 180 -210 220 -210 {lab=CLRB}
+C {devices/lab_wire.sym} 2300 840 0 0 {name=l22 lab=CLRB}
