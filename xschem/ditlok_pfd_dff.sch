@@ -1,21 +1,33 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2
+}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {---------------------------------------------------------------
-ditlok_pfd_dff.sch -- PFD flip-flop, D tied high
----------------------------------------------------------------
-* typed out by xschem/gen/pfd_div8.tcl; edit that script, not this file} -40 -260 0 0 0.35 0.35 {}
-C {devices/ipin.sym} -300 -140 0 0 {name=p1 lab=CLK}
-C {devices/ipin.sym} -300 -110 0 0 {name=p2 lab=CLRB}
-C {devices/opin.sym} -300 -80 0 1 {name=p3 lab=Q}
-C {devices/iopin.sym} -300 -50 0 1 {name=p4 lab=VDD}
-C {devices/iopin.sym} -300 -20 0 1 {name=p5 lab=VSS}
-T {Six-NAND edge-triggered flip-flop with D tied high.
-CLRB low holds Q low, and Q only rises on a CLK rising edge.} 100 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
+T {* ---------------------------------------------------------------------------
+* ditlok_pfd_dff.sch -- PFD flip-flop, D tied high
+* ---------------------------------------------------------------------------} -300 -480 0 0 0.35 0.35 {}
+C {devices/ipin.sym} -300 -280 0 0 {name=p1 lab=CLK}
+C {devices/ipin.sym} -300 -240 0 0 {name=p2 lab=CLRB}
+C {devices/opin.sym} 2300 600 0 0 {name=p3 lab=Q}
+C {devices/iopin.sym} -300 -200 0 1 {name=p4 lab=VDD}
+C {devices/iopin.sym} -300 -160 0 1 {name=p5 lab=VSS}
+T {Six-NAND edge-triggered flip-flop with D tied high. CLRB low holds Q low,
+and Q only rises on a CLK rising edge. Every device is of minimum size
+(W 0.42, L 0.15), because the internal loads are light. Q drives three gates.} -300 -390 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -60 -120 0 0 {name=l1 lab=VDD}
+N -60 -120 20 -120 {lab=VDD}
+N 20 -120 180 -120 {lab=VDD}
+N 180 -120 500 -120 {lab=VDD}
+N 500 -120 660 -120 {lab=VDD}
+N 660 -120 820 -120 {lab=VDD}
+N 820 -120 1140 -120 {lab=VDD}
+N 1140 -120 1300 -120 {lab=VDD}
+N 1300 -120 1460 -120 {lab=VDD}
+N 1460 -120 1780 -120 {lab=VDD}
+N 1780 -120 1940 -120 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M1
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -25,12 +37,31 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=N1}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=N4}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {minimum size, light internal load} -60 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=M2
+N 20 -120 20 -90 {lab=VDD}
+N 20 -90 20 -60 {lab=VDD}
+N 20 -30 20 0 {lab=N1}
+N 20 0 180 0 {lab=N1}
+C {sky130_fd_pr/nfet_01v8.sym} 40 60 0 1 {name=M3
+L=0.15
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 20 90 20 150 {lab=N1S_1}
+C {devices/lab_wire.sym} 20 120 0 1 {name=lN1S1 lab=N1S_1}
+N 20 60 -90 60 {lab=VSS}
+N -90 60 -90 180 {lab=VSS}
+N -20 -60 -40 -60 {lab=N4}
+N -40 -60 -40 0 {lab=N4}
+N -40 0 -40 10 {lab=N4}
+N -40 10 80 10 {lab=N4}
+N 80 10 80 60 {lab=N4}
+N 80 60 60 60 {lab=N4}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -60 0 0 {name=M2
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -40,12 +71,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 280 30 0 1 {name=l5 lab=N1}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l6 lab=N2}
-C {devices/lab_pin.sym} 280 -30 0 1 {name=l7 lab=VDD}
-C {devices/lab_pin.sym} 280 0 0 1 {name=l8 lab=VDD}
-T {minimum size, light internal load} 200 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M3
+N 180 -120 180 -90 {lab=VDD}
+N 180 -90 180 -60 {lab=VDD}
+N 180 -30 180 0 {lab=N1}
+C {sky130_fd_pr/nfet_01v8.sym} 40 180 0 1 {name=M4
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -55,27 +84,18 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 -30 0 1 {name=l9 lab=N1}
-C {devices/lab_pin.sym} 500 0 0 0 {name=l10 lab=N4}
-C {devices/lab_pin.sym} 540 30 0 1 {name=l11 lab=N1S_1}
-C {devices/lab_pin.sym} 540 0 0 1 {name=l12 lab=VSS}
-T {minimum size, light internal load} 460 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M4
-L=0.15
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 800 -30 0 1 {name=l13 lab=N1S_1}
-C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=N2}
-C {devices/lab_pin.sym} 800 30 0 1 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 800 0 0 1 {name=l16 lab=VSS}
-T {minimum size, light internal load} 720 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M5
+N 20 180 20 210 {lab=VSS}
+N 20 210 20 360 {lab=VSS}
+N -90 180 -90 360 {lab=VSS}
+N -90 360 20 360 {lab=VSS}
+N 140 -60 120 -60 {lab=N2}
+N 120 -60 120 180 {lab=N2}
+N 120 180 60 180 {lab=N2}
+N 20 0 20 30 {lab=N1}
+C {devices/lab_pin.sym} -90 360 0 0 {name=l2 lab=VSS}
+N 180 0 440 0 {lab=N1}
+C {devices/lab_wire.sym} 400 0 0 0 {name=l3 lab=N1}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -60 0 0 {name=M5
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -85,12 +105,31 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 30 0 1 {name=l17 lab=N2}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 lab=N1}
-C {devices/lab_pin.sym} 1060 -30 0 1 {name=l19 lab=VDD}
-C {devices/lab_pin.sym} 1060 0 0 1 {name=l20 lab=VDD}
-T {minimum size, light internal load} 980 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=M6
+N 500 -120 500 -90 {lab=VDD}
+N 500 -90 500 -60 {lab=VDD}
+N 500 -30 500 0 {lab=N2}
+N 500 0 660 0 {lab=N2}
+C {sky130_fd_pr/nfet_01v8.sym} 520 60 0 1 {name=M8
+L=0.15
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 500 90 500 150 {lab=N2S_1}
+C {devices/lab_wire.sym} 500 120 0 1 {name=lN2S1 lab=N2S_1}
+N 500 60 390 60 {lab=VSS}
+N 390 60 390 180 {lab=VSS}
+N 460 -60 440 -60 {lab=N1}
+N 440 -60 440 0 {lab=N1}
+N 440 0 440 10 {lab=N1}
+N 440 10 560 10 {lab=N1}
+N 560 10 560 60 {lab=N1}
+N 560 60 540 60 {lab=N1}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -60 0 0 {name=M6
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -100,12 +139,28 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l21 lab=N2}
-C {devices/lab_pin.sym} -20 240 0 0 {name=l22 lab=CLRB}
-C {devices/lab_pin.sym} 20 210 0 1 {name=l23 lab=VDD}
-C {devices/lab_pin.sym} 20 240 0 1 {name=l24 lab=VDD}
-T {minimum size, light internal load} -60 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 240 0 0 {name=M7
+N 660 -120 660 -90 {lab=VDD}
+N 660 -90 660 -60 {lab=VDD}
+N 660 -30 660 0 {lab=N2}
+N 660 0 820 0 {lab=N2}
+C {sky130_fd_pr/nfet_01v8.sym} 520 180 0 1 {name=M9
+L=0.15
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 500 210 500 270 {lab=N2S_2}
+C {devices/lab_wire.sym} 500 240 0 1 {name=lN2S2 lab=N2S_2}
+N 500 180 390 180 {lab=VSS}
+N 390 180 390 300 {lab=VSS}
+N 620 -60 600 -60 {lab=CLRB}
+N 600 -60 600 180 {lab=CLRB}
+N 600 180 540 180 {lab=CLRB}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -60 0 0 {name=M7
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -115,12 +170,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 280 270 0 1 {name=l25 lab=N2}
-C {devices/lab_pin.sym} 240 240 0 0 {name=l26 lab=CLK}
-C {devices/lab_pin.sym} 280 210 0 1 {name=l27 lab=VDD}
-C {devices/lab_pin.sym} 280 240 0 1 {name=l28 lab=VDD}
-T {minimum size, light internal load} 200 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 240 0 0 {name=M8
+N 820 -120 820 -90 {lab=VDD}
+N 820 -90 820 -60 {lab=VDD}
+N 820 -30 820 0 {lab=N2}
+C {sky130_fd_pr/nfet_01v8.sym} 520 300 0 1 {name=M10
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -130,42 +183,29 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 210 0 1 {name=l29 lab=N2}
-C {devices/lab_pin.sym} 500 240 0 0 {name=l30 lab=N1}
-C {devices/lab_pin.sym} 540 270 0 1 {name=l31 lab=N2S_1}
-C {devices/lab_pin.sym} 540 240 0 1 {name=l32 lab=VSS}
-T {minimum size, light internal load} 460 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 240 0 0 {name=M9
-L=0.15
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 800 210 0 1 {name=l33 lab=N2S_1}
-C {devices/lab_pin.sym} 760 240 0 0 {name=l34 lab=CLRB}
-C {devices/lab_pin.sym} 800 270 0 1 {name=l35 lab=N2S_2}
-C {devices/lab_pin.sym} 800 240 0 1 {name=l36 lab=VSS}
-T {minimum size, light internal load} 720 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 240 0 0 {name=M10
-L=0.15
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1060 210 0 1 {name=l37 lab=N2S_2}
-C {devices/lab_pin.sym} 1020 240 0 0 {name=l38 lab=CLK}
-C {devices/lab_pin.sym} 1060 270 0 1 {name=l39 lab=VSS}
-C {devices/lab_pin.sym} 1060 240 0 1 {name=l40 lab=VSS}
-T {minimum size, light internal load} 980 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M11
+N 500 300 500 330 {lab=VSS}
+N 500 330 500 360 {lab=VSS}
+N 390 300 390 360 {lab=VSS}
+N 390 360 500 360 {lab=VSS}
+N 780 -60 760 -60 {lab=CLK}
+N 760 -60 760 300 {lab=CLK}
+N 760 300 540 300 {lab=CLK}
+N 500 0 500 30 {lab=N2}
+C {devices/lab_pin.sym} 390 360 0 0 {name=l4 lab=VSS}
+N 600 180 600 200 {lab=CLRB}
+C {devices/lab_pin.sym} 600 200 0 1 {name=l5 lab=CLRB}
+N 760 300 760 320 {lab=CLK}
+C {devices/lab_pin.sym} 760 320 0 1 {name=l6 lab=CLK}
+N 820 0 950 0 {lab=N2}
+N 950 0 1080 0 {lab=N2}
+C {devices/lab_wire.sym} 1040 0 0 0 {name=l7 lab=N2}
+N 950 0 950 400 {lab=N2}
+N 950 400 380 400 {lab=N2}
+N 380 400 120 400 {lab=N2}
+N 120 400 120 180 {lab=N2}
+N 380 400 380 800 {lab=N2}
+N 380 800 460 800 {lab=N2}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -60 0 0 {name=M11
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -175,12 +215,31 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 510 0 1 {name=l41 lab=N3}
-C {devices/lab_pin.sym} -20 480 0 0 {name=l42 lab=N2}
-C {devices/lab_pin.sym} 20 450 0 1 {name=l43 lab=VDD}
-C {devices/lab_pin.sym} 20 480 0 1 {name=l44 lab=VDD}
-T {minimum size, light internal load} -60 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 480 0 0 {name=M12
+N 1140 -120 1140 -90 {lab=VDD}
+N 1140 -90 1140 -60 {lab=VDD}
+N 1140 -30 1140 0 {lab=N3}
+N 1140 0 1300 0 {lab=N3}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 60 0 1 {name=M14
+L=0.15
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 1140 90 1140 150 {lab=N3S_1}
+C {devices/lab_wire.sym} 1140 120 0 1 {name=lN3S1 lab=N3S_1}
+N 1140 60 1030 60 {lab=VSS}
+N 1030 60 1030 180 {lab=VSS}
+N 1100 -60 1080 -60 {lab=N2}
+N 1080 -60 1080 0 {lab=N2}
+N 1080 0 1080 10 {lab=N2}
+N 1080 10 1200 10 {lab=N2}
+N 1200 10 1200 60 {lab=N2}
+N 1200 60 1180 60 {lab=N2}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -60 0 0 {name=M12
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -190,12 +249,28 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 280 510 0 1 {name=l45 lab=N3}
-C {devices/lab_pin.sym} 240 480 0 0 {name=l46 lab=CLK}
-C {devices/lab_pin.sym} 280 450 0 1 {name=l47 lab=VDD}
-C {devices/lab_pin.sym} 280 480 0 1 {name=l48 lab=VDD}
-T {minimum size, light internal load} 200 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 480 0 0 {name=M13
+N 1300 -120 1300 -90 {lab=VDD}
+N 1300 -90 1300 -60 {lab=VDD}
+N 1300 -30 1300 0 {lab=N3}
+N 1300 0 1460 0 {lab=N3}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 180 0 1 {name=M15
+L=0.15
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 1140 210 1140 270 {lab=N3S_2}
+C {devices/lab_wire.sym} 1140 240 0 1 {name=lN3S2 lab=N3S_2}
+N 1140 180 1030 180 {lab=VSS}
+N 1030 180 1030 300 {lab=VSS}
+N 1260 -60 1240 -60 {lab=CLK}
+N 1240 -60 1240 180 {lab=CLK}
+N 1240 180 1180 180 {lab=CLK}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -60 0 0 {name=M13
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -205,12 +280,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 510 0 1 {name=l49 lab=N3}
-C {devices/lab_pin.sym} 500 480 0 0 {name=l50 lab=N4}
-C {devices/lab_pin.sym} 540 450 0 1 {name=l51 lab=VDD}
-C {devices/lab_pin.sym} 540 480 0 1 {name=l52 lab=VDD}
-T {minimum size, light internal load} 460 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 480 0 0 {name=M14
+N 1460 -120 1460 -90 {lab=VDD}
+N 1460 -90 1460 -60 {lab=VDD}
+N 1460 -30 1460 0 {lab=N3}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 300 0 1 {name=M16
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -220,42 +293,21 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 800 450 0 1 {name=l53 lab=N3}
-C {devices/lab_pin.sym} 760 480 0 0 {name=l54 lab=N2}
-C {devices/lab_pin.sym} 800 510 0 1 {name=l55 lab=N3S_1}
-C {devices/lab_pin.sym} 800 480 0 1 {name=l56 lab=VSS}
-T {minimum size, light internal load} 720 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 480 0 0 {name=M15
-L=0.15
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1060 450 0 1 {name=l57 lab=N3S_1}
-C {devices/lab_pin.sym} 1020 480 0 0 {name=l58 lab=CLK}
-C {devices/lab_pin.sym} 1060 510 0 1 {name=l59 lab=N3S_2}
-C {devices/lab_pin.sym} 1060 480 0 1 {name=l60 lab=VSS}
-T {minimum size, light internal load} 980 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=M16
-L=0.15
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 20 690 0 1 {name=l61 lab=N3S_2}
-C {devices/lab_pin.sym} -20 720 0 0 {name=l62 lab=N4}
-C {devices/lab_pin.sym} 20 750 0 1 {name=l63 lab=VSS}
-C {devices/lab_pin.sym} 20 720 0 1 {name=l64 lab=VSS}
-T {minimum size, light internal load} -60 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 720 0 0 {name=M17
+N 1140 300 1140 330 {lab=VSS}
+N 1140 330 1140 360 {lab=VSS}
+N 1030 300 1030 360 {lab=VSS}
+N 1030 360 1140 360 {lab=VSS}
+N 1420 -60 1400 -60 {lab=N4}
+N 1400 -60 1400 300 {lab=N4}
+N 1400 300 1180 300 {lab=N4}
+N 1140 0 1140 30 {lab=N3}
+C {devices/lab_pin.sym} 1030 360 0 0 {name=l8 lab=VSS}
+N 1240 180 1240 200 {lab=CLK}
+C {devices/lab_pin.sym} 1240 200 0 1 {name=l9 lab=CLK}
+N 1460 0 1600 0 {lab=N3}
+N 1600 0 1720 0 {lab=N3}
+C {devices/lab_wire.sym} 1690 0 0 0 {name=l10 lab=N3}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 -60 0 0 {name=M17
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -265,12 +317,31 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 280 750 0 1 {name=l65 lab=N4}
-C {devices/lab_pin.sym} 240 720 0 0 {name=l66 lab=N3}
-C {devices/lab_pin.sym} 280 690 0 1 {name=l67 lab=VDD}
-C {devices/lab_pin.sym} 280 720 0 1 {name=l68 lab=VDD}
-T {minimum size, light internal load} 200 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 720 0 0 {name=M18
+N 1780 -120 1780 -90 {lab=VDD}
+N 1780 -90 1780 -60 {lab=VDD}
+N 1780 -30 1780 0 {lab=N4}
+N 1780 0 1940 0 {lab=N4}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 60 0 1 {name=M19
+L=0.15
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 1780 90 1780 150 {lab=N4S_1}
+C {devices/lab_wire.sym} 1780 120 0 1 {name=lN4S1 lab=N4S_1}
+N 1780 60 1670 60 {lab=VSS}
+N 1670 60 1670 180 {lab=VSS}
+N 1740 -60 1720 -60 {lab=N3}
+N 1720 -60 1720 0 {lab=N3}
+N 1720 0 1720 10 {lab=N3}
+N 1720 10 1840 10 {lab=N3}
+N 1840 10 1840 60 {lab=N3}
+N 1840 60 1820 60 {lab=N3}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 -60 0 0 {name=M18
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -280,12 +351,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 750 0 1 {name=l69 lab=N4}
-C {devices/lab_pin.sym} 500 720 0 0 {name=l70 lab=CLRB}
-C {devices/lab_pin.sym} 540 690 0 1 {name=l71 lab=VDD}
-C {devices/lab_pin.sym} 540 720 0 1 {name=l72 lab=VDD}
-T {minimum size, light internal load} 460 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 720 0 0 {name=M19
+N 1940 -120 1940 -90 {lab=VDD}
+N 1940 -90 1940 -60 {lab=VDD}
+N 1940 -30 1940 0 {lab=N4}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 180 0 1 {name=M20
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -295,27 +364,30 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 800 690 0 1 {name=l73 lab=N4}
-C {devices/lab_pin.sym} 760 720 0 0 {name=l74 lab=N3}
-C {devices/lab_pin.sym} 800 750 0 1 {name=l75 lab=N4S_1}
-C {devices/lab_pin.sym} 800 720 0 1 {name=l76 lab=VSS}
-T {minimum size, light internal load} 720 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 720 0 0 {name=M20
-L=0.15
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1060 690 0 1 {name=l77 lab=N4S_1}
-C {devices/lab_pin.sym} 1020 720 0 0 {name=l78 lab=CLRB}
-C {devices/lab_pin.sym} 1060 750 0 1 {name=l79 lab=VSS}
-C {devices/lab_pin.sym} 1060 720 0 1 {name=l80 lab=VSS}
-T {minimum size, light internal load} 980 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M21
+N 1780 180 1780 210 {lab=VSS}
+N 1780 210 1780 360 {lab=VSS}
+N 1670 180 1670 360 {lab=VSS}
+N 1670 360 1780 360 {lab=VSS}
+N 1900 -60 1880 -60 {lab=CLRB}
+N 1880 -60 1880 180 {lab=CLRB}
+N 1880 180 1820 180 {lab=CLRB}
+N 1780 0 1780 30 {lab=N4}
+C {devices/lab_pin.sym} 1670 360 0 0 {name=l11 lab=VSS}
+N 1880 180 1880 200 {lab=CLRB}
+C {devices/lab_pin.sym} 1880 200 0 1 {name=l12 lab=CLRB}
+N 1940 0 2000 0 {lab=N4}
+N 2000 0 2000 -200 {lab=N4}
+N 2000 -200 -140 -200 {lab=N4}
+N -140 -200 -140 0 {lab=N4}
+N -140 0 -40 0 {lab=N4}
+N 2000 0 2000 420 {lab=N4}
+N 2000 420 1400 420 {lab=N4}
+N 1400 420 1400 300 {lab=N4}
+C {devices/lab_wire.sym} 1000 -200 0 0 {name=l13 lab=N4}
+C {devices/lab_pin.sym} 480 680 0 0 {name=l14 lab=VDD}
+N 480 680 520 680 {lab=VDD}
+N 520 680 680 680 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 500 740 0 0 {name=M21
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -325,12 +397,31 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 990 0 1 {name=l81 lab=Q}
-C {devices/lab_pin.sym} -20 960 0 0 {name=l82 lab=N2}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l83 lab=VDD}
-C {devices/lab_pin.sym} 20 960 0 1 {name=l84 lab=VDD}
-T {minimum size, Q drives three gates} -60 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 960 0 0 {name=M22
+N 520 680 520 710 {lab=VDD}
+N 520 710 520 740 {lab=VDD}
+N 520 770 520 800 {lab=Q}
+N 520 800 680 800 {lab=Q}
+C {sky130_fd_pr/nfet_01v8.sym} 540 860 0 1 {name=M23
+L=0.15
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 520 890 520 950 {lab=QS_1}
+C {devices/lab_wire.sym} 520 920 0 1 {name=lQS1 lab=QS_1}
+N 520 860 410 860 {lab=VSS}
+N 410 860 410 980 {lab=VSS}
+N 480 740 460 740 {lab=N2}
+N 460 740 460 800 {lab=N2}
+N 460 800 460 810 {lab=N2}
+N 460 810 580 810 {lab=N2}
+N 580 810 580 860 {lab=N2}
+N 580 860 560 860 {lab=N2}
+C {sky130_fd_pr/pfet_01v8.sym} 660 740 0 0 {name=M22
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -340,12 +431,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 280 990 0 1 {name=l85 lab=Q}
-C {devices/lab_pin.sym} 240 960 0 0 {name=l86 lab=QB}
-C {devices/lab_pin.sym} 280 930 0 1 {name=l87 lab=VDD}
-C {devices/lab_pin.sym} 280 960 0 1 {name=l88 lab=VDD}
-T {minimum size, Q drives three gates} 200 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 960 0 0 {name=M23
+N 680 680 680 710 {lab=VDD}
+N 680 710 680 740 {lab=VDD}
+N 680 770 680 800 {lab=Q}
+C {sky130_fd_pr/nfet_01v8.sym} 540 980 0 1 {name=M24
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -355,27 +444,24 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 930 0 1 {name=l89 lab=Q}
-C {devices/lab_pin.sym} 500 960 0 0 {name=l90 lab=N2}
-C {devices/lab_pin.sym} 540 990 0 1 {name=l91 lab=QS_1}
-C {devices/lab_pin.sym} 540 960 0 1 {name=l92 lab=VSS}
-T {minimum size, Q drives three gates} 460 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 960 0 0 {name=M24
-L=0.15
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 800 930 0 1 {name=l93 lab=QS_1}
-C {devices/lab_pin.sym} 760 960 0 0 {name=l94 lab=QB}
-C {devices/lab_pin.sym} 800 990 0 1 {name=l95 lab=VSS}
-C {devices/lab_pin.sym} 800 960 0 1 {name=l96 lab=VSS}
-T {minimum size, Q drives three gates} 720 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 960 0 0 {name=M25
+N 520 980 520 1010 {lab=VSS}
+N 520 1010 520 1160 {lab=VSS}
+N 410 980 410 1160 {lab=VSS}
+N 410 1160 520 1160 {lab=VSS}
+N 640 740 620 740 {lab=QB}
+N 620 740 620 980 {lab=QB}
+N 620 980 560 980 {lab=QB}
+N 520 800 520 830 {lab=Q}
+C {devices/lab_pin.sym} 410 1160 0 0 {name=l15 lab=VSS}
+N 680 800 1000 800 {lab=Q}
+N 1000 800 1260 800 {lab=Q}
+N 1000 800 1000 600 {lab=Q}
+N 1000 600 2300 600 {lab=Q}
+C {devices/lab_pin.sym} 1280 680 0 0 {name=l16 lab=VDD}
+N 1280 680 1320 680 {lab=VDD}
+N 1320 680 1480 680 {lab=VDD}
+N 1480 680 1640 680 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 740 0 0 {name=M25
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -385,12 +471,31 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 990 0 1 {name=l97 lab=QB}
-C {devices/lab_pin.sym} 1020 960 0 0 {name=l98 lab=Q}
-C {devices/lab_pin.sym} 1060 930 0 1 {name=l99 lab=VDD}
-C {devices/lab_pin.sym} 1060 960 0 1 {name=l100 lab=VDD}
-T {minimum size, light internal load} 980 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M26
+N 1320 680 1320 710 {lab=VDD}
+N 1320 710 1320 740 {lab=VDD}
+N 1320 770 1320 800 {lab=QB}
+N 1320 800 1480 800 {lab=QB}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 860 0 1 {name=M28
+L=0.15
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 1320 890 1320 950 {lab=QBS_1}
+C {devices/lab_wire.sym} 1320 920 0 1 {name=lQBS1 lab=QBS_1}
+N 1320 860 1210 860 {lab=VSS}
+N 1210 860 1210 980 {lab=VSS}
+N 1280 740 1260 740 {lab=Q}
+N 1260 740 1260 800 {lab=Q}
+N 1260 800 1260 810 {lab=Q}
+N 1260 810 1380 810 {lab=Q}
+N 1380 810 1380 860 {lab=Q}
+N 1380 860 1360 860 {lab=Q}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 740 0 0 {name=M26
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -400,12 +505,28 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l101 lab=QB}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l102 lab=N3}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l103 lab=VDD}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l104 lab=VDD}
-T {minimum size, light internal load} -60 1250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1200 0 0 {name=M27
+N 1480 680 1480 710 {lab=VDD}
+N 1480 710 1480 740 {lab=VDD}
+N 1480 770 1480 800 {lab=QB}
+N 1480 800 1640 800 {lab=QB}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 980 0 1 {name=M29
+L=0.15
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 1320 1010 1320 1070 {lab=QBS_2}
+C {devices/lab_wire.sym} 1320 1040 0 1 {name=lQBS2 lab=QBS_2}
+N 1320 980 1210 980 {lab=VSS}
+N 1210 980 1210 1100 {lab=VSS}
+N 1440 740 1420 740 {lab=N3}
+N 1420 740 1420 980 {lab=N3}
+N 1420 980 1360 980 {lab=N3}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 740 0 0 {name=M27
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -415,12 +536,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1230 0 1 {name=l105 lab=QB}
-C {devices/lab_pin.sym} 240 1200 0 0 {name=l106 lab=CLRB}
-C {devices/lab_pin.sym} 280 1170 0 1 {name=l107 lab=VDD}
-C {devices/lab_pin.sym} 280 1200 0 1 {name=l108 lab=VDD}
-T {minimum size, light internal load} 200 1250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1200 0 0 {name=M28
+N 1640 680 1640 710 {lab=VDD}
+N 1640 710 1640 740 {lab=VDD}
+N 1640 770 1640 800 {lab=QB}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 1100 0 1 {name=M30
 L=0.15
 W=0.42
 nf=1 mult=1
@@ -430,38 +549,24 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 540 1170 0 1 {name=l109 lab=QB}
-C {devices/lab_pin.sym} 500 1200 0 0 {name=l110 lab=Q}
-C {devices/lab_pin.sym} 540 1230 0 1 {name=l111 lab=QBS_1}
-C {devices/lab_pin.sym} 540 1200 0 1 {name=l112 lab=VSS}
-T {minimum size, light internal load} 460 1250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1200 0 0 {name=M29
-L=0.15
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 800 1170 0 1 {name=l113 lab=QBS_1}
-C {devices/lab_pin.sym} 760 1200 0 0 {name=l114 lab=N3}
-C {devices/lab_pin.sym} 800 1230 0 1 {name=l115 lab=QBS_2}
-C {devices/lab_pin.sym} 800 1200 0 1 {name=l116 lab=VSS}
-T {minimum size, light internal load} 720 1250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1200 0 0 {name=M30
-L=0.15
-W=0.42
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1170 0 1 {name=l117 lab=QBS_2}
-C {devices/lab_pin.sym} 1020 1200 0 0 {name=l118 lab=CLRB}
-C {devices/lab_pin.sym} 1060 1230 0 1 {name=l119 lab=VSS}
-C {devices/lab_pin.sym} 1060 1200 0 1 {name=l120 lab=VSS}
-T {minimum size, light internal load} 980 1250 0 0 0.15 0.15 {}
+N 1320 1100 1320 1130 {lab=VSS}
+N 1320 1130 1320 1160 {lab=VSS}
+N 1210 1100 1210 1160 {lab=VSS}
+N 1210 1160 1320 1160 {lab=VSS}
+N 1600 740 1580 740 {lab=CLRB}
+N 1580 740 1580 1100 {lab=CLRB}
+N 1580 1100 1360 1100 {lab=CLRB}
+N 1320 800 1320 830 {lab=QB}
+C {devices/lab_pin.sym} 1210 1160 0 0 {name=l17 lab=VSS}
+N 1580 1100 1580 1120 {lab=CLRB}
+C {devices/lab_pin.sym} 1580 1120 0 1 {name=l18 lab=CLRB}
+N 1640 800 1760 800 {lab=QB}
+N 1760 800 1760 1240 {lab=QB}
+N 1760 1240 620 1240 {lab=QB}
+N 620 1240 620 980 {lab=QB}
+C {devices/lab_wire.sym} 1200 1240 0 0 {name=l19 lab=QB}
+N 1600 0 1600 540 {lab=N3}
+N 1600 540 2100 540 {lab=N3}
+N 2100 540 2100 1200 {lab=N3}
+N 2100 1200 1420 1200 {lab=N3}
+N 1420 1200 1420 980 {lab=N3}
