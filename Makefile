@@ -102,6 +102,27 @@ layout-plots: $(LAYOUTS)
 	    -r layout/plot_layout.py || exit 1; \
 	done
 
+# ---- Schematic plots --------------------------------------------------------
+
+# Small pictures of the leaf sheets, committed in doc/plots. xschem prints each
+# sheet under Xvfb, and ImageMagick trims it and cuts it to 16 colours.
+SCHEMATIC_PLOTS += ditlok_vco ditlok_vco_leg ditlok_vco_stage ditlok_pfd ditlok_pfd_dff \
+                   ditlok_pfd_out ditlok_div8 ditlok_div8_tspc_set ditlok_div8_tspc_clr
+
+.PHONY: schematic-plots
+schematic-plots:
+	@command -v xvfb-run >/dev/null && command -v magick >/dev/null || { \
+	  apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q xvfb imagemagick; }
+	@mkdir -p doc/plots build/plots $(XSCHEM_HOME)/.xschem
+	for sheet in $(SCHEMATIC_PLOTS); do \
+	  HOME=$(XSCHEM_HOME) xvfb-run -a xschem --rcfile xschem/xschemrc -r -q \
+	    --tcl 'set dark_colorscheme 0' \
+	    --command "xschem zoom_full; xschem print png $(CURDIR)/build/plots/$$sheet.png 2400 1200" \
+	    xschem/$$sheet.sch < /dev/null > build/plots/$$sheet.log 2>&1 || exit 1; \
+	  magick build/plots/$$sheet.png -trim -bordercolor white -border 20 -colors 16 -strip \
+	    PNG8:doc/plots/$${sheet}_schematic.png || exit 1; \
+	done
+
 # ---- Simulation ----------------------------------------------------------------
 
 # Each corner runs in its own folder, so corners can run side by side. make

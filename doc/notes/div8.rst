@@ -153,3 +153,16 @@ after the release. When the release fell on the rising ramp of an edge,
 the search skipped that edge, and releases up to 23 ps before an edge at
 ss_1v62_m40 read as seventh-edge cases. Those runs in fact gave the eighth
 edge. The scan now counts from the edge that it steps through.
+
+9. Schematic
+------------
+
+The three sheets (``ditlok_div8``, ``ditlok_div8_tspc_set`` and
+``ditlok_div8_tspc_clr``) are drawn with wires, and the script that typed
+them out has been removed. Each stage is drawn as its three TSPC stages
+from left to right, with the reset devices beside the nodes that they
+hold. In ``ditlok_div8`` the four stages form one chain clocked from a CLK
+line above them, RSTB and RST run below them, and D0 returns from the loop
+inverter along the top. ``tests/netlists.test`` case netlists-8 found the
+netlist of ``ditlok_div8`` with both stage cells unchanged device for
+device.

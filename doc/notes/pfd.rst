@@ -85,3 +85,23 @@ typical, 27 ps at ss_1v62_m40 and 10 ps at ff_1v98_125.
 The first release check ended at 394 ns. That window took in the FB edge
 at 393 ns, which leads REF by 2 ns, so the check read the DN pulse of the
 next comparison as a pulse after release. The window now ends at 392 ns.
+
+5. Schematic
+------------
+
+The three sheets (``ditlok_pfd``, ``ditlok_pfd_dff`` and
+``ditlok_pfd_out``) are drawn with wires, and the script that typed them
+out has been removed. Each NAND is drawn with its p devices side by side
+on VDD and its n stack below, the input of the top n device entering from
+the left and the others from below. In ``ditlok_pfd`` the flip-flops and
+drivers form the top row and the reset path runs below them from left to
+right, with CLRB returning along the bottom. Net labels remain only on
+ports and supplies. ``tests/netlists.test`` case netlists-10 found the
+netlist of ``ditlok_pfd`` with both cells unchanged device for device.
+
+5.1 Internal net names
+    xschem 3.4.5 writes the name that it finds for a net into the lab
+    attribute of its wires, but never reads that attribute back. The CLR
+    wire of the first redrawn sheet carried only the attribute and was
+    netlisted as net1. Every internal net now carries one net label
+    (lab_wire) on its wire, which keeps the recorded node names.

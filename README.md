@@ -135,6 +135,7 @@ below.
 | `make cosim`         | builds the band search for ngspice's d_cosim with Verilator             |
 | `make layout`        | runs each core block's Magic script (`layout/CELL.tcl`) into `build/layout/CELL.gds` |
 | `make layout-plots`  | draws `doc/plots/CELL_layout.png` from each layout with KLayout          |
+| `make schematic-plots` | draws `doc/plots/CELL_schematic.png` from the leaf sheets with xschem  |
 | `make model-compare` | fails with its reason, because the model is not written yet             |
 
 The crossings of the corner ranges are corners of
@@ -173,7 +174,7 @@ The folders follow the design's views.
 
 | Folder        | Contents                                                  |
 |---------------|-----------------------------------------------------------|
-| `xschem/`     | leaf schematics and symbols, and the generator of those that are typed out by script |
+| `xschem/`     | leaf schematics and symbols                               |
 | `spice/`      | the top level `ditlok.spice`                              |
 | `layout/`     | Magic scripts of the drawn core and the layout plot script |
 | `rtl/`        | band search and its d_cosim wrapper                       |
