@@ -368,7 +368,7 @@ N 80 -1650 60 -1650 {lab=IBAND}
 N 60 -1650 60 -1700 {lab=IBAND}
 N 120 -1650 120 -1620 {lab=VSS}
 N 120 -1620 120 -1600 {lab=VSS}
-C {devices/lab_pin.sym} 120 -1600 0 0 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 120 -1600 0 0 {name=l49 lab=VSS}
 T {One leg cell repeated 15 times, never with m, so
 every leg has its own mismatch draw.} 400 -650 0 0 0.2 0.2 {}
 T {MLD: IBAND receiver, five units of the leg
