@@ -113,6 +113,9 @@ doc/plots/ditlok_cp_schematic.png:     PLOT_SHEET := ditlok_cp_core
 doc/plots/ditlok_cp_schematic.png:     PLOT_SIZE  := 1900 1200
 doc/plots/ditlok_cp_buf_schematic.png: PLOT_SIZE  := 1400 860
 doc/plots/ditlok_lf_schematic.png:     PLOT_SIZE  := 2200 1300
+SCHEMATIC_PLOTS += $(patsubst %,doc/plots/%_schematic.png,ditlok_vco ditlok_vco_leg \
+                   ditlok_vco_stage ditlok_pfd ditlok_pfd_dff ditlok_pfd_out ditlok_div8 \
+                   ditlok_div8_tspc_set ditlok_div8_tspc_clr)
 
 .PHONY: schematic-plots
 schematic-plots: $(SCHEMATIC_PLOTS)
@@ -124,7 +127,7 @@ doc/plots/%_schematic.png: $(SCHEMATICS)
 	HOME=$(XSCHEM_HOME) xvfb-run -a xschem -q --rcfile xschem/xschemrc \
 	  --tcl 'set dark_colorscheme 0' \
 	  --command 'xschem zoom_full; xschem print png $(CURDIR)/build/plots/$(@F) \
-	    $(or $(PLOT_SIZE),1600 1000); xschem exit closewindow force' \
+	    $(or $(PLOT_SIZE),2400 1200); xschem exit closewindow force' \
 	  xschem/$(or $(PLOT_SHEET),$*).sch > build/plots/$*.log 2>&1
 	@test -s build/plots/$(@F) || { cat build/plots/$*.log; exit 1; }
 	convert build/plots/$(@F) -colors 32 PNG8:$@

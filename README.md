@@ -177,7 +177,7 @@ The folders follow the design's views.
 
 | Folder        | Contents                                                  |
 |---------------|-----------------------------------------------------------|
-| `xschem/`     | leaf schematics and symbols, and the generator of the PFD and divider sheets |
+| `xschem/`     | leaf schematics and symbols                               |
 | `spice/`      | the top level `ditlok.spice`                              |
 | `layout/`     | Magic scripts of the drawn core and the layout plot script |
 | `rtl/`        | band search and its d_cosim wrapper                       |
