@@ -57,3 +57,54 @@ ff_1v98_125     38.8                62.35
 
 A residual of 0.2% over the first periods of a 500 ns window moves the count
 by far less than one edge, so the half cycle is kept.
+
+4. Self-checking bench
+----------------------
+
+``model/ditlok_logic_tb.sv`` runs the search inside the model against
+synthetic band tables in Icarus (bench ``logic``, ``benches/logic.tcl``).
+It prints ``failures`` and, from the reset test, ``x_outputs``, the output
+bits that are unknown after EN has been low for two REF edges. The cases
+are listed below.
+
+==============================================  =====================================
+Case                                            Check
+==============================================  =====================================
+reset, EN low from power-up                     CAL 1, RSTB 0, DONE 0, BAND 1000,
+                                                count off, no unknown bit
+64 MHz in each of the 16 bands, 8 start phases  that band, DONE 24 REF cycles after
+                                                EN, CAL 0, RSTB 1, outputs held
+band above 64 MHz at 65 MHz, 16 start phases    result keeps the count promise
+                                                (below 66 MHz, next band above 64)
+EN dropped after 11 REF cycles, raised again    reset state at once and while low,
+                                                then a full search to the band
+every band above 64 MHz                         code 0 with DONE
+every band below 64 MHz                         code 15 with DONE
+0.5 us REF gap in the first count window        band 7 instead of 8, with DONE
+EN high from power-up                           every output unknown, reset state
+                                                after one drop of EN, then band 8
+==============================================  =====================================
+
+The doubtful case ended in band 8 at 8 of the 16 start phases and in band
+9 at the other 8, and both keep the promise. The run of 2026-12-24
+(``signoff sim signoff/ditlok.toml logic``) made 796 checks with no failure
+and no unknown output.
+
+The last three cases describe behaviour that the RTL keeps and that the
+datasheet states as conditions of use (section 7 of ``doc/datasheet.rst``).
+EN is the search's only reset, so EN must be low while the supply comes up
+and for at least two REF cycles before it rises. The count window is timed
+by REF, so REF must run without a gap through the search. The search has no
+out-of-range flag, so a final code of 0 or 15 means that 64 MHz may lie
+outside the bands. An RTL flag would change the d_cosim interface and the
+top level, so it was left out.
+
+The planted fault ``tests/faults/bandcal_count_target.patch`` sets the
+target to 31 edges. The bench then ends one band low at some start phases
+and reported 129 failures in a run of 2026-12-24.
+
+5. Stock flow
+-------------
+
+The search goes through the stock OpenROAD flow on sky130hd (bench
+``flow``, ``flow/flow.tcl``), which is described in ``doc/notes/flow.rst``.

@@ -1,0 +1,98 @@
+Model
+=====
+
+``model/ditlok_model.sv`` is an event-driven real-number model of the
+whole PLL, run in Icarus. The band search inside it is
+``rtl/ditlok_bandcal.sv`` itself, so the model calibrates exactly as the
+transistor run does. It follows the event-driven method of "VCO Overload
+and Frequency Excursions: A non-linear Phenomenon in 2nd order Mixed Signal
+PLLs" (section 3), carried to the third-order filter.
+
+1. Equations
+------------
+
+C2 holds VCTRL (v2), and R1 in series with C1 (v1) hangs from it. Between
+two events the pump current I is constant, so with Ct = C1 + C2:
+
+* the mean voltage (C1 v1 + C2 v2) / Ct grows by I t / Ct,
+* the difference d = v2 - v1 relaxes towards d∞ = I R1 C1 / Ct with
+  τ = R1 C1 C2 / Ct,
+* v2 = mean + d C1 / Ct and v1 = mean - d C2 / Ct.
+
+The VCO's frequency is piecewise linear in v2 on each band's table, so the
+phase over an interval is the closed integral of f(v2(t)), which contains
+the linear, quadratic and exponential terms of v2(t). The time of the next
+divider edge (eight VCO cycles after the last) is found by bisection on
+that integral, which rises monotonically. The events are REF edges, divider
+edges and the PFD's reset, which ends both pulses ``reset_delay`` after the
+later of the two edges. The slope at the start of an interval is used up to
+its end, so an interval that crosses a table point carries a small error.
+
+The search runs in simulated time with VCTRL held at VCAL, and each band
+runs at its own table frequency. A band change takes effect from the next
+half cycle. After DONE the loop is released ``release_delay`` after the REF
+edge that ended the search, v1 and v2 start at VCAL, the divider's first
+edge is the eighth VCO edge after release, and the first comparison is the
+next REF edge, as in the circuit.
+
+2. Parameters
+-------------
+
+The model bench (``benches/model.tcl``, bench ``model``) runs the block
+decks at the bench's corner through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``, and passes their results to the model in a parameter
+file. Its parameters are listed below.
+
+=================  ===============================================  ===================
+Parameter          Source                                           Deck
+=================  ===============================================  ===================
+R1, C1, C2         fit to the filter's impedance                    ``lfz.sp``
+Iup, Idn (VCTRL)   up and down current, 0.45 to 1.15 V in 10 mV     ``cp.sp``
+f (code, VCTRL)    every code at VCTRL 0.65, 0.80 and 0.95 V        ``bands.sp``
+start_delay        first CLK edge after EN                          ``bands.sp``
+reset_delay        PFD reset pulse                                  ``pfd.sp``
+release_delay      REF edge to RSTB at the PFD and divider          ``lock.sp``
+=================  ===============================================  ===================
+
+The transistor lock (``lock.sp``, 12 us from EN) runs beside the block
+decks. The model then runs with the transistors' REF and EN times and is
+forced onto the band that the transistors chose, because a band between 64
+and 66 MHz counts 32 or 33 edges by the VCO's start phase. The model's own
+search still runs, and its choice is printed as ``band_model_search`` and
+``band_match``. Both lock times are judged by the same measurement
+(``lock_time`` in ``meas/ditlok_meas.tcl``). A failed block run, a missing
+parameter or a band that does not rise with VCTRL fails the bench. The run
+stops as an overload when VCTRL leaves the pump's swept range by more than
+0.3 V.
+
+3. Agreement at typical
+-----------------------
+
+The figures below are printed by ``make model-compare`` (bench ``model`` at
+tt_1v80_27, transistor lock with the extracted core).
+
+MODEL_COMPARE_TABLE
+
+The lock time is read on REF edges, so both figures move in steps of
+125 ns. The model's VCTRL at lock is within a few millivolts of the
+transistors' own (0.809 V in the lock bench at that corner).
+
+4. Long records
+---------------
+
+``make records`` runs the block decks and the model at every corner and
+crossing (``benches/records.toml``, bench ``records``), and
+``model/records.tcl`` gathers the results into ``doc/records/``. The
+records contain every band's frequency, the lock range with the reference
+swept from 5 to 11 MHz, and the overload margin with the loop forced onto
+each band. These runs use the lock bench's timing and a release delay of
+0.6 ns, because no transistor lock runs beside them.
+
+5. Tests
+--------
+
+``tests/model.test`` checks the filter and phase closed forms against
+known answers (a 50 fC step, the settled difference across R1, the
+charge-weighted rest voltage, the phase at a fixed and at an interpolated
+VCTRL, and the time of eight cycles and its inverse), and that a missing,
+garbled or unknown parameter fails the model.
