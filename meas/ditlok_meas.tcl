@@ -652,7 +652,8 @@ proc ::ditlok::meas::signoff_header {lines} {
 # the last edge) and passes.
 proc ::ditlok::meas::ngspice_failure {lines {may_fail {}}} {
     foreach line $lines {
-        if {[regexp -nocase {^\s*error: measure\s+(\S+)\s} $line -> measure]
+        if {([regexp -nocase {^\s*error: measure\s+(\S+)\s} $line -> measure]
+                || [regexp -nocase {^\s*meas\s+\S+\s+(\S+)\s.*failed!\s*$} $line -> measure])
                 && $measure in $may_fail} {
             continue
         }

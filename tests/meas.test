@@ -786,6 +786,12 @@ test bench-5 {a failed measure is passed only when its name may fail} -body {
     list [ngspice_failure $lines {tedge}] [ngspice_failure $lines {other}] [ngspice_failure $lines]
 } -result {{} {Error: measure  tedge  when(WHEN) : out of interval} {Error: measure  tedge  when(WHEN) : out of interval}}
 
+test bench-7 {the failed line of an expected measure passes too, another measure's does not} -body {
+    set lines {{ meas tran tedge when v(xpll.refi)=9.000000e-01 rise=9.900000e+01 failed!}
+               { meas tran tdiff trig v(a) val=0.9 rise=1 failed!}}
+    list [ngspice_failure [lrange $lines 0 0] {tedge}] [ngspice_failure $lines {tedge}]
+} -result {{} { meas tran tdiff trig v(a) val=0.9 rise=1 failed!}}
+
 test bench-6 {another error still fails beside an expected measure} -body {
     ngspice_failure {{Error: measure  tedge  when(WHEN) : out of interval} {Error: no such vector x}} {tedge}
 } -result {Error: no such vector x}
