@@ -146,13 +146,16 @@ proc compare {folder header netlist} {
 
 # ---- Long records -------------------------------------------------------------------
 
-# Locked: within 14 us of enable, and within 0.1% of eight times the
-# reference over the last 16 cycles.
+# Locked: within 14 us of enable, within 0.1% of eight times the reference
+# over the last 16 cycles, and with VCTRL at lock inside the 0.45 to 1.15 V
+# window, where the pump and band tables were measured.
 proc model_locked {output edges ref_period} {
     if {[logged $output overload]} {return 0}
     set target [expr {8.0 / $ref_period}]
     set fout [expr {[logged $output fout_mhz] * 1e6}]
-    return [expr {[lock_time $edges] <= 14e-6 && abs($fout / $target - 1.0) <= 1e-3}]
+    set vlock [logged $output vctrl_lock_v]
+    return [expr {[lock_time $edges] <= 14e-6 && abs($fout / $target - 1.0) <= 1e-3
+                  && $vlock >= 0.45 && $vlock <= 1.15}]
 }
 
 proc records {folder header netlist} {
@@ -194,8 +197,8 @@ proc records {folder header netlist} {
     # Lock range: the reference swept with the search and loop in action
     set low ""
     set high ""
-    for {set step 0} {$step <= 60} {incr step} {
-        set fref [expr {5.0e6 + $step * 0.1e6}]
+    for {set step 0} {$step <= 100} {incr step} {
+        set fref [expr {4.0e6 + $step * 0.1e6}]
         set period [expr {1.0 / $fref}]
         set timing [dict replace $lock_timing stop [expr {[dict get $lock_timing enable] + 128 * $period}]]
         lassign [run_model $folder range [model_lines $blocks $release_delay -1] $timing $period] \
@@ -210,7 +213,7 @@ proc records {folder header netlist} {
     }
     close $table
     if {$low eq ""} {
-        error "the model locks at no reference frequency from 5 to 11 MHz"
+        error "the model locks at no reference frequency from 4 to 14 MHz"
     }
     puts [format "lock_low_mhz = %.2f" [expr {8 * $low / 1e6}]]
     puts [format "lock_high_mhz = %.2f" [expr {8 * $high / 1e6}]]

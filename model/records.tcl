@@ -88,9 +88,10 @@ proc main {runs target corners} {
             [dict get $figures lock_low_mhz] [dict get $figures lock_high_mhz] \
             [dict get $figures search_band] [dict get $figures t_lock_model_us]]
     }
-    lappend lines "" "The reference was swept from 5 to 11 MHz in 0.1 MHz steps with the search" \
-        "and loop in action; the range is eight times the lowest and highest reference" \
-        "at which the model locks within 14 us and within 0.1% of eight times the reference."
+    lappend lines "" "The reference was swept from 4 to 14 MHz in 0.1 MHz steps with the search" \
+        "and loop in action. The range is eight times the lowest and highest reference" \
+        "at which the model locks within 14 us, within 0.1% of eight times the reference," \
+        "and with VCTRL at lock inside 0.45 to 1.15 V. Band and lock time are those at 8 MHz."
     write_table [file join $target lock_range.txt] "Output lock range of the model" $corners $lines
 
     # Overload margin in every band

@@ -796,4 +796,52 @@ test bench-6 {another error still fails beside an expected measure} -body {
     ngspice_failure {{Error: measure  tedge  when(WHEN) : out of interval} {Error: no such vector x}} {tedge}
 } -result {Error: no such vector x}
 
+# ---- Logic bench runner -----------------------------------------------------------
+
+# Stand-ins for iverilog and vvp; vvp prints the given text and exits with
+# the given status.
+proc logic_tools {folder text status} {
+    write_file [file join $folder iverilog] "#!/bin/sh\nexit 0\n"
+    write_file [file join $folder vvp] "#!/bin/sh\ncat <<'END'\n${text}END\nexit $status\n"
+    foreach tool {iverilog vvp} {
+        file attributes [file join $folder $tool] -permissions 0755
+    }
+}
+
+proc run_logic {text status} {
+    global root
+    set tools [makeDirectory logictools]
+    set run [makeDirectory logicrun]
+    logic_tools $tools $text $status
+    set saved_path $::env(PATH)
+    set ::env(PATH) "$tools:$saved_path"
+    set code [catch {exec tclsh [file join $root benches logic.tcl] $run 2>@1} output]
+    set ::env(PATH) $saved_path
+    removeDirectory logictools
+    removeDirectory logicrun
+    return [list $code $output]
+}
+
+test logic-1 {the runner passes the bench's counts on} -body {
+    run_logic "FAIL band 8 found\nchecks = 796\nfailures = 3\nx_outputs = 2\n" 0
+} -result {0 {FAIL band 8 found
+failures = 3
+x_outputs = 2
+checks = 796}}
+
+test logic-2 {a bench that prints no failure count fails} -body {
+    lassign [run_logic "checks = 796\nx_outputs = 0\n" 0] code output
+    list $code [string match "*has no 'failures'*" $output]
+} -result {1 1}
+
+test logic-3 {a bench that stops early fails} -body {
+    lassign [run_logic "checks = 12\nfailures = 0\nx_outputs = 0\n" 0] code output
+    list $code [string match "*fewer than 100 checks*" $output]
+} -result {1 1}
+
+test logic-4 {a crashed simulation fails} -body {
+    lassign [run_logic "failures = 0\n" 1] code output
+    list $code [string match "*vvp failed*" $output]
+} -result {1 1}
+
 cleanupTests

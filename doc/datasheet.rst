@@ -1,0 +1,270 @@
+==========================================================
+Ditlok: self-calibrating 64 MHz charge-pump PLL for SKY130
+==========================================================
+
+1. Description
+==============
+
+Ditlok is an integer-N charge-pump PLL on SKY130 (sky130A, 1.8 V devices)
+that multiplies an 8 MHz reference by eight. It delivers the 64 MHz sample
+clock and baseband clock of a low-power radio. When EN rises, a band search
+sets the ring oscillator's 4-bit coarse code while the loop filter is held
+at a supplied 0.8 V, and the third-order loop then locks within 14 us at
+every corner from 1.62 to 1.98 V and -40 to 125 C.
+
+Its features are listed below.
+
+* 64 MHz from 8 MHz, locked within 6.2 to 6.8 us of EN with the drawn core
+  extracted (14 us required).
+* Band search in 24 REF cycles (3.0 us), a binary search over 16 bands
+  that counts VCO edges in four REF cycles against a target of 32.
+* Loop filter sized against VCO overload: VCTRL at lock plus and minus
+  Ip·R1 stays between 0.57 and 1.04 V, inside the 0.45 to 1.15 V window.
+* Tri-state PFD, cascoded current-steering pump of 5 uA with a dump node
+  held at VCTRL by a unity-gain buffer, passive filter of res_high_po and
+  cap_mim_m3_1, five-stage current-starved ring VCO, TSPC divide-by-8.
+* 0.27 mW at typical, PLL and its bench reference current together.
+* Core (VCO and pump) drawn in 21,920 um².
+
+2. Block diagram
+================
+
+The blocks and their main signals are shown below.
+
+::
+
+            +-----+  UP/UPB  +----+  VCTRL   +-----------+   CLK   +-----+
+   REF ---->| PFD |--------->| CP |----+---->| VCO       |---+---->| buf |--> CLK64
+     +----->|     |  DN/DNB  |    |    |     | band legs |   |     +-----+
+     |      +-----+          +----+    |     +-----------+   |
+     |         ^ RSTB          ^ IREF  |        ^ BAND       |
+     |         |               |     +----+     |            |
+     |         |               |     | LF |<----+---- VCAL   |
+     |         |               |     +----+     |  (CAL)     |
+     |      +--+-------------------------+------+--+         |
+     |      | band search (RTL)                     |<--------+
+     |      +--+------------------------------------+
+     |         | RSTB
+     |      +--v---+
+     +------| /8   |<------------------------------------------+ CLK
+            +------+
+
+The pump steers its currents into a dump node that the buffer holds at
+VCTRL, so the steering nodes do not swing between pulses. The filter is R1
+in series with C1 (four 11.25 pF plates), with C2 = C1/12 across both. Two
+T-switches hold VCTRL and the C1 node at VCAL while CAL is high. The VCO's
+starving current is the sum of a V-to-I current degenerated with
+res_high_po, a base current from IREF, and 15 unit legs of IBAND/5 in
+binary groups. The pump and VCO schematics are shown in figures 5 and 6.
+
+3. Pins
+=======
+
+The pins of the top level ``ditlok`` (``spice/ditlok.spice``) are listed
+below.
+
+=========  =========  ========================================================
+Pin        Direction  Function
+=========  =========  ========================================================
+VDD        supply     1.62 to 1.98 V
+VSS        supply     ground
+REF        input      8 MHz reference, CMOS levels
+EN         input      enable, active high; low resets the search and the loop
+IREF       input      5 uA reference current into the pin
+VCAL       input      0.8 V held on the filter during the search
+CLK64      output     64 MHz clock
+DONE       output     high once the search has ended
+BAND3..0   output     band code chosen by the search
+=========  =========  ========================================================
+
+4. Operating conditions
+=======================
+
+The conditions under which the characteristics of section 5 hold are
+listed below.
+
+======================  =======================  ==========================
+Parameter               Range                    Note
+======================  =======================  ==========================
+Supply VDD              1.62 to 1.98 V
+Temperature             -40 to 125 C
+REF frequency           8 MHz                    continuous during the search
+IREF                    5 uA
+VCAL                    0.8 V                    source of 200 Ohm or less
+EN at power-up          low                      see section 7
+CLK64 load              clkbuf_4 and 20 fF       as in the lock bench
+======================  =======================  ==========================
+
+5. Electrical characteristics
+=============================
+
+The characteristics below were simulated in ngspice with the kit's models.
+Schematic figures come from ``make lock`` (``signoff sim signoff/ditlok.toml
+lock --schematic``), with every block from its schematic and no wire loads.
+Extracted figures come from ``make lock-pex`` and the whole ``signoff run
+signoff/ditlok.toml`` of CI, with the VCO and pump simulated from their
+extracted layouts and the rest from their schematics. Model figures come
+from the event-driven model (section 6.4), with its block parameters from
+the extracted core at the same corner: at tt_1v80_27 from ``make
+model-compare``, forced onto the transistors' band, and at the other two
+corners from ``make records``, with the model's own search. Every run is of
+2026-12-24. Corners are named process_supply_temperature.
+
+MAIN_TABLE
+
+The block figures of the same extracted CI run are listed below.
+
+BLOCK_TABLE
+
+The jitter figure is an estimate from ``.noise`` of one delay stage and an
+impulse-sensitivity factor, because ngspice has no periodic noise analysis.
+The power figure contains the transistor circuit, the bench's reference
+current and the std-cell buffers, but not the band search, which runs as
+RTL in d_cosim and draws nothing in the simulation.
+
+Several figures differ between the schematic and the extracted view. The
+drawn ring carries 6 to 8 fF on each node against none in the schematic, so
+the VCO's currents were set for the extracted ring. The schematic VCO
+therefore runs fast and locks in bands 3 to 5, which changes Kvco and the
+phase at release, and with them the lock time and the first pulse.
+
+6. Typical curves
+=================
+
+6.1 Lock transient
+------------------
+
+Figure 1 shows VCTRL, the band code and DONE from power-up to the end of
+the 16 us run at the three corners, with the drawn core extracted (``make
+lock-pex``; the lock bench writes every 20 ns of the run to
+``record.dat``), and the model at typical (``make model-compare``). EN
+rises at 0.23 us. VCTRL is held at VCAL until DONE, and the loop then
+settles within about 3.5 us.
+
+.. figure:: plots/lock_transient.png
+
+   Figure 1. Enable, band search and lock.
+
+6.2 Bands
+---------
+
+Figure 2 shows the VCO frequency of every band code against VCTRL at the
+three corners (extracted VCO, band bench of ``make records``). The dotted
+line is 64 MHz. The full tables at every corner and crossing are in
+``doc/records/bands.txt``.
+
+.. figure:: plots/band_curves.png
+
+   Figure 2. VCO frequency against VCTRL for codes 0 to 15.
+
+6.3 Pump current
+----------------
+
+Figure 3 shows the up and down currents against the output voltage (the
+extracted pump with a 5 uA reference, cp bench of ``make records``).
+
+.. figure:: plots/pump_current.png
+
+   Figure 3. Up and down current against VCTRL.
+
+6.4 Model
+---------
+
+``model/ditlok_model.sv`` advances the reference and VCO phases from one
+PFD event to the next through the filter's exact state equations, with the
+search's own RTL in the loop (``doc/notes/model.rst``). At typical, forced
+onto the transistors' band, its lock time agrees with the transistors'
+within MODEL_ERROR (15% required). Its long records are listed below.
+
+RECORDS_TABLE
+
+7. Calibration sequence
+=======================
+
+The sequence after EN rises is listed below, in REF cycles (125 ns).
+
+=============  =========================================================
+REF cycle      Event
+=============  =========================================================
+0 to 2         EN is synchronised, CAL high, RSTB low, band 1000
+2              first trial at code 1000, two cycles of settling
+5 to 8         first count window (four cycles, falling edge to falling edge)
+9, 14, 19      next trials, each with half a cycle of settling and a window
+24             DONE rises, CAL falls, RSTB rises and the loop is released
+=============  =========================================================
+
+A trial's count is over 32 when the band runs above 66 MHz, and 32 or
+less when it runs below 64 MHz. A band between the two can read either way
+with the VCO's start phase, and both results leave 64 MHz within the
+window. The divider's first rising edge is the eighth VCO edge after
+release, and the first comparison is the next REF edge.
+
+The following conditions of use must be kept.
+
+* EN must be low while the supply comes up and for at least two REF
+  cycles before it rises. EN is the search's only reset, and with EN high
+  from power-up every output stays unknown (case in the logic bench).
+* REF must run without a gap from EN to DONE. A gap of 0.5 us inside the
+  first count window lengthens the window, so the first trial reads too
+  many edges and the search ends in band 7 instead of 8 with DONE high
+  (case in the logic bench). EN low and high again repeats the search.
+* The search has no out-of-range flag. When 64 MHz lies outside every
+  band, it ends at code 0 or 15 with DONE high (cases in the logic bench).
+  The system must treat a final code of 0 or 15 as a possible range error.
+  At every corner and crossing simulated, 64 MHz lay at codes 6 to 11.
+
+8. Layout
+=========
+
+The core is drawn by one Magic script for each block (``layout/``), with
+the kit's device generators, and is extracted for simulation. The areas
+are listed below.
+
+===========  ============  =====================================
+Block        Area (um²)    Content
+===========  ============  =====================================
+ditlok_cp    17,482        mirrors, steering switches, dump buffer
+ditlok_vco   4,437.5       ring, summing diode, V-to-I, 15 legs
+===========  ============  =====================================
+
+.. figure:: plots/ditlok_cp_layout.png
+
+   Figure 4a. Pump layout.
+
+.. figure:: plots/ditlok_vco_layout.png
+
+   Figure 4b. VCO layout.
+
+.. figure:: plots/ditlok_cp_schematic.png
+
+   Figure 5. Pump core schematic.
+
+.. figure:: plots/ditlok_vco_schematic.png
+
+   Figure 6. VCO schematic.
+
+The band search is placed and routed by the stock OpenROAD flow on
+sky130hd (``make flow``, bench ``flow``). FLOW_SENTENCE
+
+9. Verification status
+======================
+
+``bash .ci/run`` builds everything and runs ``signoff run`` on the three
+configurations in ``signoff/``. VERIFICATION_SENTENCE
+
+Four planted faults (``tests/faults/``) are run by sign-off, and each must
+be caught. They are listed below.
+
+===============================  =======================================  ===================
+Fault                            Slip                                     Caught by
+===============================  =======================================  ===================
+lf_hold_switch_length            a hold switch drawn ten times too long   hold_settle
+lf_c1_quarter_on_vctrl           a quarter of C1 wired to VCTRL           phase_margin
+vco_leg_via                      a band leg's switch left off SUM         LVS of ditlok_vco
+bandcal_count_target             the count target set to 31               logic_bench
+===============================  =======================================  ===================
+
+The rows and parts still open are those of ``signoff/pending``, listed
+below with their reasons.
+
+PENDING_TABLE
