@@ -54,7 +54,7 @@ tools:
 	if [ -n "$$missing" ]; then \
 	  apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; \
 	fi
-	@for tool in xschem ngspice verilator magic klayout signoff; do \
+	@for tool in xschem ngspice verilator iverilog vvp openroad yosys magic klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "tools: $$tool is not installed" >&2; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "tools: no sky130A under PDK_ROOT" >&2; exit 1; }

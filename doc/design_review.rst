@@ -257,3 +257,49 @@ was drawn.
        their precision.
      - The lock bench's offset and first_pulse rows.
      - Fixed (``doc/notes/lock.rst``, section 4).
+
+4. Band search cases seen in Icarus
+-----------------------------------
+
+Three cases of the search were seen in Icarus before its self-checking
+bench was written. Each now has its case in ``model/ditlok_logic_tb.sv``
+and its answer in the datasheet, because an RTL answer would change the
+d_cosim interface and the transistor top level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 20 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - EN is the search's only reset, so with EN high from power-up every
+       output stays unknown.
+     - minor
+     - Condition of use: EN low while the supply comes up and for two REF
+       cycles before it rises (``doc/datasheet.rst``, section 7).
+     - Logic bench case (outputs unknown, then the reset state after one
+       drop of EN and a search to band 8), and the reset test behind
+       logic_reset.
+     - Logic bench: 0 failures, 0 unknown outputs (2026-12-24).
+   * - L2
+     - A 0.5 us REF gap inside the first count window ends the search in
+       band 7 instead of 8, with DONE high.
+     - minor
+     - Condition of use: REF runs without a gap from EN to DONE. EN low and
+       high again repeats the search.
+     - Logic bench case (band 7 with DONE).
+     - As stated.
+   * - L3
+     - With 64 MHz outside every band the search ends at code 0 or 15 with
+       DONE high and no flag.
+     - minor
+     - The datasheet tells the system to treat a final code of 0 or 15 as a
+       possible range error. At every corner and crossing simulated 64 MHz
+       lay at codes 6 to 11.
+     - Logic bench cases (code 0 and code 15 with DONE).
+     - As stated.
