@@ -223,13 +223,7 @@ proc records {folder header netlist} {
 
 proc main {arguments} {
     global env
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)]} {
-            error "$name is not set"
-        }
-    }
-    set folder $env(SIGNOFF_DIR)
-    write_spiceinit $folder
+    set folder [command_bench_folder]
     switch -- $arguments {
         ""        {compare $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)}
         "records" {records $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)}

@@ -20,13 +20,7 @@ proc run_deck {name} {
 
 proc main {} {
     global env
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)]} {
-            error "$name is not set"
-        }
-    }
-    set folder $env(SIGNOFF_DIR)
-    write_spiceinit $folder
+    set folder [command_bench_folder]
 
     # Filter from its impedance
     run_deck lfz

@@ -740,6 +740,18 @@ proc ::ditlok::meas::bench_deck {root folder name header netlist {parameters {}}
     return $path
 }
 
+# A command bench's run folder, ready for ngspice, after checking that
+# sign-off set the folder, the corner's header and the cells.
+proc ::ditlok::meas::command_bench_folder {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+    write_spiceinit $::env(SIGNOFF_DIR)
+    return $::env(SIGNOFF_DIR)
+}
+
 # ngspice start-up file of a command bench's folder: one thread, as in
 # sign-off's own runs.
 proc ::ditlok::meas::write_spiceinit {folder} {

@@ -104,17 +104,25 @@ module ditlok_logic_tb;
     return below && above;
   endfunction
 
-  task automatic run_search(input real start_phase, output int cycles);
+  task automatic start_search(input real start_phase);
     dut.start_phase = start_phase;
     en = 1'b0;
     repeat (2) @(posedge ref_clk);
     en = 1'b1;
+  endtask
+
+  task automatic wait_done(output int cycles);
     cycles = 0;
     while (!done && cycles < 40) begin
       @(posedge ref_clk);
       cycles++;
     end
     #1;
+  endtask
+
+  task automatic run_search(input real start_phase, output int cycles);
+    start_search(start_phase);
+    wait_done(cycles);
   endtask
 
   // ---- Cases ------------------------------------------------------------------------
@@ -181,10 +189,7 @@ module ditlok_logic_tb;
 
     // EN dropped in the middle of a search, then raised again
     place_target(5);
-    dut.start_phase = 0.3;
-    en = 1'b0;
-    repeat (2) @(posedge ref_clk);
-    en = 1'b1;
+    start_search(0.3);
     repeat (11) @(posedge ref_clk);
     #20;
     en = 1'b0;
@@ -211,21 +216,13 @@ module ditlok_logic_tb;
     // the first trial counts too many and the search ends one band low. The
     // datasheet requires REF to run through the search.
     place_target(8);
-    dut.start_phase = 0.0;
-    en = 1'b0;
-    repeat (2) @(posedge ref_clk);
-    en = 1'b1;
+    start_search(0.0);
     @(posedge dut.search.gate);
     #100;
     ref_run = 1'b0;
     #500;
     ref_run = 1'b1;
-    cycles = 0;
-    while (!done && cycles < 40) begin
-      @(posedge ref_clk);
-      cycles++;
-    end
-    #1;
+    wait_done(cycles);
     check(done === 1'b1 && band === 4'd7, "band 7 with DONE after a 0.5 us REF gap in the first window");
 
     // EN high from power-up: no edge of EN ever resets the search, so every
