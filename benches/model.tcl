@@ -136,6 +136,7 @@ proc compare {folder header netlist} {
     puts [format "t_lock_error_pct = %.2f" [expr {abs($t_model - $t_transistor) / $t_transistor * 100}]]
     puts [format "t_lock_model_us = %.3f" [expr {$t_model * 1e6}]]
     puts [format "t_lock_transistor_us = %.3f" [expr {$t_transistor * 1e6}]]
+    puts [format "t_lock_difference_us = %.3f" [expr {($t_model - $t_transistor) * 1e6}]]
     puts [format "band_transistor = %d" $band_transistor]
     puts [format "band_model_search = %d" $band_search]
     puts [format "band_match = %d" [expr {$band_search == $band_transistor}]]
