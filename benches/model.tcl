@@ -148,15 +148,17 @@ proc compare {folder header netlist} {
 # ---- Long records -------------------------------------------------------------------
 
 # Locked: within 14 us of enable, within 0.1% of eight times the reference
-# over the last 16 cycles, and with VCTRL at lock inside the 0.45 to 1.15 V
-# window, where the pump and band tables were measured.
-proc model_locked {output edges ref_period} {
+# over the last 16 cycles, and with VCTRL at lock inside the span of the
+# band table. The model carries the tables on past their ends, so a lock
+# found there is not counted.
+proc model_locked {output edges ref_period span} {
     if {[logged $output overload]} {return 0}
     set target [expr {8.0 / $ref_period}]
     set fout [expr {[logged $output fout_mhz] * 1e6}]
     set vlock [logged $output vctrl_lock_v]
+    lassign $span low high
     return [expr {[lock_time $edges] <= 14e-6 && abs($fout / $target - 1.0) <= 1e-3
-                  && $vlock >= 0.45 && $vlock <= 1.15}]
+                  && $vlock >= $low && $vlock <= $high}]
 }
 
 proc records {folder header netlist} {
@@ -166,6 +168,8 @@ proc records {folder header netlist} {
         set block_logs($name) [run_ngspice $folder $name]
     }
     set blocks [block_parameters $folder block_logs]
+    set points [band_points [dict get $blocks bands] 0]
+    set span [list [lindex $points 0] [lindex $points end-1]]
     compile_model $folder
     set release_delay 0.6e-9
     set table [open [file join $folder records.txt] w]
@@ -189,9 +193,10 @@ proc records {folder header netlist} {
     for {set code 0} {$code < 16} {incr code} {
         lassign [run_model $folder band$code [model_lines $blocks $release_delay $code] \
             $lock_timing] output edges
-        set locked [model_locked $output $edges 125e-9]
+        set settled [model_locked $output $edges 125e-9 {-10 10}]
+        set locked [model_locked $output $edges 125e-9 $span]
         set margin [expr {[overload_margin $output] * 1e3}]
-        puts $table [format "overload %2d %d %7.4f %7.1f" $code $locked \
+        puts $table [format "overload %2d %d %d %7.4f %7.1f" $code $settled $locked \
             [logged $output vctrl_lock_v] $margin]
     }
 
@@ -204,9 +209,9 @@ proc records {folder header netlist} {
         set timing [dict replace $lock_timing stop [expr {[dict get $lock_timing enable] + 128 * $period}]]
         lassign [run_model $folder range [model_lines $blocks $release_delay -1] $timing $period] \
             output edges
-        set locked [model_locked $output $edges $period]
-        puts $table [format "range %6.2f %d %2d" [expr {$fref / 1e6}] $locked \
-            [expr {int([logged $output search_band])}]]
+        set locked [model_locked $output $edges $period $span]
+        puts $table [format "range %6.2f %d %2d %7.4f" [expr {$fref / 1e6}] $locked \
+            [expr {int([logged $output search_band])}] [logged $output vctrl_lock_v]]
         if {$locked} {
             if {$low eq ""} {set low $fref}
             set high $fref

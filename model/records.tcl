@@ -91,11 +91,12 @@ proc main {runs target corners} {
     lappend lines "" "The reference was swept from 4 to 14 MHz in 0.1 MHz steps with the search" \
         "and loop in action. The range is eight times the lowest and highest reference" \
         "at which the model locks within 14 us, within 0.1% of eight times the reference," \
-        "and with VCTRL at lock inside 0.45 to 1.15 V. Band and lock time are those at 8 MHz."
+        "and with VCTRL at lock inside the band table's span (0.65 to 0.95 V), beyond" \
+        "which the model carries the table on. Band and lock time are those at 8 MHz."
     write_table [file join $target lock_range.txt] "Output lock range of the model" $corners $lines
 
     # Overload margin in every band
-    set lines [list [format "%-16s %s" corner "margin (mV) in bands 0 to 15, - where the band does not lock"]]
+    set lines [list [format "%-16s %s" corner "margin (mV) in bands 0 to 15"]]
     foreach corner $corners {
         if {[dict exists $records($corner) failed]} {
             lappend lines [format "%-16s FAILED: %s" $corner [dict get $records($corner) failed]]
@@ -103,13 +104,19 @@ proc main {runs target corners} {
         }
         set row [format "%-16s" $corner]
         foreach entry [dict get $records($corner) overload] {
-            lassign $entry code locked vlock margin
-            append row [expr {$locked ? [format " %6.1f" $margin] : "      -"}]
+            lassign $entry code settled locked vlock margin
+            if {!$settled} {
+                append row "       -"
+            } else {
+                append row [format " %6.1f%s" $margin [expr {$locked ? " " : "*"}]]
+            }
         }
         lappend lines $row
     }
     lappend lines "" "Margin is the least of (VCTRL at lock - Ip R1 - 0.45 V) and" \
-        "(1.15 V - VCTRL at lock - Ip R1), with the loop forced onto each band at 8 MHz."
+        "(1.15 V - VCTRL at lock - Ip R1), with the loop forced onto each band at 8 MHz." \
+        "A dash marks a band that does not lock within 14 us, and a star a lock with VCTRL" \
+        "outside the band table's span (0.65 to 0.95 V), where the model carries the table on."
     write_table [file join $target overload.txt] "Overload margin of the model in every band" $corners $lines
 }
 

@@ -71,11 +71,50 @@ stops as an overload when VCTRL leaves the pump's swept range by more than
 The figures below are printed by ``make model-compare`` (bench ``model`` at
 tt_1v80_27, transistor lock with the extracted core).
 
-MODEL_COMPARE_TABLE
+====================================  ===========  ==========================
+Figure                                Model        Transistors (extracted)
+====================================  ===========  ==========================
+Band (own search)                     8            8
+Lock time from EN (us)                6.280        6.280
+Lock-time difference                  0.00%        (15% at most)
+VCTRL at lock (V)                     0.808        0.809 (lock bench)
+Output over the last 16 cycles (MHz)  64.0014      64.0002 (lock bench)
+Overload margin (mV)                  125.7
+====================================  ===========  ==========================
+
+The parameters read at that corner were R1 43.22 kOhm, C1 45.04 pF,
+C2 3.822 pF, Iup and Idn 5.00 uA at 0.8 V, PFD reset 0.564 ns, release
+0.435 ns after the REF edge and the VCO's first edge 7.87 ns after EN.
 
 The lock time is read on REF edges, so both figures move in steps of
-125 ns. The model's VCTRL at lock is within a few millivolts of the
-transistors' own (0.809 V in the lock bench at that corner).
+125 ns, and both runs last exceeded 1 ns of phase error at the same REF
+edge. The phase error at each REF edge after release is listed below for
+a closer comparison (same runs, positive when the divider lags).
+
+==========  ================  ==========
+Time (us)   Transistors (ns)  Model (ns)
+==========  ================  ==========
+3.260       0.89              -0.91
+3.510       3.75              1.65
+4.010       5.63              4.19
+4.510       4.89              4.15
+5.010       3.58              3.26
+5.510       2.43              2.34
+6.010       1.60              1.61
+6.510       1.06              1.09
+7.010       0.72              0.72
+8.010       0.37              0.32
+==========  ================  ==========
+
+The first comparison differs by 1.8 ns, so the model's divider starts
+slightly ahead. The model holds the VCO at its table frequency from its
+first edge and steps between bands at once, while the transistor VCO
+settles over 32 to 39 ns after a band change (``doc/notes/bandcal.rst``,
+section 3), which moves the phase at release. From 5 us on the two agree
+within 0.1 ns, so the filter and pump are carried closely. The last REF
+edge with more than 2 ns of error is the same in both (5.41 us from EN),
+and with more than 0.5 ns they differ by one REF cycle (7.16 against
+7.28 us).
 
 4. Long records
 ---------------
