@@ -203,8 +203,8 @@ proc records {folder header netlist} {
     # Lock range: the reference swept with the search and loop in action
     set low ""
     set high ""
-    for {set step 0} {$step <= 100} {incr step} {
-        set fref [expr {4.0e6 + $step * 0.1e6}]
+    for {set step 0} {$step <= 120} {incr step} {
+        set fref [expr {2.0e6 + $step * 0.1e6}]
         set period [expr {1.0 / $fref}]
         set timing [dict replace $lock_timing stop [expr {[dict get $lock_timing enable] + 128 * $period}]]
         lassign [run_model $folder range [model_lines $blocks $release_delay -1] $timing $period] \
@@ -219,7 +219,7 @@ proc records {folder header netlist} {
     }
     close $table
     if {$low eq ""} {
-        error "the model locks at no reference frequency from 4 to 14 MHz"
+        error "the model locks at no reference frequency from 2 to 14 MHz"
     }
     puts [format "lock_low_mhz = %.2f" [expr {8 * $low / 1e6}]]
     puts [format "lock_high_mhz = %.2f" [expr {8 * $high / 1e6}]]

@@ -88,7 +88,7 @@ proc main {runs target corners} {
             [dict get $figures lock_low_mhz] [dict get $figures lock_high_mhz] \
             [dict get $figures search_band] [dict get $figures t_lock_model_us]]
     }
-    lappend lines "" "The reference was swept from 4 to 14 MHz in 0.1 MHz steps with the search" \
+    lappend lines "" "The reference was swept from 2 to 14 MHz in 0.1 MHz steps with the search" \
         "and loop in action. The range is eight times the lowest and highest reference" \
         "at which the model locks within 14 us, within 0.1% of eight times the reference," \
         "and with VCTRL at lock inside the band table's span (0.65 to 0.95 V), beyond" \
