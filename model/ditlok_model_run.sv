@@ -81,8 +81,9 @@ module ditlok_model_run;
   // ---- Figures -----------------------------------------------------------------
 
   initial begin
-    #((enable_at + 10e-6) * 1e9);
-    $fatal(1, "model: the search gave no DONE within 10 us of enable");
+    #1;
+    #((enable_at + 40 * ref_period) * 1e9);
+    $fatal(1, "model: the search gave no DONE within 40 REF cycles of enable");
   end
 
   always @(posedge done) begin
