@@ -110,11 +110,252 @@ model-compare``, forced onto the transistors' band, and at the other two
 corners from ``make records``, with the model's own search. Every run is of
 2026-12-24. Corners are named process_supply_temperature.
 
-MAIN_TABLE
+The whole-loop characteristics are listed below, one row for each view.
+A dash marks a figure that the model does not produce.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 12 12 12 18
+
+   * - Parameter
+     - View
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ff_1v98_125
+     - Limit
+   * - Output frequency, mean of the last 16 REF cycles (MHz)
+     - schematic
+     - 64.00048
+     - 63.99952
+     - 64.00016
+     - 63.936 to 64.064
+   * -
+     - extracted
+     - 64.00016
+     - 64.00048
+     - 64.00016
+     -
+   * -
+     - model
+     - 64.0014
+     - MODEL_SS_FOUT
+     - MODEL_FF_FOUT
+     -
+   * - Lock time from EN (us)
+     - schematic
+     - 7.28
+     - 5.41
+     - 7.03
+     - 14 (8 at tt, stretch)
+   * -
+     - extracted
+     - 6.28
+     - 6.78
+     - 6.53
+     -
+   * -
+     - model
+     - 6.28
+     - MODEL_SS_TLOCK
+     - MODEL_FF_TLOCK
+     -
+   * - Band chosen by the search
+     - schematic
+     - 3
+     - 5
+     - 3
+     -
+   * -
+     - extracted
+     - 8
+     - 11
+     - 8
+     -
+   * -
+     - model
+     - 8
+     - MODEL_SS_BAND
+     - MODEL_FF_BAND
+     -
+   * - VCTRL at lock (V)
+     - schematic
+     - 0.815
+     - 0.803
+     - 0.827
+     -
+   * -
+     - extracted
+     - 0.809
+     - 0.805
+     - 0.815
+     -
+   * -
+     - model
+     - 0.808
+     - MODEL_SS_VLOCK
+     - MODEL_FF_VLOCK
+     -
+   * - VCTRL at lock minus and plus Ip·R1 (V)
+     - schematic
+     - 0.600, 1.031
+     - 0.569, 1.038
+     - 0.629, 1.025
+     - 0.45 to 1.15
+   * -
+     - extracted
+     - 0.594, 1.025
+     - 0.570, 1.039
+     - 0.617, 1.013
+     -
+   * -
+     - model
+     - 0.592, 1.024
+     - MODEL_SS_WINDOW
+     - MODEL_FF_WINDOW
+     -
+   * - VCTRL ripple, peak to peak (mV)
+     - schematic
+     - 0.17
+     - 0.19
+     - 0.15
+     - 12 at most
+   * -
+     - extracted
+     - 0.31
+     - 0.56
+     - 0.31
+     -
+   * - Static phase offset (ns)
+     - schematic
+     - 0.04
+     - 0.06
+     - 0.03
+     - 0.4 at most
+   * -
+     - extracted
+     - 0.10
+     - 0.04
+     - 0.10
+     -
+   * - First PFD pulse after release (ns)
+     - schematic
+     - 6.1
+     - 5.9
+     - 4.7
+     - 25 at most
+   * -
+     - extracted
+     - 1.5
+     - 12.0
+     - 2.5
+     -
+   * - Supply power (mW)
+     - schematic
+     - 0.240
+     - 0.178
+     - 0.318
+     - 0.6 at most at tt
+   * -
+     - extracted
+     - 0.270
+     - 0.207
+     - 0.355
+     -
+
+The model at tt_1v80_27 was forced onto the transistors' band and timed
+with their REF and EN edges. At ss_1v62_m40 and ff_1v98_125 it chose its
+own band with the lock bench's timing.
 
 The block figures of the same extracted CI run are listed below.
 
-BLOCK_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 12 12 12 12 14
+
+   * - Parameter
+     - Bench
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ff_1v98_125
+     - ss_1v62_125_rl
+     - Limit
+   * - Up/down mismatch, worst of 30 samples (%)
+     - cp
+     - 2.86
+     - 3.37
+     - 2.45
+     -
+     - 5 at most
+   * - Dump buffer phase margin (deg)
+     - cpbuf
+     - 73.0
+     - 75.4
+     - 71.3
+     - 72.7
+     - 60 at least
+   * - Dump buffer unity gain at 0.45 and 1.15 V (MHz)
+     - cpbuf
+     - 10.4
+     - 7.8
+     - 12.3
+     - 10.7
+     - 5 at least
+   * - Loop phase margin, least band (deg)
+     - pm
+     - 58.3
+     - 57.2
+     - 57.2
+     - 54.2
+     - 50 at least
+   * - Window margin (mV)
+     - pm
+     - 83.3
+     - 58.6
+     - 107.3
+     - 102.5
+     - 20 at least
+   * - Kvco over all bands (MHz/V)
+     - pm
+     - 64 to 91
+     - 56 to 83
+     - 66 to 85
+     - 52 to 88
+     -
+   * - Ip·R1 (V)
+     - pm
+     - 0.216
+     - 0.235
+     - 0.199
+     - 0.193
+     -
+   * - Least band overlap (counts of 2 MHz)
+     - bands
+     - 8.6
+     - 7.7
+     - 8.8
+     - 7.1
+     - 1 at least
+   * - Hold settling (mV)
+     - lf
+     - 0.0009
+     - 0.72
+     - 0.0007
+     - 0.0033
+     - 2 at most
+   * - Hold leakage (nA)
+     - lf
+     - 0.0009
+     - 0.0007
+     - 0.18
+     - 0.18
+     - 10 at most
+   * - Period jitter, estimate (ps rms)
+     - jitter
+     - 7.3
+     - 6.6
+     - 9.3
+     - 7.6
+     - 20 at most (stretch)
 
 The jitter figure is an estimate from ``.noise`` of one delay stage and an
 impulse-sensitivity factor, because ngspice has no periodic noise analysis.
@@ -244,7 +485,11 @@ ditlok_vco   4,437.5       ring, summing diode, V-to-I, 15 legs
    Figure 6. VCO schematic.
 
 The band search is placed and routed by the stock OpenROAD flow on
-sky130hd (``make flow``, bench ``flow``). FLOW_SENTENCE
+sky130hd (``make flow``, bench ``flow``). It gives 124 logic cells, 26 of them flip-flops, on a 100 by 100 um die
+with no routing or antenna violation. With a 5% derate and the VCO clock
+at 5 ns, the setup and hold slacks are 2.263 and 0.603 ns at the slow
+Liberty corner (ss_100C_1v60) and 3.988 and 0.157 ns at the fast one
+(ff_n40C_1v95), from ``make flow`` of 2026-12-24 (``doc/notes/flow.rst``).
 
 9. Verification status
 ======================

@@ -105,6 +105,18 @@ The power figure contains the transistor-level circuit, its bench
 reference current and the std-cell buffers, but not the band search, which
 runs as RTL in d_cosim and draws nothing in the simulation.
 
+The event-driven model (`model/ditlok_model.sv`, `doc/notes/model.rst`)
+takes its parameters from the block benches at the same corner and runs
+the band search's own RTL in its loop. At tt_1v80_27, started on the
+transistors' band, its lock time was 6.280 us against 6.280 us for the
+transistors with the extracted core (`make model-compare`, 2026-12-24).
+Its long records at every corner and crossing are in `doc/records/`
+(`make records`). The band search passes its self-checking bench (796
+checks, no failure, no unknown output after reset) and the stock OpenROAD
+flow on sky130hd with no violation and positive setup and hold slack at
+both Liberty corners with a 5% derate (`doc/notes/flow.rst`). The
+datasheet is `doc/datasheet.rst`.
+
 ## 3. Use
 
 Two commands set everything up on a fresh machine of this kind and run:
@@ -162,14 +174,12 @@ prints. The configurations are listed below.
 | `signoff/ditlok_vco.toml`  | analog | DRC, LVS and extraction of the VCO and the pump, and band_overlap on the extracted VCO |
 | `signoff/ditlok_cp.toml`   | analog | DRC, LVS and extraction of the pump, and cp_mismatch on the extracted pump |
 
-Planted faults are `tests/faults/*.patch`: a hold switch of the filter drawn
-ten times too long (caught by hold_settle) and a band leg's switch left off
-SUM in the VCO's layout (caught by LVS). Two clean-clone runs of `bash .ci/run`
-with 8 cores on 2026-12-24 took 2079 s and 1698 s (35 and 28 minutes),
-against the 30 minutes that CI aims at. Most of it is the whole PLL: each
-lock run with the extracted core took about 18 minutes of one core, and
-the pm and bands runs were seen to start only after the lock runs had
-ended.
+Planted faults are `tests/faults/*.patch`, each caught by the row named:
+a hold switch of the filter drawn ten times too long (hold_settle), a
+quarter of C1 wired to VCTRL (phase_margin, and the model's figures move
+with the filter it reads), a band leg's switch left off SUM in the VCO's
+layout (LVS) and the band search's count target set to 31 (logic_bench).
+CI_TIME_SENTENCE
 
 ## 5. Folders
 
@@ -181,9 +191,11 @@ The folders follow the design's views.
 | `spice/`      | the top level `ditlok.spice`                              |
 | `layout/`     | Magic scripts of the drawn core and the layout plot script |
 | `rtl/`        | band search and its d_cosim wrapper                       |
-| `benches/`    | ngspice decks, the pm command bench and the relock configuration |
+| `benches/`    | ngspice decks, the pm, model and logic command benches, and the relock and records configurations |
+| `model/`      | event-driven model, its run top, the band search's bench and the records script |
+| `flow/`       | stock OpenROAD flow script, settings and constraints of the band search |
 | `meas/`       | Tcl measurement scripts                                   |
 | `tests/`      | tcltest cases, their inputs and the planted faults        |
 | `signoff/`    | sign-off configurations, locked limits and the pending list |
 | `crossings/`  | the configuration that adds the crossings as corners      |
-| `doc/`        | design review record, design notes and plots              |
+| `doc/`        | datasheet, design review record, design notes, model records and plots |
