@@ -29,7 +29,7 @@ latest result, with the run that produced it.
        res_high_po.
      - Locked row t_lock on the lock bench at the three corners. The model's
        lock time at every crossing.
-     - Met with the extracted core: t_lock 6.28, 6.78, 6.53 and 6.16 us at tt_1v80_27, ss_1v62_m40, ff_1v98_125 and ss_1v62_125_rl (whole sign-off run in CI). The model at the crossings is pending.
+     - Met with the extracted core: t_lock 6.28, 6.78, 6.53 and 6.16 us at tt_1v80_27, ss_1v62_m40, ff_1v98_125 and ss_1v62_125_rl (whole sign-off run in CI). The model's lock time at every corner and crossing is in ``doc/records/lock_range.txt`` (``make records``).
    * - R2
      - Hold-switch leakage holds a static phase offset above 1 ns.
      - serious
@@ -73,7 +73,7 @@ latest result, with the run that produced it.
      - The model bench starts the model's loop on the transistors' band and
        prints whether its own search agrees.
      - Locked row model_agree.
-     - Pending: the model is not written yet.
+     - Met: at tt_1v80_27 the model, forced onto the transistors' band 8, locked in 6.280 us against 6.280 us (0.00%), and its own search also chose band 8 (``make model-compare``, extracted core, 2026-12-24).
    * - R8
      - The overload rule has no margin and no row checks it.
      - serious

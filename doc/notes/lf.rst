@@ -135,3 +135,18 @@ wire, and xschem named that net ``net1`` instead of VTRK, because a net
 takes its name only from a label or a pin and never from a wire's ``lab``
 attribute. Case netlists-9 reported the two changed tie devices. The wire
 now carries a VTRK wire label, and the netlist matches again.
+
+9. Planted fault on C1
+----------------------
+
+The second planted filter fault (``tests/faults/lf_c1_quarter_on_vctrl.patch``)
+wires the top plate of C1D, one quarter of C1, to VCTRL instead of NC1. C1
+falls to 34 pF and C2 rises to 15 pF, so the filter's pole and zero close
+in. A scratch run of the pm bench with the patch applied gave a least phase
+margin of 29.88 degrees at ss_1v62_125_rl, against 54.2 degrees without it
+and the 50 degree row (``signoff sim signoff/ditlok.toml pm --corner
+ss_1v62_125_rl`` in a patched clone, 2026-12-24). The model reads R1, C1
+and C2 from the filter's impedance at its corner, so its figures move with
+the slip. The records bench at tt_1v80_27 in the same clone gave a model
+lock time of 7.405 us with its own search, against 6.280 us without
+the slip.
