@@ -138,8 +138,8 @@ A dash marks a figure that the model does not produce.
    * -
      - model
      - 64.0014
-     - MODEL_SS_FOUT
-     - MODEL_FF_FOUT
+     - 64.0004
+     - 64.0000
      -
    * - Lock time from EN (us)
      - schematic
@@ -156,8 +156,8 @@ A dash marks a figure that the model does not produce.
    * -
      - model
      - 6.28
-     - MODEL_SS_TLOCK
-     - MODEL_FF_TLOCK
+     - 7.155
+     - 6.530
      -
    * - Band chosen by the search
      - schematic
@@ -174,8 +174,8 @@ A dash marks a figure that the model does not produce.
    * -
      - model
      - 8
-     - MODEL_SS_BAND
-     - MODEL_FF_BAND
+     - 11
+     - 8
      -
    * - VCTRL at lock (V)
      - schematic
@@ -192,8 +192,8 @@ A dash marks a figure that the model does not produce.
    * -
      - model
      - 0.808
-     - MODEL_SS_VLOCK
-     - MODEL_FF_VLOCK
+     - 0.804
+     - 0.814
      -
    * - VCTRL at lock minus and plus Ip·R1 (V)
      - schematic
@@ -210,8 +210,8 @@ A dash marks a figure that the model does not produce.
    * -
      - model
      - 0.592, 1.024
-     - MODEL_SS_WINDOW
-     - MODEL_FF_WINDOW
+     - 0.569, 1.039
+     - 0.615, 1.013
      -
    * - VCTRL ripple, peak to peak (mV)
      - schematic
@@ -415,9 +415,9 @@ extracted pump with a 5 uA reference, cp bench of ``make records``).
 PFD event to the next through the filter's exact state equations, with the
 search's own RTL in the loop (``doc/notes/model.rst``). At typical, forced
 onto the transistors' band, its lock time agrees with the transistors'
-within MODEL_ERROR (15% required). Its long records are listed below.
+within 0.00% (6.280 us each) (15% required). Its long records are listed below.
 
-RECORDS_TABLE
+The tables are ``doc/records/lock_range.txt`` (output lock range 22.4 to 99.2 MHz at the widest and 34.4 to 80.0 MHz at the narrowest corner, model lock time 4.53 to 8.53 us at 8 MHz), ``doc/records/bands.txt`` and ``doc/records/overload.txt``, all written by ``make records`` on 2026-12-24.
 
 7. Calibration sequence
 =======================
@@ -495,7 +495,7 @@ Liberty corner (ss_100C_1v60) and 3.988 and 0.157 ns at the fast one
 ======================
 
 ``bash .ci/run`` builds everything and runs ``signoff run`` on the three
-configurations in ``signoff/``. VERIFICATION_SENTENCE
+configurations in ``signoff/``. The last clean-clone CI run that finished (1698 s, exit 0) came before the model, logic and flow benches and the two newer faults, and CI has not yet run with them. The model, logic and flow benches were run alone with ``signoff sim`` and met their rows (model_agree 0.00%, logic_bench 0, logic_reset 0, the six flow rows), and the C1 fault was seen to fail phase_margin in a patched clone.
 
 Four planted faults (``tests/faults/``) are run by sign-off, and each must
 be caught. They are listed below.
@@ -512,4 +512,4 @@ bandcal_count_target             the count target set to 31               logic_
 The rows and parts still open are those of ``signoff/pending``, listed
 below with their reasons.
 
-PENDING_TABLE
+The list at the time of writing holds one row, ``relock-run``, whose results (relock after EN and after 2 us and 5 us REF gaps on the extracted core at ss_1v62_m40 and ff_1v98_125) are not yet written into the lock note.
