@@ -147,18 +147,23 @@ proc compare {folder header netlist} {
 
 # ---- Long records -------------------------------------------------------------------
 
-# Locked: within 14 us of enable, within 0.1% of eight times the reference
-# over the last 16 cycles, and with VCTRL at lock inside the span of the
-# band table. The model carries the tables on past their ends, so a lock
-# found there is not counted.
-proc model_locked {output edges ref_period span} {
+# Settled: within 14 us of enable, and within 0.1% of eight times the
+# reference over the last 16 cycles.
+proc model_settled {output edges ref_period} {
     if {[logged $output overload]} {return 0}
     set target [expr {8.0 / $ref_period}]
     set fout [expr {[logged $output fout_mhz] * 1e6}]
+    return [expr {[lock_time $edges] <= 14e-6 && abs($fout / $target - 1.0) <= 1e-3}]
+}
+
+# Locked: settled with VCTRL at lock inside the span of the band's own
+# table. The model carries the tables on past their ends, so a lock found
+# there is not counted.
+proc model_locked {output edges ref_period bands code} {
+    if {![model_settled $output $edges $ref_period]} {return 0}
+    set points [band_points $bands $code]
     set vlock [logged $output vctrl_lock_v]
-    lassign $span low high
-    return [expr {[lock_time $edges] <= 14e-6 && abs($fout / $target - 1.0) <= 1e-3
-                  && $vlock >= $low && $vlock <= $high}]
+    return [expr {$vlock >= [lindex $points 0] && $vlock <= [lindex $points end-1]}]
 }
 
 proc records {folder header netlist} {
@@ -168,8 +173,7 @@ proc records {folder header netlist} {
         set block_logs($name) [run_ngspice $folder $name]
     }
     set blocks [block_parameters $folder block_logs]
-    set points [band_points [dict get $blocks bands] 0]
-    set span [list [lindex $points 0] [lindex $points end-1]]
+    set bands [dict get $blocks bands]
     compile_model $folder
     set release_delay 0.6e-9
     set table [open [file join $folder records.txt] w]
@@ -193,8 +197,8 @@ proc records {folder header netlist} {
     for {set code 0} {$code < 16} {incr code} {
         lassign [run_model $folder band$code [model_lines $blocks $release_delay $code] \
             $lock_timing] output edges
-        set settled [model_locked $output $edges 125e-9 {-10 10}]
-        set locked [model_locked $output $edges 125e-9 $span]
+        set settled [model_settled $output $edges 125e-9]
+        set locked [model_locked $output $edges 125e-9 $bands $code]
         set margin [expr {[overload_margin $output] * 1e3}]
         puts $table [format "overload %2d %d %d %7.4f %7.1f" $code $settled $locked \
             [logged $output vctrl_lock_v] $margin]
@@ -209,7 +213,8 @@ proc records {folder header netlist} {
         set timing [dict replace $lock_timing stop [expr {[dict get $lock_timing enable] + 128 * $period}]]
         lassign [run_model $folder range [model_lines $blocks $release_delay -1] $timing $period] \
             output edges
-        set locked [model_locked $output $edges $period $span]
+        set locked [model_locked $output $edges $period $bands \
+            [expr {int([logged $output loop_band])}]]
         puts $table [format "range %6.2f %d %2d %7.4f" [expr {$fref / 1e6}] $locked \
             [expr {int([logged $output search_band])}] [logged $output vctrl_lock_v]]
         if {$locked} {

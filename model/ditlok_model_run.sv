@@ -80,6 +80,8 @@ module ditlok_model_run;
 
   // ---- Figures -----------------------------------------------------------------
 
+  // The wait starts 1 ns late so that the plusargs, read by another initial
+  // block at time 0, have set ref_period first.
   initial begin
     #1;
     #((enable_at + 40 * ref_period) * 1e9);
