@@ -509,7 +509,6 @@ vco_leg_via                      a band leg's switch left off SUM         LVS of
 bandcal_count_target             the count target set to 31               logic_bench
 ===============================  =======================================  ===================
 
-The rows and parts still open are those of ``signoff/pending``, listed
-below with their reasons.
+The rows and parts still open are those of ``signoff/pending``.
 
-The list at the time of writing holds one row, ``relock-run``, whose results (relock after EN and after 2 us and 5 us REF gaps on the extracted core at ss_1v62_m40 and ff_1v98_125) are not yet written into the lock note.
+The list was empty at the time of writing. The relock after EN and after 2 us and 5 us REF gaps on the extracted core, outside CI, is recorded in ``doc/notes/lock.rst`` (section 7).

@@ -66,7 +66,7 @@ latest result, with the run that produced it.
        trial settles for two REF cycles.
      - Project row hold_settle (lf bench, at most 2 mV from 0 V and from
        1.15 V) at every corner. The relock run at ss_1v62_m40.
-     - Met: settling at most 0.72 mV (ss_1v62_m40, whole sign-off run in CI). The relock ran on the circuit before the repairs (``doc/notes/lock.rst``, 7) and is pending on the present one.
+     - Met: settling at most 0.72 mV (ss_1v62_m40, whole sign-off run in CI). The relock and the 2 us and 5 us REF gaps ran again on the extracted core at ss_1v62_m40 and ff_1v98_125, and every run locked again (``make relock``, ``doc/notes/lock.rst``, 7).
    * - R7
      - The model and the transistors can pick different bands.
      - serious

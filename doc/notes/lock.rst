@@ -217,3 +217,31 @@ After the 5 us gap at ff_1v98_125 the phase error is inside 1 ns 11.66 us
 after REF returns but still rings by 0.5 ns, so the last 16 cycles read
 64.01242 MHz and an offset of 0.19 ns. Both are inside the lock bench's
 limits, and a longer run would be needed to see the loop settle fully.
+
+The three runs of ``make relock`` were repeated at ss_1v62_m40 and
+ff_1v98_125 on the present circuit, with the drawn VCO and pump simulated
+from their extracted netlists (2026-12-24). The second lock matched the
+table above (6.78 and 6.41 us). The reference gap figures are listed below.
+
+=====================  =============  =============  =============  =============
+Reference gap, extr.   ss_1v62_m40    ff_1v98_125    ss_1v62_m40    ff_1v98_125
+=====================  =============  =============  =============  =============
+gap_us                 2              2              5              5
+vctrl_before_v         0.806          0.816          0.806          0.816
+vctrl_gap_min_v        0.430          0.424          0.167          0.143
+vctrl_gap_max_v        0.873          0.873          0.871          0.874
+phase_first_ns         528.3          744.0          1524.8         3053.6
+phase_worst_ns         613.2          841.8          2241.5         3596.0
+slipped_cycles         4              6              17             28
+t_relock_us            8.78           5.53           13.78          10.03
+fout_mhz after         64.00145       64.00016       64.02210       63.99919
+offset_ns after        0.033          0.104          0.509          0.093
+=====================  =============  =============  =============  =============
+
+The loop locked again in every run. After the 5 us gap at ss_1v62_m40 the
+phase error is inside 1 ns 13.78 us after REF returns, which leaves only
+about 2 us of the run, so the last 16 cycles still ring: they read
+64.02210 MHz and an offset of 0.509 ns. That offset is above the 0.4 ns
+that the lock bench holds at its first lock. The specification sets no
+limit on the recovery from a reference gap, and a longer run would be
+needed to see the loop settle fully.
