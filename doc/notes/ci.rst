@@ -1,0 +1,82 @@
+CI wall time
+============
+
+CI aims at 30 minutes on 8 cores. The CI run of the landing with the model,
+logic and flow benches and the C1 and count-target faults took 3669 s, against
+1706 s before them.
+
+1. Load
+-------
+
+The table below lists the long runs of one CI run with the time that one run
+takes. The lock and pm times are from the run folders of the clean-clone CI
+run on commit 9a4685c (lock 16.9 to 17.3 minutes, pm 6.4 to 6.6 minutes, bands
+6.0 to 6.4 minutes), the bands time alone from ``signoff sim
+signoff/ditlok_vco.toml bands --corner tt_1v80_27`` (7.5 minutes), the model
+bench's from ``make model-compare`` (the lock 15.4 minutes, its block decks
+8.2 minutes beside it), and the pump's sample from ``signoff sim
+signoff/ditlok_cp.toml cp --corner tt_1v80_27 --samples 30`` (61 s on 8
+cores, 377 s of processor time). All were run on 2026-12-24.
+
+=============================================  ===========  ===========  ============
+Run                                            One run      Runs in CI   Core-minutes
+=============================================  ===========  ===========  ============
+lock, 16.2 us on the extracted core            17 min       4            68
+model bench (12 us lock beside its blocks)     15 + 8 min   1            23
+pm (lfz, cp and bands decks)                   6.5 min      4 + 4        52
+bands                                          7 min        4 + 3        49
+pump mismatch sample (cp)                      12.6 s       93 + 93      39
+flow                                           1.5 min x 2  1            3
+cpbuf, lf, jitter, logic and fault set-up      \-           \-           about 4
+=============================================  ===========  ===========  ============
+
+The second count of pm is the C1 fault, which reruns phase_margin at every
+corner after the clean runs. The second counts of bands and cp are the drawn
+blocks' configurations (``signoff/ditlok_vco.toml``, ``signoff/ditlok_cp.toml``).
+The sum, about 238 core-minutes, needs 30 minutes of 8 cores that are busy
+from the first second to the last, before the build and ``make test`` (under
+a minute in that run). The 30-minute aim can therefore not be met by
+scheduling alone.
+
+2. Scheduling
+-------------
+
+signoff hands out a configuration's runs in the order of its rows. In
+``signoff/ditlok.toml`` the model bench's row (model_agree) comes after the
+four lock runs, 93 pump samples, four cpbuf, four pm and four bands runs.
+With six workers for the whole PLL, as before, the model bench can start only
+when one of the lock runs ends, about 20 to 25 minutes into the run by the
+times above, and its 15-minute lock then sets the end of the clean runs, with
+the C1 fault's pm runs after it. No log of that CI run was kept, so this
+order is read from signoff's row order and the run times, not observed.
+
+``.ci/run`` now gives the whole PLL two workers a core, so that every run of
+it is started within the first minutes and the kernel shares the cores. The
+two drawn blocks' configurations run at niceness 10, on two and three
+workers, and take up the cores that the whole PLL leaves. A run shares its
+core with about one other, so the time-outs in ``signoff/ditlok.toml`` allow
+at least twice a run's own time (lock and model 60 minutes).
+
+3. Measures tried and not taken
+-------------------------------
+
+A larger time step was tried on the two benches that carry most of the load.
+
+* Lock bench with a 0.2 ns step limit in place of 0.1 ns, at the four CI
+  corners, four runs at once: 14.0 to 15.1 minutes against about 17. The
+  lock time at tt_1v80_27 moved from 6.28 to 7.16 us and the band chosen at
+  ss_1v62_125_rl from 8 to 9, so the acquisition is not settled at that step
+  and the lock bench keeps 0.1 ns.
+* Bands bench with a 200 ps step limit in place of 100 ps, at tt_1v80_27:
+  4.7 against 8.5 minutes, four runs at once. Every band read 0.01 to 0.20 %
+  lower, the least Kvco 0.5 % lower and the least band step 1 % lower. With
+  a 50 ps limit the first four codes at VCTRL 0.8 V read 0.02 to 0.035 %
+  higher than with 100 ps. The bench keeps 100 ps, because the saving
+  (about 53 core-minutes) still leaves CI above 30 minutes and every band,
+  pm and model figure would move.
+* Bands bench counting over 200 ns in place of 400 ns where the code below
+  ran above 45 MHz: the bands read up to 0.32 % higher, because the period
+  still drifts after the first cycles, so the 400 ns window stays.
+* Moving a quarter of C1 onto VCTRL leaves hold_settle far inside its limit
+  (0.08 mV at ss_1v62_m40), so the C1 fault cannot be caught by the short lf
+  bench in place of pm.

@@ -179,7 +179,7 @@ a hold switch of the filter drawn ten times too long (hold_settle), a
 quarter of C1 wired to VCTRL (phase_margin, and the model's figures move
 with the filter it reads), a band leg's switch left off SUM in the VCO's
 layout (LVS) and the band search's count target set to 31 (logic_bench).
-Two clean-clone runs of `bash .ci/run` with 8 cores before the model, logic and flow benches and the two new faults took 2079 s and 1698 s. CI has not yet run on a clean clone with them.
+CI aims at 30 minutes on 8 cores. Its runs need about 238 core-minutes, so it takes longer; `doc/notes/ci.rst` gives the load and the scheduling in `.ci/run`. The CI run of the landing that added the model, logic and flow benches and the C1 and count-target faults took 3669 s, before the scheduling change.
 
 ## 5. Folders
 
