@@ -80,3 +80,14 @@ A larger time step was tried on the two benches that carry most of the load.
 * Moving a quarter of C1 onto VCTRL leaves hold_settle far inside its limit
   (0.08 mV at ss_1v62_m40), so the C1 fault cannot be caught by the short lf
   bench in place of pm.
+
+4. Runs
+-------
+
+The clean-clone CI run on commit 157574e, with the scheduling above, took
+2446 s. The whole PLL and the pump signed off (SIGNOFF PASS), and the VCO's
+configuration failed, because two of its three bands runs at niceness 10
+had not finished after the default 30 minutes. The model bench started 6
+minutes into the run and ended after 29, the lock runs ended after 30 to 32
+minutes, and the faults then took 491 s, most of it the C1 fault's pm runs.
+The bands bench of ``signoff/ditlok_vco.toml`` now has a 60-minute time-out.
