@@ -495,7 +495,12 @@ Liberty corner (ss_100C_1v60) and 3.988 and 0.157 ns at the fast one
 ======================
 
 ``bash .ci/run`` builds everything and runs ``signoff run`` on the three
-configurations in ``signoff/``. The last clean-clone CI run that finished (1698 s, exit 0) came before the model, logic and flow benches and the two newer faults, and CI has not yet run with them. The model, logic and flow benches were run alone with ``signoff sim`` and met their rows (model_agree 0.00%, logic_bench 0, logic_reset 0, the six flow rows), and the C1 fault was seen to fail phase_margin in a patched clone.
+configurations in ``signoff/``. The last clean-clone CI run (commit
+19f1979, 2684 s on 8 cores, exit 0) signed off all three configurations
+(SIGNOFF PASS). All 26 rows of the whole PLL were met at their corners,
+among them model_agree (0.00 %), logic_bench (0), logic_reset (0) and the six
+flow rows, the four planted faults were caught and 133 tests passed. CI takes longer than its 30-minute aim, which is recorded in
+``doc/notes/ci.rst`` and listed as pending.
 
 Four planted faults (``tests/faults/``) are run by sign-off, and each must
 be caught. They are listed below.
@@ -509,6 +514,6 @@ vco_leg_via                      a band leg's switch left off SUM         LVS of
 bandcal_count_target             the count target set to 31               logic_bench
 ===============================  =======================================  ===================
 
-The rows and parts still open are those of ``signoff/pending``.
-
-The list was empty at the time of writing. The relock after EN and after 2 us and 5 us REF gaps on the extracted core, outside CI, is recorded in ``doc/notes/lock.rst`` (section 7).
+The rows and parts still open are those of ``signoff/pending``. At the time
+of writing it held one item, the CI time (ci-time), and no row of the
+specification. The relock after EN and after 2 us and 5 us REF gaps on the extracted core, outside CI, is recorded in ``doc/notes/lock.rst`` (section 7).

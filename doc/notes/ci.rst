@@ -91,3 +91,24 @@ had not finished after the default 30 minutes. The model bench started 6
 minutes into the run and ended after 29, the lock runs ended after 30 to 32
 minutes, and the faults then took 491 s, most of it the C1 fault's pm runs.
 The bands bench of ``signoff/ditlok_vco.toml`` now has a 60-minute time-out.
+
+The clean-clone CI run on commit 19f1979, with that time-out, exited 0 in
+2684 s, with SIGNOFF PASS on all three configurations, 133 tests passed and
+the four planted faults caught. The model bench started 7.3 minutes into the
+run and ended after 33.4, the lock runs ended after 34.0 to 36.4 minutes,
+and the faults took 502 s. The VCO's bands runs now end instead of timing
+out, and the run took 238 s longer than the one before.
+
+5. Open
+-------
+
+CI stays above its 30-minute aim, and the item is listed in
+``signoff/pending`` as ci-time. The three measures recorded above (the
+scheduling, a 200 ps bands step and a 0.2 ns lock step) either were taken
+and left CI at 2446 to 2684 s or would move the signed-off figures. Running
+pm's three bands sweeps side by side would shorten the faults' part by
+about 5 minutes and was not tried. A shorter CI needs fewer runs, which the
+locked rows set (the pump's samples and the bands runs are judged in two
+configurations each), or an order of the rows in which the model bench
+comes before the pump's samples.
+
