@@ -113,9 +113,7 @@ doc/plots/ditlok_cp_schematic.png:     PLOT_SHEET := ditlok_cp_core
 doc/plots/ditlok_cp_schematic.png:     PLOT_SIZE  := 1900 1200
 doc/plots/ditlok_cp_buf_schematic.png: PLOT_SIZE  := 1400 860
 doc/plots/ditlok_lf_schematic.png:     PLOT_SIZE  := 2200 1300
-SCHEMATIC_PLOTS += $(patsubst %,doc/plots/%_schematic.png,ditlok_vco ditlok_vco_leg \
-                   ditlok_vco_stage ditlok_pfd ditlok_pfd_dff ditlok_pfd_out ditlok_div8 \
-                   ditlok_div8_tspc_set ditlok_div8_tspc_clr)
+SCHEMATIC_PLOTS += doc/plots/ditlok_vco_schematic.png
 
 .PHONY: schematic-plots
 schematic-plots: $(SCHEMATIC_PLOTS)
