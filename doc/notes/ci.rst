@@ -53,9 +53,9 @@ order is read from signoff's row order and the run times, not observed.
 ``.ci/run`` now gives the whole PLL two workers a core, so that every run of
 it is started within the first minutes and the kernel shares the cores. The
 two drawn blocks' configurations run at niceness 10, on two and three
-workers, and take up the cores that the whole PLL leaves. A run shares its
-core with about one other, so the time-outs in ``signoff/ditlok.toml`` allow
-at least twice a run's own time (lock and model 60 minutes).
+workers, and take up the cores that the whole PLL leaves. Two or three runs
+share each core, so the long benches have longer time-outs in
+``signoff/ditlok.toml`` (lock 90 minutes, model, pm and bands 60).
 
 3. Measures tried and not taken
 -------------------------------
