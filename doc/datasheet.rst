@@ -496,7 +496,7 @@ Liberty corner (ss_100C_1v60) and 3.988 and 0.157 ns at the fast one
 
 ``bash .ci/run`` builds everything and runs ``signoff run`` on the three
 configurations in ``signoff/``. The last clean-clone CI run (commit
-19f1979, 2684 s on 8 cores, exit 0) signed off all three configurations
+dc7684e, 2436 s on 8 cores, exit 0) signed off all three configurations
 (SIGNOFF PASS). All 26 rows of the whole PLL were met at their corners,
 among them model_agree (0.00 %), logic_bench (0), logic_reset (0) and the six
 flow rows, the four planted faults were caught and 133 tests passed. CI takes longer than its 30-minute aim, which is recorded in

@@ -99,13 +99,19 @@ run and ended after 33.4, the lock runs ended after 34.0 to 36.4 minutes,
 and the faults took 502 s. The VCO's bands runs now end instead of timing
 out, and the run took 238 s longer than the one before.
 
+The clean-clone CI run on commit dc7684e, with longer time-outs for the long
+benches of ``signoff/ditlok.toml`` and nothing else changed in what runs,
+exited 0 in 2436 s, again with SIGNOFF PASS on all three configurations.
+The model bench started 6.2 minutes into the run and ended after 30.2, the
+lock runs ended after 29.9 to 32.5 minutes, and the faults took 488 s.
+
 5. Open
 -------
 
 CI stays above its 30-minute aim, and the item is listed in
 ``signoff/pending`` as ci-time. The three measures recorded above (the
 scheduling, a 200 ps bands step and a 0.2 ns lock step) either were taken
-and left CI at 2446 to 2684 s or would move the signed-off figures. Running
+and left CI at 2436 to 2684 s or would move the signed-off figures. Running
 pm's three bands sweeps side by side would shorten the faults' part by
 about 5 minutes and was not tried. A shorter CI needs fewer runs, which the
 locked rows set (the pump's samples and the bands runs are judged in two

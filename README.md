@@ -179,7 +179,7 @@ a hold switch of the filter drawn ten times too long (hold_settle), a
 quarter of C1 wired to VCTRL (phase_margin, and the model's figures move
 with the filter it reads), a band leg's switch left off SUM in the VCO's
 layout (LVS) and the band search's count target set to 31 (logic_bench).
-CI aims at 30 minutes on 8 cores, but its runs need about 238 core-minutes, and the last clean-clone run took 2684 s. The load, the scheduling in `.ci/run` and the wall time of each clean-clone run are given in `doc/notes/ci.rst`.
+CI aims at 30 minutes on 8 cores, but its runs need about 238 core-minutes, and the last clean-clone run took 2436 s. The load, the scheduling in `.ci/run` and the wall time of each clean-clone run are given in `doc/notes/ci.rst`.
 
 ## 5. Folders
 
