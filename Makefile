@@ -107,13 +107,12 @@ layout-plots: $(LAYOUTS)
 
 # A plot is named after its sheet unless PLOT_SHEET says otherwise. PLOT_SIZE
 # is the picture in pixels, chosen so that the smallest texts stay legible.
-SCHEMATIC_PLOTS += doc/plots/ditlok_cp_schematic.png doc/plots/ditlok_cp_buf_schematic.png \
-                   doc/plots/ditlok_lf_schematic.png
+SCHEMATIC_PLOTS := doc/plots/ditlok_cp_schematic.png doc/plots/ditlok_cp_buf_schematic.png \
+                   doc/plots/ditlok_lf_schematic.png doc/plots/ditlok_vco_schematic.png
 doc/plots/ditlok_cp_schematic.png:     PLOT_SHEET := ditlok_cp_core
 doc/plots/ditlok_cp_schematic.png:     PLOT_SIZE  := 1900 1200
 doc/plots/ditlok_cp_buf_schematic.png: PLOT_SIZE  := 1400 860
 doc/plots/ditlok_lf_schematic.png:     PLOT_SIZE  := 2200 1300
-SCHEMATIC_PLOTS += doc/plots/ditlok_vco_schematic.png
 
 .PHONY: schematic-plots
 schematic-plots: $(SCHEMATIC_PLOTS)
