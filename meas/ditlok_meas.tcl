@@ -535,11 +535,9 @@ proc ::ditlok::meas::band_step {table vctrl} {
 
 # ---- Loop ----------------------------------------------------------------------
 
-# Filter values from its impedance. C1 + C2 comes from the lowest frequency
-# and C2 from the highest. R1 comes from the real part near 10 kHz, well above
-# the corner of any bench bias resistor and well below the filter's pole.
-# Rows are "freq re im" in ohms.
-proc ::ditlok::meas::filter_values {rows {fit_hz 1e4}} {
+# Filter impedance rows "freq re im" in ohms, checked and in frequency order.
+# The filter is a capacitor at both ends of the table.
+proc ::ditlok::meas::impedance_table {rows} {
     if {[llength $rows] < 10} {
         error "ditlok_meas: too few filter impedance points"
     }
@@ -557,11 +555,58 @@ proc ::ditlok::meas::filter_values {rows {fit_hz 1e4}} {
         }
     }
     set rows [lsort -real -index 0 $rows]
-    lassign [lindex $rows 0]   f_low  re_low  im_low
-    lassign [lindex $rows end] f_high re_high im_high
-    if {$im_low >= 0 || $im_high >= 0} {
+    if {[lindex $rows 0 2] >= 0 || [lindex $rows end 2] >= 0} {
         error "ditlok_meas: filter impedance is not capacitive at the ends"
     }
+    return $rows
+}
+
+# Peak phase lead of the filter in degrees: the most that the phase of Z
+# rises above -90 degrees. C1 and C2 set it, and no band's phase margin can
+# exceed it. A peak at either end of the table is not a peak.
+proc ::ditlok::meas::filter_lead {rows} {
+    set rows [impedance_table $rows]
+    set pi 3.141592653589793
+    set peak ""
+    set index 0
+    foreach row $rows {
+        lassign $row f re im
+        set lead [expr {atan2($im, $re) * 180 / $pi + 90}]
+        if {$peak eq "" || $lead > [lindex $peak 0]} {
+            set peak [list $lead $index]
+        }
+        incr index
+    }
+    lassign $peak lead index
+    if {$index == 0 || $index == [llength $rows] - 1} {
+        error "ditlok_meas: the filter's phase lead peaks at an end of the table"
+    }
+
+    # Parabola through the peak row and its neighbours, in log frequency
+    set points {}
+    foreach row [lrange $rows [expr {$index - 1}] [expr {$index + 1}]] {
+        lassign $row f re im
+        lappend points [expr {log($f)}] [expr {atan2($im, $re) * 180 / $pi + 90}]
+    }
+    lassign $points x0 y0 x1 y1 x2 y2
+    set slope_low  [expr {($y1 - $y0) / ($x1 - $x0)}]
+    set slope_high [expr {($y2 - $y1) / ($x2 - $x1)}]
+    set curvature  [expr {($slope_high - $slope_low) / ($x2 - $x0)}]
+    if {$curvature >= 0} {
+        return $lead
+    }
+    set x [expr {($x0 + $x1) / 2.0 - $slope_low / (2 * $curvature)}]
+    return [expr {$y1 + $slope_low * ($x - $x0) + $curvature * ($x - $x0) * ($x - $x1) - $slope_low * ($x1 - $x0)}]
+}
+
+# Filter values from its impedance. C1 + C2 comes from the lowest frequency
+# and C2 from the highest. R1 comes from the real part near 10 kHz, well above
+# the corner of any bench bias resistor and well below the filter's pole.
+# Rows are "freq re im" in ohms.
+proc ::ditlok::meas::filter_values {rows {fit_hz 1e4}} {
+    set rows [impedance_table $rows]
+    lassign [lindex $rows 0]   f_low  re_low  im_low
+    lassign [lindex $rows end] f_high re_high im_high
     set fit [lindex $rows 0]
     foreach row $rows {
         if {abs(log([lindex $row 0] / $fit_hz)) < abs(log([lindex $fit 0] / $fit_hz))} {

@@ -578,6 +578,59 @@ test loop-9 {a garbled filter impedance value fails} -body {
     filter_values [impedance_rows lfz_garbled.dat]
 } -returnCodes error -match glob -result {*'3.6e+04x' is not a number (filter impedance row 6)*}
 
+test lead-1 {peak lead of C2 = C1/12 from the closed form} -body {
+    # atan((b - 1) / (2 sqrt(b))) with b = 1 + C1/C2 = 13 gives 59.00 degrees
+    near [filter_lead [filter_rows 43e3 45e-12 3.75e-12]] 59.00 0.02
+} -result 1
+
+test lead-2 {a quarter of C1 moved onto C2 takes the lead to 32 degrees} -body {
+    # C1 33.75 pF and C2 15 pF: b = 3.25, 31.97 degrees
+    near [filter_lead [filter_rows 43e3 33.75e-12 15e-12]] 31.97 0.02
+} -result 1
+
+test lead-3 {the peak is found in either row order} -body {
+    set rows [filter_rows 43e3 45e-12 3.75e-12]
+    list [format %.2f [filter_lead $rows]] [format %.2f [filter_lead [lreverse $rows]]]
+} -result {59.00 59.00}
+
+test lead-4 {a table that stops below the peak fails} -body {
+    filter_lead [lrange [filter_rows 43e3 45e-12 3.75e-12] 0 40]
+} -returnCodes error -match glob -result {*peaks at an end of the table*}
+
+test lead-5 {a garbled impedance value fails} -body {
+    filter_lead [impedance_rows lfz_garbled.dat]
+} -returnCodes error -match glob -result {*'3.6e+04x' is not a number (filter impedance row 6)*}
+
+test lead-6 {a row with a missing column fails} -body {
+    filter_lead [impedance_rows lfz_missing_column.dat]
+} -returnCodes error -match glob -result {*row 6 is not 'freq re im'*}
+
+test lead-7 {the lfz script fails with a message on a missing record} -setup {
+    set folder [makeDirectory lfzrun]
+} -body {
+    list [catch {exec tclsh [file join $root meas lfz.tcl] $folder} message] \
+        [string match "*lfz.tcl: ditlok_meas: cannot read*lfz.dat*" $message]
+} -cleanup {
+    removeDirectory lfzrun
+} -result {1 1}
+
+test lead-8 {the lfz script prints the lead and the filter values} -setup {
+    set folder [makeDirectory lfzrun]
+    set handle [open [file join $folder lfz.dat] w]
+    foreach row [filter_rows 43e3 45e-12 3.75e-12] {
+        lassign $row f re im
+        puts $handle "$f $re $f $im"
+    }
+    close $handle
+} -body {
+    exec tclsh [file join $root meas lfz.tcl] $folder
+} -cleanup {
+    removeDirectory lfzrun
+} -result {lead_peak_deg = 59.00
+r1_kohm = 42.997
+c1_pf = 44.999
+c2_pf = 3.750}
+
 # ---- Files ------------------------------------------------------------------------
 
 test files-1 {a missing record file fails} -body {

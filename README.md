@@ -176,8 +176,9 @@ prints. The configurations are listed below.
 
 Planted faults are `tests/faults/*.patch`, each caught by the row named:
 a hold switch of the filter drawn ten times too long (hold_settle), a
-quarter of C1 wired to VCTRL (phase_margin, and the model's figures move
-with the filter it reads), a band leg's switch left off SUM in the VCO's
+quarter of C1 wired to VCTRL (filter_lead, the filter's peak phase lead
+from the short lfz bench, and the phase margin and the model's figures move
+with the filter they read), a band leg's switch left off SUM in the VCO's
 layout (LVS) and the band search's count target set to 31 (logic_bench).
 CI aims at 30 minutes on 8 cores, but its runs need about 238 core-minutes, and the last clean-clone run took 2436 s. The load, the scheduling in `.ci/run` and the wall time of each clean-clone run are given in `doc/notes/ci.rst`.
 
