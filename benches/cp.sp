@@ -30,11 +30,9 @@ xpump    up upb dn dnb iref out trk trk band base vdd 0 ditlok_cp
 * leakage of its open hold switches here (0.19 nA at most, lf bench), and it
 * is left out. The drawn pump is then judged with no schematic beside it.
 
-* VCO receivers as drawn there (MLD, six units, and MBD, eight)
-xband    band band 0 0   sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
-+        ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=6
-xbase    base base 0 0   sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
-+        ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=8
+* VCO receivers (MLD, five units, and MBD, nine)
+.include benches/vco_receivers.inc
+xrecv    band     base     0        vco_receivers
 
 * ---- Band and base outputs over the receiver range --------------------------
 

@@ -32,10 +32,8 @@ vcal     vcalsrc  0        0.8
 rcal     vcalsrc  vcal     100
 xlf      out vcal trk cal calb vdd 0 ditlok_lf
 
-xband    band band 0 0   sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
-+        ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=6
-xbase    base base 0 0   sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
-+        ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=8
+.include benches/vco_receivers.inc
+xrecv    band     base     0        vco_receivers
 
 * ---- Output held at the lock level ------------------------------------------
 

@@ -29,12 +29,10 @@ vstep    step     0        pulse(0 {vdd} 20n 0.1n 0.1n 1u 2u)
 xcal0    step     0 0 vdd vdd cal0     sky130_fd_sc_hd__buf_2
 xcalb0   step     0 0 vdd vdd calb0    sky130_fd_sc_hd__inv_2
 iref0    vdd      iref0    5u
-* IBAND and IBASE end in the VCO's receivers (MLD, six units, and MBD, eight).
+* IBAND and IBASE end in the VCO's receivers (MLD, five units, and MBD, nine).
+.include benches/vco_receivers.inc
 xpump0   up upb dn dnb iref0 vctrl0 trk0 trk0 band0 base0 vdd 0 ditlok_cp
-xband0 band0 band0 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
-+        ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=6
-xbase0 base0 base0 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
-+        ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=8
+xrecv0   band0    base0    0        vco_receivers
 xlf0     vctrl0 vcal0 trk0 cal0 calb0 vdd 0 ditlok_lf
 
 * ---- Settling from 1.15 V ---------------------------------------------------
@@ -43,10 +41,7 @@ xcal1    step     0 0 vdd vdd cal1     sky130_fd_sc_hd__buf_2
 xcalb1   step     0 0 vdd vdd calb1    sky130_fd_sc_hd__inv_2
 iref1    vdd      iref1    5u
 xpump1   up upb dn dnb iref1 vctrl1 trk1 trk1 band1 base1 vdd 0 ditlok_cp
-xband1 band1 band1 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
-+        ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=6
-xbase1 base1 base1 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
-+        ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=8
+xrecv1   band1    base1    0        vco_receivers
 xlf1     vctrl1 vcal1 trk1 cal1 calb1 vdd 0 ditlok_lf
 
 .ic v(vctrl0)=0 v(xlf0.nc1)=0 v(vctrl1)=1.15 v(xlf1.nc1)=1.15
@@ -59,10 +54,7 @@ xcalh    0        0 0 vdd vdd calh     sky130_fd_sc_hd__buf_2
 xcalbh   0        0 0 vdd vdd calbh    sky130_fd_sc_hd__inv_2
 irefh    vdd      irefh    5u
 xpumph   up upb dn dnb irefh feedh trkh trkh bandh baseh vdd 0 ditlok_cp
-xbandh bandh bandh 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1
-+        ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=6
-xbaseh baseh baseh 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
-+        ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=8
+xrecvh   bandh    baseh    0        vco_receivers
 xlfh     vctrlh vcalh trkh calh calbh vdd 0 ditlok_lf
 vhold    hold     0        0.8
 vsense   hold     vctrlh   0
