@@ -1,19 +1,18 @@
-Ditlok VCO frequency against a supply step
+* Ditlok VCO frequency against a supply step
 * ---------------------------------------------------------------------------
 * push.sp -- VCO supply pushing at code 8
 * ---------------------------------------------------------------------------
 
 .param vnom  = {vdd}
 .param vstep = 0.05
-.param wire  = 7f
 
 * ---- Supply ------------------------------------------------------------------
 * The pad, bond wire and supply grid are taken as 2 Ohm. The supply sits at
-* the corner's value, falls by 50 mV at 2 us and rises 50 mV above it at
-* 4 us, each edge taking 10 ns.
+* the corner's value, falls by 50 mV at 1.5 us and rises 50 mV above it at
+* 3 us, each edge taking 10 ns.
 
-vsup  vsup 0 pwl(0 {vnom} 2u {vnom} 2.01u {vnom - vstep} 4u {vnom - vstep}
-+                4.01u {vnom + vstep})
+vsup  vsup 0 pwl(0 {vnom} 1.5u {vnom} 1.51u {vnom - vstep} 3u {vnom - vstep}
++                3.01u {vnom + vstep})
 rsup  vsup vdd 2
 
 * ---- Bias from the pump -----------------------------------------------------
@@ -42,14 +41,10 @@ xbufen den  0 0 vdd vdd en  sky130_fd_sc_hd__buf_2
 
 * ---- Oscillator -------------------------------------------------------------
 
-xdut vctrl b0 b1 b2 b3 iband ibase en clk vdd 0 ditlok_vco
-
-* Ring wiring as extracted from the drawn ring, for the schematic only
-cw1    xdut.n1 0 {wire}
-cw2    xdut.n2 0 {wire}
-cw3    xdut.n3 0 {wire}
-cw4    xdut.n4 0 {wire}
-cw5    xdut.n5 0 {wire}
+vcalsrc vcalsrc 0 0.8
+rcal   vcalsrc vcal 200
+ccal   vcal   0      2p
+xdut vctrl b0 b1 b2 b3 iband ibase en vcal vreg vreg vir vir clk vdd 0 ditlok_vco
 
 * ---- Clock load -------------------------------------------------------------
 
@@ -64,18 +59,19 @@ cwout  clk64 0 50f
 cwcnt  count 0 10f
 
 * ---- Frequency at each supply -----------------------------------------------
-* Each level gets 1 us to settle, then 40 whole cycles are timed from the
-* first rising CLK edge after that.
+* Each level gets 0.7 us to settle, then 30 whole cycles are timed from the
+* first rising CLK edge after that. A missing edge gives a negative
+* frequency, which fails the row.
 
 .control
 set noaskquit
 save clk vdd
-tran 50p 6u
+tran 50p 4.3u
 
 let starts = vector(3)
-let starts[0] = 1u
-let starts[1] = 3u
-let starts[2] = 5u
+let starts[0] = 0.7u
+let starts[1] = 2.2u
+let starts[2] = 3.7u
 let freq = vector(3)
 let k = 0
 while k < 3
@@ -83,11 +79,11 @@ while k < 3
   let supply = 0
   meas tran supply find v(vdd) at=$&from
   let half = 0.5 * supply
-  let tfirst = 0
+  let tfirst = 1
   let tlast = 0
   meas tran tfirst when v(clk)=$&half rise=1 from=$&from
-  meas tran tlast  when v(clk)=$&half rise=41 from=$&from
-  let freq[k] = 40 / (tlast - tfirst)
+  meas tran tlast  when v(clk)=$&half rise=31 from=$&from
+  let freq[k] = 30 / (tlast - tfirst)
   let k = k + 1
 end
 

@@ -9,7 +9,8 @@
 xpfd  REFI FB RSTBA UP UPB DN DNB VDD VSS                 ditlok_pfd
 xcp   UP UPB DN DNB IREF VCTRL VTRK VTRK IBAND IBASE VDD VSS    ditlok_cp
 xlf   VCTRL VCAL VTRK CALA CALBA VDD VSS                   ditlok_lf
-xvco  VCTRL B0A B1A B2A B3A IBAND IBASE ENA CLK VDD VSS    ditlok_vco
+* VRS and VIF close the ring regulator and the V-to-I here; benches open them.
+xvco  VCTRL B0A B1A B2A B3A IBAND IBASE ENA VCAL VREG VREG VIR VIR CLK VDD VSS ditlok_vco
 xdiv  CLK RSTBA FB VDD VSS                                 ditlok_div8
 
 * ---- Output buffer -----------------------------------------------------------
