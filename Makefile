@@ -10,7 +10,8 @@ CONFIG       := signoff/ditlok.toml
 RELOCK       := benches/relock.toml
 LEAVES       := ditlok_pfd ditlok_cp ditlok_lf ditlok_vco ditlok_div8
 SCHEMATICS   := $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
-NETLISTS     := $(LEAVES:%=build/xschem/%.spice) build/xschem/ditlok_vco_stage.spice
+NETLISTS     := $(LEAVES:%=build/xschem/%.spice) build/xschem/ditlok_vco_stage.spice \
+                build/xschem/ditlok_vco_reg.spice build/xschem/ditlok_vco_vi.spice
 SEARCH_RTL   := rtl/ditlok_bandcal.sv rtl/ditlok_bandcal_cosim.sv
 COSIM        := build/cosim/ditlok_bandcal.so
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -108,7 +109,8 @@ layout-plots: $(LAYOUTS)
 # A plot is named after its sheet unless PLOT_SHEET says otherwise. PLOT_SIZE
 # is the picture in pixels, chosen so that the smallest texts stay legible.
 SCHEMATIC_PLOTS := doc/plots/ditlok_cp_schematic.png doc/plots/ditlok_cp_buf_schematic.png \
-                   doc/plots/ditlok_lf_schematic.png doc/plots/ditlok_vco_schematic.png
+                   doc/plots/ditlok_lf_schematic.png doc/plots/ditlok_vco_schematic.png \
+                   doc/plots/ditlok_vco_reg_schematic.png doc/plots/ditlok_vco_vi_schematic.png
 doc/plots/ditlok_cp_schematic.png:     PLOT_SHEET := ditlok_cp_core
 doc/plots/ditlok_cp_schematic.png:     PLOT_SIZE  := 1900 1200
 doc/plots/ditlok_cp_buf_schematic.png: PLOT_SIZE  := 1400 860

@@ -7,8 +7,8 @@ S {}
 E {}
 T {* ---------------------------------------------------------------------------
 * ditlok_vco.sch -- band-switched current-starved ring oscillator
-* ---------------------------------------------------------------------------} 0 -1960 0 0 0.35 0.35 {}
-C {devices/ipin.sym} 1240 -1420 0 0 {name=p1 lab=VCTRL}
+* ---------------------------------------------------------------------------} 0 -2140 0 0 0.35 0.35 {}
+C {devices/ipin.sym} 1160 -1380 0 0 {name=p1 lab=VCTRL}
 C {devices/ipin.sym} 0 -1580 0 0 {name=p2 lab=B0}
 C {devices/ipin.sym} 0 -1470 0 0 {name=p3 lab=B1}
 C {devices/ipin.sym} 0 -1250 0 0 {name=p4 lab=B2}
@@ -16,16 +16,35 @@ C {devices/ipin.sym} 0 -1740 0 0 {name=p5 lab=B3}
 C {devices/iopin.sym} 0 -1700 0 1 {name=p6 lab=IBAND}
 C {devices/iopin.sym} 2060 -1400 0 1 {name=p7 lab=IBASE}
 C {devices/ipin.sym} 0 -500 0 0 {name=p8 lab=EN}
-C {devices/opin.sym} 3880 -980 0 0 {name=p9 lab=CLK}
-C {devices/iopin.sym} 0 -1780 0 1 {name=p10 lab=VDD}
-C {devices/iopin.sym} 0 -680 0 1 {name=p11 lab=VSS}
-T {---- Summing diode, V-to-I and references ---------------------------------} 1100 -1850 0 0 0.3 0.3 {}
-N 0 -1780 1500 -1780 {lab=VDD}
-N 1500 -1780 1800 -1780 {lab=VDD}
-N 1800 -1780 2900 -1780 {lab=VDD}
+C {devices/ipin.sym} 1040 -1920 0 0 {name=p9 lab=VCAL}
+C {devices/opin.sym} 1680 -1920 0 0 {name=p10 lab=VREG}
+C {devices/ipin.sym} 1440 -1900 0 1 {name=p11 lab=VRS}
+C {devices/opin.sym} 1540 -1360 0 0 {name=p12 lab=VIR}
+C {devices/ipin.sym} 1540 -1340 0 1 {name=p13 lab=VIF}
+C {devices/opin.sym} 4240 -980 0 0 {name=p14 lab=CLK}
+C {devices/iopin.sym} 0 -1780 0 1 {name=p15 lab=VDD}
+C {devices/iopin.sym} 0 -680 0 1 {name=p16 lab=VSS}
+T {---- Ring supply, V-to-I and starving bias --------------------------------} 1100 -2030 0 0 0.3 0.3 {}
+C {ditlok_vco_reg.sym} 1240 -1880 0 0 {name=XREG}
+N 1040 -1920 1140 -1920 {lab=VCAL}
+C {devices/lab_pin.sym} 1140 -1900 0 0 {name=l50 lab=IBASE}
+N 0 -1780 1100 -1780 {lab=VDD}
+N 1100 -1780 1100 -1880 {lab=VDD}
+N 1100 -1880 1140 -1880 {lab=VDD}
+C {devices/lab_pin.sym} 1140 -1860 0 0 {name=l51 lab=VSS}
+N 1340 -1920 1560 -1920 {lab=VREG}
+N 1560 -1920 1680 -1920 {lab=VREG}
+N 1340 -1900 1440 -1900 {lab=VRS}
+N 1560 -1920 1560 -1780 {lab=VREG}
+N 1500 -1780 1560 -1780 {lab=VREG}
+N 1560 -1780 1800 -1780 {lab=VREG}
+N 1800 -1780 2900 -1780 {lab=VREG}
+T {Ring supply, VCAL times 5/3 (1.33 V at VCAL 0.8 V).
+VRS and VIF are joined to VREG and VIR one level up,
+so a testbench can open either loop there.} 1800 -1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -1700 0 0 {name=MPD
 L=0.5
-W=8
+W=20
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -33,8 +52,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-N 1500 -1780 1500 -1730 {lab=VDD}
-N 1500 -1730 1500 -1700 {lab=VDD}
+N 1500 -1780 1500 -1730 {lab=VREG}
+N 1500 -1730 1500 -1700 {lab=VREG}
 N 1500 -1670 1500 -1630 {lab=PB}
 N 1500 -1630 1500 -1590 {lab=PB}
 N 1460 -1700 1420 -1700 {lab=PB}
@@ -43,8 +62,9 @@ N 1420 -1630 1500 -1630 {lab=PB}
 N 1800 -1630 1500 -1630 {lab=PB}
 C {devices/lab_wire.sym} 1680 -1630 0 0 {name=l1 lab=PB}
 T {PMOS diode carrying the summed current.
-Same size as the starve sources (1:1).
-Low threshold leaves about 0.85 V at PB
+W 20 against the starve sources' W 8,
+so the ring runs on 0.4 of SUM.
+Low threshold leaves about 0.6 V at PB
 for the sinks at ss_1v62_m40.} 1100 -1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 -1700 0 0 {name=MPU
 L=0.15
@@ -56,11 +76,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 1800 -1780 1800 -1730 {lab=VDD}
-N 1800 -1730 1800 -1700 {lab=VDD}
+N 1800 -1780 1800 -1730 {lab=VREG}
+N 1800 -1730 1800 -1700 {lab=VREG}
 N 1800 -1670 1800 -1630 {lab=PB}
 C {devices/lab_pin.sym} 1760 -1700 0 0 {name=l2 lab=EN}
-T {Pulls PB to VDD in power-down, so every
+T {Pulls PB to VREG in power-down, so every
 starve source turns off. Minimum size.} 1920 -1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 -1560 0 0 {name=MSW
 L=0.15
@@ -74,10 +94,9 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -1560 0 0 {name=l3 lab=EN}
 N 1500 -1560 1630 -1560 {lab=VSS}
-N 1630 -1560 1630 -1420 {lab=VSS}
-N 1630 -1420 1630 -1250 {lab=VSS}
+N 1630 -1560 1630 -1250 {lab=VSS}
 N 1500 -1530 1500 -1490 {lab=SUM}
-N 1500 -1490 1500 -1450 {lab=SUM}
+N 1500 -1490 1500 -1380 {lab=SUM}
 N 1000 -1490 1500 -1490 {lab=SUM}
 N 1500 -1490 2400 -1490 {lab=SUM}
 N 2400 -1490 2400 -1380 {lab=SUM}
@@ -85,40 +104,21 @@ C {devices/lab_wire.sym} 1180 -1490 0 0 {name=l4 lab=SUM}
 T {Enable switch in the summed path. Opens in
 power-down so the sinks draw nothing through
 MPU. Low threshold and W 4 because its source
-sits near 0.8 V at ss_1v62_m40.} 1650 -1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1480 -1420 0 0 {name=MV
-L=1
-W=4
-nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-N 1240 -1420 1460 -1420 {lab=VCTRL}
-N 1500 -1420 1630 -1420 {lab=VSS}
-N 1500 -1390 1500 -1360 {lab=VS}
-C {devices/lab_wire.sym} 1500 -1372 0 1 {name=l5 lab=VS}
-T {V-to-I source. Low threshold so it still
-conducts at VCTRL 0.45 V at ss_1v62_m40.
-Gate only, VCTRL draws no DC current.} 1650 -1455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1500 -1330 0 0 {name=RV
-L=47
-model=res_high_po_0p69
-spiceprefix=X
-mult=1}
-N 1500 -1300 1500 -1250 {lab=VSS}
-N 1480 -1330 1460 -1330 {lab=VSS}
-N 1460 -1330 1460 -1250 {lab=VSS}
-T {Degeneration, about 23.5 kOhm. Sets Kvco
-near 75 MHz/V at code 8 and typical,
-extracted. Kvco scales as 1/R, so Ip R1 Kvco
-holds over the resistor corners.} 1650 -1365 0 0 0.2 0.2 {}
+sits near 0.6 V at ss_1v62_m40.} 1650 -1585 0 0 0.2 0.2 {}
+C {ditlok_vco_vi.sym} 1340 -1340 0 0 {name=XVI}
+N 1160 -1380 1240 -1380 {lab=VCTRL}
+C {devices/lab_pin.sym} 1240 -1360 0 0 {name=l52 lab=IBASE}
+C {devices/lab_pin.sym} 1240 -1340 0 0 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 1240 -1320 0 0 {name=l54 lab=VSS}
+N 1440 -1380 1500 -1380 {lab=SUM}
+N 1440 -1360 1540 -1360 {lab=VIR}
+N 1440 -1340 1540 -1340 {lab=VIF}
+T {Folded V-to-I. It sinks 2 (VCTRL/RV - 6/9 IBASE)
+from SUM, with RV about 98 kOhm, so Kvco scales
+as 1/RV and Ip R1 Kvco holds over the resistor
+corners. VCTRL draws no DC current.} 1650 -1445 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 -1250 0 0 {name=l6 lab=VSS}
-N 1420 -1250 1460 -1250 {lab=VSS}
-N 1460 -1250 1500 -1250 {lab=VSS}
-N 1500 -1250 1630 -1250 {lab=VSS}
+N 1420 -1250 1630 -1250 {lab=VSS}
 N 1630 -1250 2160 -1250 {lab=VSS}
 N 2160 -1250 2400 -1250 {lab=VSS}
 N 2400 -1250 2900 -1250 {lab=VSS}
@@ -147,7 +147,7 @@ at ss_1v62_m40).} 2040 -1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2380 -1350 0 0 {name=MBM
 L=2
 W=1
-nf=1 mult=4
+nf=1 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -156,7 +156,7 @@ model=nfet_01v8
 spiceprefix=X}
 N 2400 -1350 2400 -1320 {lab=VSS}
 N 2400 -1320 2400 -1250 {lab=VSS}
-T {Base current, 4/9 of IBASE (2.2 uA).
+T {Base current, 6/9 of IBASE (3.3 uA).
 Places 64 MHz near code 8 at VCTRL 0.8 V.} 2520 -1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 -1700 0 0 {name=MPN
 L=0.5
@@ -169,14 +169,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 2860 -1700 0 0 {name=l7 lab=PB}
-N 2900 -1780 2900 -1730 {lab=VDD}
-N 2900 -1730 2900 -1700 {lab=VDD}
+N 2900 -1780 2900 -1730 {lab=VREG}
+N 2900 -1730 2900 -1700 {lab=VREG}
 N 2900 -1670 2900 -1530 {lab=NB}
 N 2900 -1530 2900 -1410 {lab=NB}
 N 2900 -1530 2960 -1530 {lab=NB}
 C {devices/lab_pin.sym} 2960 -1530 0 1 {name=l8 lab=NB}
-T {1:1 copy of the summed current into the
-NMOS diode.} 3020 -1730 0 0 0.2 0.2 {}
+T {Copy of MPD at W 8, 0.4 of the summed
+current, into the NMOS diode.} 3020 -1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2880 -1350 0 0 {name=MND
 L=1
 W=2
@@ -410,44 +410,45 @@ N 220 -440 220 -410 {lab=VSS}
 N 220 -410 220 -390 {lab=VSS}
 C {devices/lab_pin.sym} 220 -390 0 0 {name=l48 lab=VSS}
 T {ENB inverter, minimum size.} 360 -460 0 0 0.2 0.2 {}
-T {---- Ring, power-down clamps and output buffer ----------------------------} 1300 -1200 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 1500 -1100 0 0 {name=l10 lab=VDD}
-N 1500 -1100 1580 -1100 {lab=VDD}
-N 1580 -1100 2260 -1100 {lab=VDD}
-N 2260 -1100 2940 -1100 {lab=VDD}
-N 2940 -1100 3160 -1100 {lab=VDD}
-N 3160 -1100 3460 -1100 {lab=VDD}
-N 3460 -1100 3760 -1100 {lab=VDD}
+T {---- Ring on VREG, clamps, level shifter and output buffer ----------------} 1300 -1200 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1500 -1100 0 0 {name=l10 lab=VREG}
+N 1500 -1100 1580 -1100 {lab=VREG}
+N 1580 -1100 2260 -1100 {lab=VREG}
+N 2260 -1100 2940 -1100 {lab=VREG}
+N 2940 -1100 3160 -1100 {lab=VREG}
+N 3160 -1100 3460 -1100 {lab=VREG}
 C {devices/lab_pin.sym} 1500 -770 0 0 {name=l11 lab=VSS}
 N 1500 -770 1920 -770 {lab=VSS}
 N 1920 -770 2600 -770 {lab=VSS}
 N 2600 -770 3160 -770 {lab=VSS}
 N 3160 -770 3460 -770 {lab=VSS}
-N 3460 -770 3760 -770 {lab=VSS}
+N 3460 -770 3720 -770 {lab=VSS}
+N 3720 -770 3900 -770 {lab=VSS}
+N 3900 -770 4120 -770 {lab=VSS}
 C {ditlok_vco_stage.sym} 1440 -940 0 0 {name=XS1}
 C {devices/lab_pin.sym} 1340 -960 0 0 {name=l13 lab=PB}
 C {devices/lab_pin.sym} 1340 -940 0 0 {name=l14 lab=NB}
-C {devices/lab_pin.sym} 1340 -920 0 0 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 1340 -920 0 0 {name=l15 lab=VREG}
 C {devices/lab_pin.sym} 1340 -900 0 0 {name=l16 lab=VSS}
 C {ditlok_vco_stage.sym} 1780 -940 0 0 {name=XS2}
 C {devices/lab_pin.sym} 1680 -960 0 0 {name=l17 lab=PB}
 C {devices/lab_pin.sym} 1680 -940 0 0 {name=l18 lab=NB}
-C {devices/lab_pin.sym} 1680 -920 0 0 {name=l19 lab=VDD}
+C {devices/lab_pin.sym} 1680 -920 0 0 {name=l19 lab=VREG}
 C {devices/lab_pin.sym} 1680 -900 0 0 {name=l20 lab=VSS}
 C {ditlok_vco_stage.sym} 2120 -940 0 0 {name=XS3}
 C {devices/lab_pin.sym} 2020 -960 0 0 {name=l21 lab=PB}
 C {devices/lab_pin.sym} 2020 -940 0 0 {name=l22 lab=NB}
-C {devices/lab_pin.sym} 2020 -920 0 0 {name=l23 lab=VDD}
+C {devices/lab_pin.sym} 2020 -920 0 0 {name=l23 lab=VREG}
 C {devices/lab_pin.sym} 2020 -900 0 0 {name=l24 lab=VSS}
 C {ditlok_vco_stage.sym} 2460 -940 0 0 {name=XS4}
 C {devices/lab_pin.sym} 2360 -960 0 0 {name=l25 lab=PB}
 C {devices/lab_pin.sym} 2360 -940 0 0 {name=l26 lab=NB}
-C {devices/lab_pin.sym} 2360 -920 0 0 {name=l27 lab=VDD}
+C {devices/lab_pin.sym} 2360 -920 0 0 {name=l27 lab=VREG}
 C {devices/lab_pin.sym} 2360 -900 0 0 {name=l28 lab=VSS}
 C {ditlok_vco_stage.sym} 2800 -940 0 0 {name=XS5}
 C {devices/lab_pin.sym} 2700 -960 0 0 {name=l29 lab=PB}
 C {devices/lab_pin.sym} 2700 -940 0 0 {name=l30 lab=NB}
-C {devices/lab_pin.sym} 2700 -920 0 0 {name=l31 lab=VDD}
+C {devices/lab_pin.sym} 2700 -920 0 0 {name=l31 lab=VREG}
 C {devices/lab_pin.sym} 2700 -900 0 0 {name=l32 lab=VSS}
 N 1540 -980 1580 -980 {lab=N1}
 N 1580 -980 1680 -980 {lab=N1}
@@ -480,8 +481,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1540 -1040 0 0 {name=l33 lab=EN}
-N 1580 -1100 1580 -1070 {lab=VDD}
-N 1580 -1070 1580 -1040 {lab=VDD}
+N 1580 -1100 1580 -1070 {lab=VREG}
+N 1580 -1070 1580 -1040 {lab=VREG}
 N 1580 -1010 1580 -980 {lab=N1}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -830 0 0 {name=MF2
 L=0.15
@@ -508,8 +509,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -1040 0 0 {name=l35 lab=EN}
-N 2260 -1100 2260 -1070 {lab=VDD}
-N 2260 -1070 2260 -1040 {lab=VDD}
+N 2260 -1100 2260 -1070 {lab=VREG}
+N 2260 -1070 2260 -1040 {lab=VREG}
 N 2260 -1010 2260 -980 {lab=N3}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 -830 0 0 {name=MF4
 L=0.15
@@ -536,8 +537,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 2900 -1040 0 0 {name=l37 lab=EN}
-N 2940 -1100 2940 -1070 {lab=VDD}
-N 2940 -1070 2940 -1040 {lab=VDD}
+N 2940 -1100 2940 -1070 {lab=VREG}
+N 2940 -1070 2940 -1040 {lab=VREG}
 N 2940 -1010 2940 -980 {lab=N5}
 T {Minimum-size clamps. With both starve biases off in power-down
 they hold every ring node at a defined level, and N1 = N5 = 1 makes
@@ -566,8 +567,8 @@ N 3120 -1040 3100 -1040 {lab=N5}
 N 3100 -1040 3100 -980 {lab=N5}
 N 3100 -980 3100 -920 {lab=N5}
 N 3100 -920 3120 -920 {lab=N5}
-N 3160 -1100 3160 -1070 {lab=VDD}
-N 3160 -1070 3160 -1040 {lab=VDD}
+N 3160 -1100 3160 -1070 {lab=VREG}
+N 3160 -1070 3160 -1040 {lab=VREG}
 N 3160 -1010 3160 -980 {lab=O1}
 N 3160 -980 3160 -950 {lab=O1}
 N 3160 -920 3160 -890 {lab=VSS}
@@ -596,15 +597,19 @@ N 3420 -1040 3400 -1040 {lab=O1}
 N 3400 -1040 3400 -980 {lab=O1}
 N 3400 -980 3400 -920 {lab=O1}
 N 3400 -920 3420 -920 {lab=O1}
-N 3460 -1100 3460 -1070 {lab=VDD}
-N 3460 -1070 3460 -1040 {lab=VDD}
+N 3460 -1100 3460 -1070 {lab=VREG}
+N 3460 -1070 3460 -1040 {lab=VREG}
 N 3460 -1010 3460 -980 {lab=O2}
 N 3460 -980 3460 -950 {lab=O2}
 N 3460 -920 3460 -890 {lab=VSS}
 N 3460 -890 3460 -770 {lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3740 -1040 0 0 {name=MR3P
+N 3160 -980 3400 -980 {lab=O1}
+C {devices/lab_wire.sym} 3320 -980 0 0 {name=l45 lab=O1}
+N 3460 -980 3640 -980 {lab=O2}
+C {devices/lab_wire.sym} 3560 -980 0 0 {name=l46 lab=O2}
+C {sky130_fd_pr/pfet_01v8.sym} 3740 -1040 0 1 {name=MS2P
 L=0.15
-W=2
+W=0.42
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -612,7 +617,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3740 -920 0 0 {name=MR3N
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -880 0 0 {name=MS2N
 L=0.15
 W=1
 nf=1 mult=1
@@ -622,26 +627,92 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 3720 -1040 3700 -1040 {lab=O2}
-N 3700 -1040 3700 -980 {lab=O2}
-N 3700 -980 3700 -920 {lab=O2}
-N 3700 -920 3720 -920 {lab=O2}
-N 3760 -1100 3760 -1070 {lab=VDD}
-N 3760 -1070 3760 -1040 {lab=VDD}
-N 3760 -1010 3760 -980 {lab=CLK}
-N 3760 -980 3760 -950 {lab=CLK}
-N 3760 -920 3760 -890 {lab=VSS}
-N 3760 -890 3760 -770 {lab=VSS}
-N 3160 -980 3400 -980 {lab=O1}
-C {devices/lab_wire.sym} 3320 -980 0 0 {name=l45 lab=O1}
-N 3460 -980 3700 -980 {lab=O2}
-C {devices/lab_wire.sym} 3620 -980 0 0 {name=l46 lab=O2}
-N 3760 -980 3880 -980 {lab=CLK}
-T {Restorer, minimum size. It adds under 1 fF
-to N5 and its crossover current on the slow
-ring edge stays near 5 uA.} 3040 -745 0 0 0.2 0.2 {}
+N 3640 -980 3640 -880 {lab=O2}
+N 3640 -880 3680 -880 {lab=O2}
+C {devices/lab_pin.sym} 3640 -1140 0 0 {name=l55 lab=VDD}
+N 3640 -1140 3720 -1140 {lab=VDD}
+N 3720 -1140 3900 -1140 {lab=VDD}
+N 3900 -1140 4120 -1140 {lab=VDD}
+N 3720 -1140 3720 -1070 {lab=VDD}
+N 3720 -1070 3720 -1040 {lab=VDD}
+N 3720 -1010 3720 -960 {lab=X2}
+N 3720 -960 3720 -910 {lab=X2}
+C {devices/lab_wire.sym} 3720 -935 0 1 {name=l56 lab=X2}
+N 3720 -880 3720 -850 {lab=VSS}
+N 3720 -850 3720 -770 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3880 -1040 0 0 {name=MS1P
+L=0.15
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3880 -880 0 0 {name=MS1N
+L=0.15
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3860 -880 0 0 {name=l57 lab=O1}
+N 3900 -1140 3900 -1070 {lab=VDD}
+N 3900 -1070 3900 -1040 {lab=VDD}
+N 3900 -1010 3900 -1000 {lab=X1}
+N 3900 -1000 3900 -950 {lab=X1}
+N 3900 -950 3900 -910 {lab=X1}
+N 3900 -880 3900 -850 {lab=VSS}
+N 3900 -850 3900 -770 {lab=VSS}
+N 3760 -1040 3760 -1000 {lab=X1}
+N 3760 -1000 3900 -1000 {lab=X1}
+N 3860 -1040 3860 -960 {lab=X2}
+N 3860 -960 3720 -960 {lab=X2}
+N 3900 -950 4060 -950 {lab=X1}
+C {devices/lab_wire.sym} 3980 -950 0 0 {name=l58 lab=X1}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 -1040 0 0 {name=MR3P
+L=0.15
+W=2
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 -920 0 0 {name=MR3N
+L=0.15
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 4080 -1040 4060 -1040 {lab=X1}
+N 4060 -1040 4060 -950 {lab=X1}
+N 4060 -950 4060 -920 {lab=X1}
+N 4060 -920 4080 -920 {lab=X1}
+N 4120 -1140 4120 -1070 {lab=VDD}
+N 4120 -1070 4120 -1040 {lab=VDD}
+N 4120 -1010 4120 -980 {lab=CLK}
+N 4120 -980 4120 -950 {lab=CLK}
+N 4120 -920 4120 -890 {lab=VSS}
+N 4120 -890 4120 -770 {lab=VSS}
+N 4120 -980 4240 -980 {lab=CLK}
+T {Restorer on VREG, minimum size. It adds
+under 1 fF to N5. O1 and O2 swing from
+VSS to VREG.} 3040 -745 0 0 0.2 0.2 {}
 T {Buffer first stage, minimum size.} 3340 -745 0 0 0.2 0.2 {}
+T {Level shifter to VDD. The W 1 pull-downs,
+driven from VREG, overpower the minimum
+cross-coupled loads.} 3620 -745 0 0 0.2 0.2 {}
 T {Output driver for about 30 fF (clkbuf_4 and
 clkbuf_1 inputs, divider, 20 fF of wire).
-Three inversions from N5 leave CLK low in
-power-down.} 3640 -745 0 0 0.2 0.2 {}
+N5 is held at VREG in power-down, so X1 is
+high and CLK low.} 3980 -745 0 0 0.2 0.2 {}

@@ -46,12 +46,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-T {Starve source, 1:1 copy of the PMOS diode.
+T {Starve source, W 8 against the W 20 PMOS
+diode, so it carries 0.4 of the summed current.
 Low threshold and W 8 keep Vsd in saturation
-at ss_1v62_m40.} 180 -170 0 0 0.2 0.2 {}
+on VREG at ss_1v62_m40.} 180 -170 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 20 -100 0 1 {name=l1 lab=PS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=MP2
-L=0.75
+L=0.35
 W=2.8
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -62,19 +63,21 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 T {Switch. Its gate area is most of the node
 load, which tracks supply and corners better
-than a MIM capacitor. L 0.75 keeps f(I) linear.} 180 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MN2
-L=0.75
+than a MIM capacitor. L 0.35 sets that load
+for 64 MHz near code 8 on VREG (about 1.33 V).} 180 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 60 0 0 {name=MN2
+L=0.35
 W=1.4
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 T {Switch, half the PMOS width for a trip point
-near mid-supply.} 180 45 0 0 0.2 0.2 {}
+near mid-supply. Low threshold, because the
+ring's supply is VREG.} 180 45 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 20 110 0 1 {name=l2 lab=NS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MN1
 L=1
