@@ -8,11 +8,11 @@
 
 * ---- Supply ------------------------------------------------------------------
 * The pad, bond wire and supply grid are taken as 2 Ohm. The supply sits at
-* the corner's value, falls by 50 mV at 1.5 us and rises 50 mV above it at
-* 3 us, each edge taking 10 ns.
+* the corner's value, falls by 50 mV at 1 us and rises 50 mV above it at
+* 2 us, each edge taking 10 ns.
 
-vsup  vsup 0 pwl(0 {vnom} 1.5u {vnom} 1.51u {vnom - vstep} 3u {vnom - vstep}
-+                3.01u {vnom + vstep})
+vsup  vsup 0 pwl(0 {vnom} 1u {vnom} 1.01u {vnom - vstep} 2u {vnom - vstep}
++                2.01u {vnom + vstep})
 rsup  vsup vdd 2
 
 * ---- Bias from the pump -----------------------------------------------------
@@ -59,19 +59,19 @@ cwout  clk64 0 50f
 cwcnt  count 0 10f
 
 * ---- Frequency at each supply -----------------------------------------------
-* Each level gets 0.7 us to settle, then 30 whole cycles are timed from the
+* Each level gets 0.5 us to settle, then 20 whole cycles are timed from the
 * first rising CLK edge after that. A missing edge gives a negative
 * frequency, which fails the row.
 
 .control
 set noaskquit
 save clk vdd
-tran 50p 4.3u
+tran 50p 2.9u
 
 let starts = vector(3)
-let starts[0] = 0.7u
-let starts[1] = 2.2u
-let starts[2] = 3.7u
+let starts[0] = 0.5u
+let starts[1] = 1.5u
+let starts[2] = 2.5u
 let freq = vector(3)
 let k = 0
 while k < 3
@@ -82,8 +82,8 @@ while k < 3
   let tfirst = 1
   let tlast = 0
   meas tran tfirst when v(clk)=$&half rise=1 from=$&from
-  meas tran tlast  when v(clk)=$&half rise=31 from=$&from
-  let freq[k] = 30 / (tlast - tfirst)
+  meas tran tlast  when v(clk)=$&half rise=21 from=$&from
+  let freq[k] = 20 / (tlast - tfirst)
   let k = k + 1
 end
 

@@ -136,7 +136,8 @@ end
 * where VREG has fallen 1% below its value at the corner's supply.
 alter vprobe acmag = 0
 alter iprobe acmag = 0
-let top = v(vdd)[0]
+op
+let top = v(vdd)
 let bottom = top - 0.45
 dc vdd $&top $&bottom -5m
 let regulated = v(vreg)[0]

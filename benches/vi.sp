@@ -68,9 +68,10 @@ foreach level 0.45 0.6 0.8 1.0 1.15
   alter vprobe acmag = 1
   alter iprobe acmag = 0
   op
-  let offset = 1e3 * (v(vir) - v(vctrl))
-  if abs(offset) > abs(offset_worst)
-    let offset_worst = offset
+  let vir_error = 1e3 * (v(vir) - v(vctrl))
+  echo "VCTRL $level V: VIR - VCTRL $&vir_error mV"
+  if abs(vir_error) > abs(offset_worst)
+    let offset_worst = vir_error
   end
   ac dec 20 1k 1g
   set voltage_run = $curplot
@@ -96,7 +97,7 @@ foreach level 0.45 0.6 0.8 1.0 1.15
   if unity < 0
     let margin = -1
   end
-  echo "VCTRL $level V: VIR - VCTRL $&offset mV, dc gain $&gain_low dB, unity $&unity Hz, margin $&margin deg"
+  echo "VCTRL $level V: dc gain $&gain_low dB, unity $&unity Hz, margin $&margin deg"
   if margin < pm_least
     let pm_least = margin
   end
