@@ -444,8 +444,10 @@ set y [expr {$y + [height $ms 90]}]
 set y [channel C4 {SUM B3 B2 B1 B0} $y]
 set band $y
 
-# C2 carries the five ring nodes, each between two VSS shields.
-set ringlanes {S0 N1 S1 N2 S2 N3 S3 N4 S4 N5 S5}
+# C2 carries the five ring nodes between VSS shields. N5 also drives the
+# restorer's gates, about 0.9 fF, so its lane lies at the edge of C2 with
+# a shield above it only; that shield would add as much again.
+set ringlanes {S0 N1 S1 N2 S2 N3 S3 N4 S4 N5}
 set row(R4) $band
 set y [expr {$y + [tallest [list $mn1 $mnd $ninv] 0]}]
 set y [channel C3 {NB ENB EN} $y]
@@ -582,7 +584,7 @@ hook C2 O1 $xo1 v3
 # pitch right of the last output, tied by m2 verticals at both ends.
 set xs1 [expr {[xin 0] - $p / 2.0}]
 set xs2 [xin 5]
-foreach lane {S0 S1 S2 S3 S4 S5} {
+foreach lane {S0 S1 S2 S3 S4} {
     hbar m3 $track(C2,$lane) [expr {$xs1 - 0.21}] [expr {$xs2 + 0.21}] 0.17
     via2 $xs1 $track(C2,$lane)
     via2 $xs2 $track(C2,$lane)
@@ -1186,4 +1188,22 @@ foreach {name layer x y} [list \
 select top cell
 puts "ditlok_vco: [box values] um"
 gds write ditlok_vco
+
+# ---- Ring node loads ------------------------------------------------------
+# A flat copy with N1 to N5 labelled on their tracks is extracted with every
+# capacitance kept, for meas/ring_loads.tcl to sum per node.
+
+set nodes {}
+foreach key [array names hooks C2,N?] {
+    lassign [split $key ,] - net
+    lassign [extent $key] a
+    lappend nodes $net $a $track($key)
+}
+flatten ditlok_vco_flat
+load ditlok_vco_flat
+foreach {net x y} $nodes {pinlabel $net m3 $x $y}
+extract all
+ext2spice cthresh 0
+ext2spice format ngspice
+ext2spice -o ditlok_vco_flat.spice
 quit -noprompt
