@@ -1137,7 +1137,8 @@ rect m1 [lindex [outline MPD] 0] [expr {$yr1top - 0.115}] [lindex [outline MP] 2
 foreach x [list $xvreg1 $xvreg2] {
     railstack $x $yr2
     railstack $x $yr1
-    riser $x $yr2 $yr1
+    railstack $x $yr1top
+    riser $x $yr2 $yr1top
 }
 hbar m4 $yr1 $xvreg1 $xvreg2 0.4
 
