@@ -89,11 +89,22 @@ $(COSIM): $(SEARCH_RTL)
 # Each script draws its block in build/layout/ and writes CELL.gds there.
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+define draw_layout
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
-	  < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+	  < /dev/null > $(basename $(@F)).log 2>&1 || { tail -20 $(basename $(@F)).log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$(basename $(@F)).log; exit 1; }
+endef
+
+build/layout/%.gds: layout/%.tcl
+	$(draw_layout)
+
+# The VCO's script also extracts a flat copy with the ring nodes labelled.
+# ring_loads.tcl prints each node's wiring capacitance and fails a spread
+# over 5%; the GDS is then removed so that the next make draws it again.
+build/layout/ditlok_vco.gds: layout/ditlok_vco.tcl meas/ring_loads.tcl meas/ditlok_meas.tcl
+	$(draw_layout)
+	tclsh meas/ring_loads.tcl build/layout/ditlok_vco_flat.spice || { rm -f $@; exit 1; }
 
 # Small pictures of the drawn blocks for the datasheet, committed in doc/plots.
 layout-plots: $(LAYOUTS)

@@ -658,6 +658,68 @@ proc ::ditlok::meas::window_margin {ipr1 step kvco_min {count_hz 2e6} {half_wind
     return [expr {$half_window - $ipr1 - $residual / $kvco_min}]
 }
 
+# ---- Ring loads -------------------------------------------------------------------
+
+# A capacitance as an extracted netlist writes it ("6.74e-15", "6.74f" or
+# "0.0067p"), in fF.
+proc ::ditlok::meas::capacitance {text where} {
+    set scale 1e15
+    if {[regexp -nocase {^(.*)([fp])$} $text -> text unit]} {
+        set scale [expr {[string tolower $unit] eq "f" ? 1.0 : 1000.0}]
+    }
+    if {![string is double -strict $text]} {
+        error "ditlok_meas: capacitance '$text' is not a number ($where)"
+    }
+    if {$text < 0} {
+        error "ditlok_meas: negative capacitance $text ($where)"
+    }
+    expr {$text * $scale}
+}
+
+# Total capacitance on each of the named nodes in fF, from every capacitor
+# line of an extracted netlist ("Cname node node value"). A capacitor
+# between two of the nodes counts on both. Node names compare without case,
+# as SPICE does.
+proc ::ditlok::meas::node_loads {lines nodes} {
+    set loads [dict create]
+    foreach node $nodes {dict set loads [string toupper $node] 0.0}
+    set seen [dict create]
+    foreach line $lines {
+        if {![regexp -nocase {^c} $line]} continue
+        set line [lindex [split $line $] 0]
+        if {[llength $line] != 4} {
+            error "ditlok_meas: capacitor line is not 'Cname a b value': $line"
+        }
+        lassign $line name a b value
+        set value [capacitance $value $name]
+        foreach node [lsort -unique [list [string toupper $a] [string toupper $b]]] {
+            if {[dict exists $loads $node]} {
+                dict set loads $node [expr {[dict get $loads $node] + $value}]
+                dict set seen $node 1
+            }
+        }
+    }
+    foreach node [dict keys $loads] {
+        if {![dict exists $seen $node]} {
+            error "ditlok_meas: node $node has no capacitor in the netlist"
+        }
+    }
+    return $loads
+}
+
+# Largest minus smallest load over the mean, in percent
+proc ::ditlok::meas::load_spread {loads} {
+    set values [dict values $loads]
+    if {[llength $values] < 2} {
+        error "ditlok_meas: a spread needs two loads or more"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    if {$mean <= 0} {
+        error "ditlok_meas: loads with no capacitance"
+    }
+    expr {100.0 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $mean}
+}
+
 # ---- Command-line use ---------------------------------------------------------
 
 # Runs a bench script's body in the run folder given as an argument or by

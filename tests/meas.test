@@ -407,6 +407,77 @@ test mismatch-5 {a sweep that misses the output range fails} -body {
     mismatch {{0.1 5e-6 0.1 5e-6} {0.2 5e-6 0.2 5e-6}}
 } -returnCodes error -match glob -result {*only 0 sweep points*}
 
+# ---- Ring loads -------------------------------------------------------------------
+
+set ring_lines {
+    {* extracted}
+    {X1 N2 N1 a VSS sky130_fd_pr__nfet_01v8 w=1 l=1}
+    {C1 N1 N2 2f}
+    {C2 N1 VSS 1.5e-15}
+    {c3 n2 0 0.0005p $ **FLOATING}
+    {C4 N3 VSS 4.0f}
+    {C5 VDD VSS 9f}
+}
+
+test ringloads-1 {loads sum every capacitor on a node, in fF} -body {
+    dict map {node value} [node_loads $ring_lines {N1 N2 N3}] {format %.2f $value}
+} -result {N1 3.50 N2 2.50 N3 4.00}
+
+test ringloads-2 {picofarads count a thousand times femtofarads} -body {
+    format %.1f [dict get [node_loads {{C1 N1 VSS 0.002p} {C2 N2 VSS 1f}} {N1 N2}] N1]
+} -result 2.0
+
+test ringloads-3 {spread over the mean, largest first} -body {
+    format %.2f [load_spread {N1 12.0 N2 11.0 N3 10.0}]
+} -result 18.18
+
+test ringloads-4 {spread over the mean, smallest first} -body {
+    format %.2f [load_spread {N1 10.0 N2 11.0 N3 12.0}]
+} -result 18.18
+
+test ringloads-5 {a node with no capacitor fails} -body {
+    node_loads $ring_lines {N1 N2 N3 N4}
+} -returnCodes error -match glob -result {*node N4 has no capacitor*}
+
+test ringloads-6 {a garbled value fails} -body {
+    node_loads {{C1 N1 VSS 2xf}} {N1}
+} -returnCodes error -match glob -result {*'2x' is not a number*}
+
+test ringloads-7 {a capacitor line with a missing field fails} -body {
+    node_loads {{C1 N1 2f}} {N1}
+} -returnCodes error -match glob -result {*not 'Cname a b value'*}
+
+test ringloads-8 {a negative capacitance fails} -body {
+    node_loads {{C1 N1 VSS -2f}} {N1}
+} -returnCodes error -match glob -result {*negative capacitance*}
+
+proc run_ring_loads {text} {
+    set path [makeFile $text ring.spice]
+    set code [catch {exec tclsh [file join $::root meas ring_loads.tcl] $path 2>@1} output]
+    removeFile ring.spice
+    return [list $code $output]
+}
+
+test ringloads-9 {the script prints each node and passes an even ring} -body {
+    run_ring_loads "C1 N1 0 8f\nC2 N2 0 8.1f\nC3 N3 0 8f\nC4 N4 0 7.9f\nC5 N5 0 8f\n"
+} -result {0 {ring_n1_fF = 8.00
+ring_n2_fF = 8.10
+ring_n3_fF = 8.00
+ring_n4_fF = 7.90
+ring_n5_fF = 8.00
+ring_mean_fF = 8.00
+ring_spread_pct = 2.5}}
+
+test ringloads-10 {the script fails a spread over 5%} -body {
+    lassign [run_ring_loads "C1 N1 0 8f\nC2 N2 0 8f\nC3 N3 0 8f\nC4 N4 0 8f\nC5 N5 0 8.5f\n"] code output
+    list $code [string match "*spread 6.2% exceeds 5.0%*" $output]
+} -result {1 1}
+
+test ringloads-11 {the script fails an empty netlist} -body {
+    lassign [run_ring_loads ""] code output
+    list $code [string match "*is empty*" $output]
+} -result {1 1}
+
 # ---- Bands ------------------------------------------------------------------------
 
 proc band_lines {narrow} {
