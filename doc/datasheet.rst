@@ -465,7 +465,7 @@ are listed below.
 Block        Area (um²)    Content
 ===========  ============  =====================================
 ditlok_cp    17,482        mirrors, steering switches, dump buffer
-ditlok_vco   4,437.5       ring, summing diode, V-to-I, 15 legs
+ditlok_vco   4,960.6       ring, regulator, V-to-I, 15 legs
 ===========  ============  =====================================
 
 .. figure:: plots/ditlok_cp_layout.png

@@ -90,7 +90,7 @@ The block rows of the same extracted CI run are listed below.
 | Hold leakage (nA)                   | lf     | 0.0009     | 0.0007      | 0.18        | 0.18           | ≤ 10           |
 | Period jitter, estimate (ps rms)    | jitter | 7.3        | 6.6         | 9.3         | 7.6            | ≤ 20 (stretch) |
 
-The drawn pump is 17,482 um² and the drawn VCO 4,438 um² (`signoff run`
+The drawn pump is 17,482 um² and the drawn VCO 4,961 um² (`signoff run`
 on `signoff/ditlok_cp.toml` and `signoff/ditlok_vco.toml`, which also judge
 cp_mismatch and band_overlap on each block alone). Their pictures are
 `doc/plots/ditlok_cp_layout.png` and `doc/plots/ditlok_vco_layout.png`.
