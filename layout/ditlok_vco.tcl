@@ -446,7 +446,7 @@ set band $y
 
 # C2 carries the five ring nodes between VSS shields. N5 also drives the
 # restorer's gates, about 0.9 fF, so its lane lies at the edge of C2 with
-# a shield above it only; that shield would add as much again.
+# a shield above it only. A shield below would add about as much again.
 set ringlanes {S0 N1 S1 N2 S2 N3 S3 N4 S4 N5}
 set row(R4) $band
 set y [expr {$y + [tallest [list $mn1 $mnd $ninv] 0]}]
@@ -473,7 +473,7 @@ set track(C3,O1) $track(C3,EN)
 # Inputs then sit at x_in(c) and outputs half a pitch to the right, and
 # every ring node runs 2.5 pitches from an output to the next input: the
 # five routes are one shape moved by half a pitch each time. N1 to N5 take
-# the lanes of C2 in order, with a VSS shield above and below each.
+# the lanes of C2 in order.
 
 set wp2    [width $mp2]
 set wclamp [width $pclp]
@@ -839,7 +839,6 @@ foreach i {0 1 2 3} net {VIF VCTRL VCTRL VIF} {gate MIP $i CV1 $net}
 set x [put MLP $mlp [expr {$x + [width $mlp] / 2.0}] $ypv v]
 wire MLP CV1 {BL VDD G VDD BP}
 foreach i {0 1 2 3} net {BL BL BP BP} {gate MLP $i CV1 $net}
-puts "vi: right end $x of $xvi, top $y"
 
 # Resistors RZ, RV1, RV2 and RV3 from the left, as snakes whose ends all
 # lie at their feet, joined in m1 from end to end.
@@ -894,7 +893,6 @@ via1 $x1 $yvirb v
 via1 $x2 $yvirb v
 hbar m2 $yvirb $x1 [expr {max($x2, $xvir) + 0.14}]
 stub $xvir $yvirb $yvir
-puts "vires: top [lindex [outline RZ] 3]"
 
 # ---- Regulator ------------------------------------------------------------
 # Along the top: the sense divider and RC as snakes under the compensation
@@ -939,7 +937,6 @@ set mpass [mos pfet_01v8_lvt 5 0.5 top 4]
 set x [put MC $mc [expr {$xres + 0.4 + [width $mc] / 2.0}] $ytb v]
 wire MC - {VSS VSS VSS VSS VSS VSS VSS VSS VSS}
 set x [put MP $mpass [expr {$x + 0.6 + [width $mpass] / 2.0}] $ytb 0]
-puts "top band: MP ends at $x"
 
 set y [expr {$ytb + [tallest [list $mc $mpass] 0]}]
 set y [channel CR {GP DB TAP VCAL IBASE TA} $y]
@@ -960,7 +957,6 @@ set x [put MLAB $mlab [expr {($xmp1 + $xmp2) / 2.0}] $row(RA) v]
 wire MLAB CR {GP VDD DB}
 gates MLAB CR DB 1
 set ycell [expr {$row(RA) + [tallest [list $mt $mab $mlab] 0]}]
-puts "top: $ycell"
 
 # MC's gates on VREG: joined along its foot, down to the m1 line on the
 # rings of R1 at three places, and to RC.
@@ -1007,7 +1003,6 @@ put CREG $cap $xcap [expr {$ytb + 1.9}] 0
 lassign [outline CREG] cx1 cy1 cx2 cy2
 rect m3 $cx2 [expr {$track(CR,GP) - 0.17}] [expr {$cx2 + 1.0}] [expr {$track(CR,GP) + 0.17}]
 hook CR GP [expr {$cx2 + 0.8}] v2
-set xcz $xcz
 set yczr [expr {$cy1 - 0.55}]
 stack $xcz $ycz v
 riser $xcz [expr {$yczr - 0.2}] $ycz
