@@ -904,7 +904,7 @@ stub $xvir $yvirb $yvir
 set ytb [expr {max($ringtop, [lindex [outline RZ] 3])}]
 
 set rdiv [snake 50 4]
-set rc   [snake 20 2]
+set rc   [snake 40 4]
 set x 0.8
 foreach name {RB3 RB2 RB1 RT2 RT1} {
     set x [put $name $rdiv [expr {$x + [width $rdiv] / 2.0}] $ytb 0]
