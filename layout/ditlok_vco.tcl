@@ -1009,7 +1009,9 @@ riser $xcz [expr {$yczr - 0.2}] $ycz
 hbar m4 $yczr [expr {$cx1 + 3.0 - 0.17}] [expr {$xcz + 0.17}] 0.2
 riser [expr {$cx1 + 3.0}] [expr {$yczr - 0.2}] [expr {$cy1 + 2.0}]
 
-put CVI $cap [expr {[lindex [outline MLP] 2] - 0.6 - $wcap / 2.0}] [expr {$ytb - 0.9 - $hcap}] 0
+set capv [mim 14 10]
+lassign [span $capv 0] wcapv hcapv
+put CVI $capv [expr {[lindex [outline MLP] 2] - 0.6 - $wcapv / 2.0}] [expr {$ytb - 0.9 - $hcapv}] 0
 lassign [outline CVI] vx1 vy1 vx2 vy2
 set xg [expr {$vx2 - 0.26}]
 riser $xg $track(CV1,G) [expr {$vy1 + 1.0}]

@@ -133,7 +133,7 @@ N 880 -230 880 -200 {lab=VDD}
 T {M1 forces VIR to VCTRL across RV.
 M1B copies its current, L 2 for
 matching.} 910 -385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -170 2 1 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -170 2 1 {name=CC model=cap_mim_m3_1 W=14 L=10 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 -80 0 0 {name=RZ
 L=40
 model=res_high_po_0p35
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 580 -80 0 0 {name=l7 sig_type=std_logic lab=VSS text_siz
 N 600 -50 600 -20 {lab=VIR}
 N 600 -20 880 -20 {lab=VIR}
 T {Compensation,
-CC about 0.21 pF,
+CC about 0.29 pF,
 RZ about 45 kOhm.} 715 -115 0 0 0.2 0.2 {}
 N 880 -170 880 -140 {lab=VIR}
 N 880 -140 880 -20 {lab=VIR}
