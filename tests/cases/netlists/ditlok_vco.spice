@@ -1,5 +1,5 @@
 * ditlok_vco.spice -- leaf netlist of the VCO on VREG with its folded V-to-I
-* Written by make netlist from xschem/ at commit 2f5dcfd.
+* Written by make netlist from xschem/ at commit da7ddf5.
 .subckt ditlok_vco VCTRL B0 B1 B2 B3 IBAND IBASE EN VCAL VREG VRS VIR VIF CLK VDD VSS
 *.PININFO VCTRL:I B0:I B1:I B2:I B3:I IBAND:B IBASE:B EN:I VCAL:I VREG:O VRS:I VIR:O VIF:I CLK:O VDD:B VSS:B
 XREG VCAL VREG VRS IBASE VDD VSS ditlok_vco_reg
@@ -122,7 +122,7 @@ XMTN TN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad='int((nf+1)/2) * W
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=2 m=2
 XM1 VIR G VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XCC CZ G sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XCC CZ G sky130_fd_pr__cap_mim_m3_1 W=14 L=10 MF=1 m=1
 XRZ VIR CZ VSS sky130_fd_pr__res_high_po_0p35 L=40 mult=1 m=1
 XRV1 VIR R1 VSS sky130_fd_pr__res_high_po_0p35 L=29 mult=1 m=1
 XRV2 R1 R2 VSS sky130_fd_pr__res_high_po_0p35 L=29 mult=1 m=1
