@@ -132,13 +132,13 @@ end
 
 * ---- Dropout at the most current ----------------------------------------------
 
-* The supply is swept down from the corner's value. Dropout is VDD - VREG
+* The supply is swept from the corner's value down to 1.1 V. Dropout is VDD - VREG
 * where VREG has fallen 1% below its value at the corner's supply.
 alter vprobe acmag = 0
 alter iprobe acmag = 0
 op
 let top = v(vdd)
-let bottom = top - 0.45
+let bottom = 1.1
 dc vdd $&top $&bottom -5m
 let regulated = v(vreg)[0]
 let floor_v = 0.99 * regulated
