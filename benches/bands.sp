@@ -1,15 +1,38 @@
-* Ditlok VCO frequency over every band code
+* Ditlok VCO frequency over every band code and the VCTRL window
 * ---------------------------------------------------------------------------
-* bands.sp -- VCO frequency over every band code
+* bands.sp -- VCO frequency over every band code and VCTRL level
 * ---------------------------------------------------------------------------
 
-.param vctrl  = 0.8
-.param code   = 8
-.param enable = 1
-.param bit0   = {code - 2*floor(code/2)}
-.param bit1   = {floor(code/2) - 2*floor(code/4)}
-.param bit2   = {floor(code/4) - 2*floor(code/8)}
-.param bit3   = {floor(code/8)}
+.include benches/div8_clock_load.inc
+
+* ---- Sweep timing -----------------------------------------------------------
+* The schedule is built in the control section. EN stays low with code 15
+* and VCTRL at 0.95 V until toff, the code goes to 8 and VCTRL to 0.8 V, EN
+* rises at ten, and the sweep starts leadin later. A point settles for
+* settle after a level step and for codesettle after a code step, which
+* moves IBAND through the legs' gates. The first point follows a step of
+* eight codes and 0.35 V.
+
+.param settle      = 30n
+.param codesettle  = 70n
+.param firstsettle = 120n
+.param periods     = 1.5
+.param wmin        = 40n
+.param edge        = 0.2n
+.param toff        = 100n
+.param ten         = 130n
+.param leadin      = 40n
+
+.csparam settle      = {settle}
+.csparam codesettle  = {codesettle}
+.csparam firstsettle = {firstsettle}
+.csparam periods     = {periods}
+.csparam wmin        = {wmin}
+.csparam edge        = {edge}
+.csparam toff        = {toff}
+.csparam ten         = {ten}
+.csparam tsweep      = {ten + leadin}
+.csparam supply      = {vdd}
 
 * ---- Supplies ---------------------------------------------------------------
 
@@ -28,19 +51,20 @@ rcpset cpset cpout  10k
 xcp    idlel idleh idlel idleh iref cpout vtrk vtrk iband ibase vdd 0 ditlok_cp
 
 * ---- Control voltage --------------------------------------------------------
-* Set point through R1 (43 kOhm) with C2 (3.7 pF) at the pin, as in the loop.
+* The set point reaches C2 (3.7 pF) at the pin through about 0.5 kOhm, so a
+* level step settles within 20 ns.
 
-vset   vset   0      {vctrl}
-xr1    vset   vctrl  0  sky130_fd_pr__res_high_po_0p69 l=90.4
+vset   vset   0  pwl(0 0.95 1n 0.95)
+xrs    vset   vctrl  0  sky130_fd_pr__res_high_po_5p73 l=8
 xc2    vctrl  0      sky130_fd_pr__cap_mim_m3_1 w=43.2 l=43.2 mf=1
 
 * ---- Code and enable drivers ------------------------------------------------
 
-vb0    d0   0  {bit0*vdd}
-vb1    d1   0  {bit1*vdd}
-vb2    d2   0  {bit2*vdd}
-vb3    d3   0  {bit3*vdd}
-ven    den  0  pwl(0 0 2n 0 2.1n {enable*vdd})
+vb0    d0   0  pwl(0 {vdd} 1n {vdd})
+vb1    d1   0  pwl(0 {vdd} 1n {vdd})
+vb2    d2   0  pwl(0 {vdd} 1n {vdd})
+vb3    d3   0  pwl(0 {vdd} 1n {vdd})
+ven    den  0  pwl(0 0 {ten} 0 {ten+0.1n} {vdd})
 xbuf0  d0   0 0 vdd vdd b0  sky130_fd_sc_hd__buf_2
 xbuf1  d1   0 0 vdd vdd b1  sky130_fd_sc_hd__buf_2
 xbuf2  d2   0 0 vdd vdd b2  sky130_fd_sc_hd__buf_2
@@ -52,116 +76,201 @@ xbufen den  0 0 vdd vdd en  sky130_fd_sc_hd__buf_2
 xdut vctrl b0 b1 b2 b3 iband ibase en clk vddvco 0 ditlok_vco
 
 * ---- Clock load -------------------------------------------------------------
-* CLK64 buffer, band-search counter buffer and the divider's input gates.
+* CLK64 buffer, band-search counter buffer and the divider's clock gates.
 
 xout   clk 0 0 vdd vdd clk64 sky130_fd_sc_hd__clkbuf_4
 xcount clk 0 0 vdd vdd count sky130_fd_sc_hd__clkbuf_1
-xdivn  0   clk 0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+      ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xdivp  vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+      ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345
+xdiv   clk vdd 0 div8_clock_load
 cwclk  clk   0 20f
 cwout  clk64 0 50f
 cwcnt  count 0 10f
 
-* ---- Sweep ------------------------------------------------------------------
-* The first three cycles after enable are skipped while PB and NB settle.
-* Whole cycles are counted from the samples, because the period still moves
-* during the first cycles. A measure that fails keeps its old value, so each
-* is cleared first, and a missing clock reads as 0 Hz.
+* ---- Schedule and measurements -------------------------------------------------
+* Codes 0 to 15 follow in turn, and the nine levels run up in even codes and
+* down in odd ones, so consecutive points differ by one level or one code.
+* After its settling time each point is measured for periods times the
+* longest clock period expected there, 1/(slowest + legstep*code), and for
+* at least wmin, which averages the period-to-period scatter of the 100 ps
+* time step at the top codes. slowest is about 0.8 of code 0 at ss_1v62_m40
+* and legstep about 0.8 of the least step of a code. The frequency is the
+* number of whole periods from the first CLK crossing in the window to the
+* last crossing of the same sense, over their interpolated times. CLK runs
+* near 50% duty, so the first crossing comes within half a period and 1.5
+* periods hold a whole one. A point without a whole period reads 0 Hz.
 
 .control
 set noaskquit
 save clk vdd i(vvco)
-let freq = vector(48)
+compose levels  values 0.45 0.55 0.65 0.75 0.80 0.85 0.95 1.05 1.15
+compose slowest values 9e6  11e6 16e6 23e6 26e6 30e6 36e6 43e6 49e6
+let legstep = 2.2e6
+let count = 16*length(levels)
+
+* ---- Schedule
+let start = vector(count + 1)
+let opening = vector(count)
+let pcode = vector(count)
+let plevel = vector(count)
+let t = tsweep
 let index = 0
-let power = 0
-let start = 0
-foreach vset 0.65 0.80 0.95
-  let code = 0
-  while code < 16
-    alterparam vctrl = $vset
-    alterparam code = $&code
-    reset
-    tran 100p 400n
-
-    let half = 0.5*v(vdd)[0]
-    let tfirst = 0
-    let tlast = 0
-    meas tran tfirst when v(clk)=$&half rise=3
-    meas tran tlast  when v(clk)=$&half rise=last
-    let above = v(clk) gt half
-    let samples = length(above)
-    let rising = above[1,samples-1] gt above[0,samples-2]
-    let before = time[0,samples-2]
-    let counted = rising and (before gt tfirst) and (before lt tlast)
-    let cycles = floor(mean(counted)*length(counted) + 0.5)
-    if cycles > 3
-      let freq[index] = cycles/(tlast - tfirst)
-    else
-      let freq[index] = 0
-    end
-    let hertz = freq[index]
-    echo "band $&code $vset $&hertz"
-
-    if index = 24
-      let isupply = 0
-      let tstart = 0
-      meas tran isupply avg i(vvco) from=$&tfirst to=$&tlast
-      meas tran tstart when v(clk)=$&half rise=1
-      let power = -1e6*isupply*v(vdd)[0]
-      let start = 1e9*(tstart - 2e-9)
-    end
-
-    let index = index + 1
-    let code = code + 1
+while index < count
+  let code = floor(index/length(levels))
+  let place = index - length(levels)*code
+  let step = place
+  if code - 2*floor(code/2) = 1
+    let step = length(levels) - 1 - place
   end
+  let wait = settle
+  if place = 0
+    let wait = codesettle
+  end
+  if index = 0
+    let wait = firstsettle
+  end
+  let span = periods/(slowest[step] + legstep*code)
+  if span < wmin
+    let span = wmin
+  end
+  let start[index] = t
+  let opening[index] = t + wait
+  let pcode[index] = code
+  let plevel[index] = levels[step]
+  let t = t + wait + span
+  let index = index + 1
 end
+let start[count] = t
+let tstop = t + 2n
 
-* ---- Power-down -------------------------------------------------------------
+* ---- Sources
+* Each source holds its value until a point starts and then ramps to the
+* point's value over one edge. Before the sweep the code is 15 and then 8.
+let rows = 2 + count
+let vsetpwl = vector(4*rows + 2)
+let b0pwl = vector(4*rows + 2)
+let b1pwl = vector(4*rows + 2)
+let b2pwl = vector(4*rows + 2)
+let b3pwl = vector(4*rows + 2)
+let row = 0
+while row < rows
+  if row = 0
+    let tr = 0
+    let tf = 1p
+    let vnew = 0.95
+    let cnew = 15
+  end
+  if row = 1
+    let tr = toff
+    let tf = toff + edge
+    let vnew = 0.8
+    let cnew = 8
+  end
+  if row > 1
+    let tr = start[row - 2]
+    let tf = tr + edge
+    let vnew = plevel[row - 2]
+    let cnew = pcode[row - 2]
+  end
+  if row = 0
+    let vold = vnew
+    let cold = cnew
+  end
+  let vsetpwl[4*row] = tr
+  let vsetpwl[4*row + 1] = vold
+  let vsetpwl[4*row + 2] = tf
+  let vsetpwl[4*row + 3] = vnew
+  let b0pwl[4*row] = tr
+  let b0pwl[4*row + 1] = supply*(cold - 2*floor(cold/2))
+  let b0pwl[4*row + 2] = tf
+  let b0pwl[4*row + 3] = supply*(cnew - 2*floor(cnew/2))
+  let b1pwl[4*row] = tr
+  let b1pwl[4*row + 1] = supply*(floor(cold/2) - 2*floor(cold/4))
+  let b1pwl[4*row + 2] = tf
+  let b1pwl[4*row + 3] = supply*(floor(cnew/2) - 2*floor(cnew/4))
+  let b2pwl[4*row] = tr
+  let b2pwl[4*row + 1] = supply*(floor(cold/4) - 2*floor(cold/8))
+  let b2pwl[4*row + 2] = tf
+  let b2pwl[4*row + 3] = supply*(floor(cnew/4) - 2*floor(cnew/8))
+  let b3pwl[4*row] = tr
+  let b3pwl[4*row + 1] = supply*floor(cold/8)
+  let b3pwl[4*row + 2] = tf
+  let b3pwl[4*row + 3] = supply*floor(cnew/8)
+  let vold = vnew
+  let cold = cnew
+  let row = row + 1
+end
+let vsetpwl[4*rows] = tstop
+let vsetpwl[4*rows + 1] = vold
+let b0pwl[4*rows] = tstop
+let b0pwl[4*rows + 1] = b0pwl[4*rows - 1]
+let b1pwl[4*rows] = tstop
+let b1pwl[4*rows + 1] = b1pwl[4*rows - 1]
+let b2pwl[4*rows] = tstop
+let b2pwl[4*rows + 1] = b2pwl[4*rows - 1]
+let b3pwl[4*rows] = tstop
+let b3pwl[4*rows + 1] = b3pwl[4*rows - 1]
+alter @vset[pwl] = vsetpwl
+alter @vb0[pwl] = b0pwl
+alter @vb1[pwl] = b1pwl
+alter @vb2[pwl] = b2pwl
+alter @vb3[pwl] = b3pwl
 
-alterparam vctrl = 0.95
-alterparam code = 15
-alterparam enable = 0
-reset
-tran 100p 100n
+tran 100p $&tstop
+let half = 0.5*v(vdd)[0]
+
+* ---- Power-down
 let ioff = 0
 let clkoff = 0
-meas tran ioff   avg i(vvco) from=50n to=100n
-meas tran clkoff max v(clk)  from=10n to=100n
+meas tran ioff   avg i(vvco) from=50n to=$&toff
+meas tran clkoff max v(clk)  from=10n to=$&toff
 
-* ---- Figures ----------------------------------------------------------------
-let low  = freq[0,15]
-let mid  = freq[16,31]
-let high = freq[32,47]
-let step = mid[1,15] - mid[0,14]
-let kvco = (high - low)/0.3e6
-let nearest = 0
-let error = 1e9
-let k = 0
-while k < 16
-  if abs(mid[k] - 64e6) < error
-    let error = abs(mid[k] - 64e6)
-    let nearest = k
+* ---- First edge
+let tstart = 0
+meas tran tstart when v(clk)=$&half rise=1 td=$&ten
+
+* ---- Sweep
+let power = 0
+let index = 0
+while index < count
+  let code = pcode[index]
+  let level = plevel[index]
+  let tfrom = opening[index]
+  let tto = start[index + 1]
+  let tfirst = 0
+  let tsecond = 0
+  let tlast = 0
+  let hertz = 0
+  meas tran tfirst  when v(clk)=$&half rise=1 td=$&tfrom
+  meas tran tsecond when v(clk)=$&half fall=1 td=$&tfrom
+  set sense = rise
+  if tsecond < tfirst
+    set sense = fall
+    let tfirst = tsecond
   end
-  let k = k + 1
+  meas tran tsecond when v(clk)=$&half $sense=2 td=$&tfrom
+  let cycles = floor((tto - tfirst)/(tsecond - tfirst))
+  if cycles > 0
+    let rank = cycles + 1
+    meas tran tlast when v(clk)=$&half $sense=$&rank td=$&tfrom
+    let hertz = cycles/(tlast - tfirst)
+  end
+  echo "band $&code $&level $&hertz"
+  if code = 8
+    if abs(level - 0.8) < 1e-6
+      let isupply = 0
+      meas tran isupply avg i(vvco) from=$&tfirst to=$&tlast
+      let power = -1e6*isupply*v(vdd)[0]
+    end
+  end
+  let index = index + 1
 end
 
-let step_max_mhz = vecmax(step)/1e6
-let step_min_mhz = vecmin(step)/1e6
-let kvco_min_mhz_v = vecmin(kvco)
-let kvco_max_mhz_v = vecmax(kvco)
-let kvco_code8_mhz_v = kvco[8]
-let f_code8_mhz = mid[8]/1e6
-let code_64mhz = nearest
-let kvco_lock_mhz_v = kvco[nearest]
+* ---- Figures
 let power_uw = power
-let start_ns = start
+let start_ns = 1e9*(tstart - ten)
 let off_current_na = -1e9*ioff
 let off_clk_mv = 1e3*clkoff
-print step_max_mhz step_min_mhz
-print kvco_min_mhz_v kvco_max_mhz_v kvco_code8_mhz_v kvco_lock_mhz_v
-print f_code8_mhz code_64mhz power_uw start_ns off_current_na off_clk_mv
+let sweep_us = 1e6*tstop
+print power_uw start_ns off_current_na off_clk_mv sweep_us
 .endc
 
 .end

@@ -4,9 +4,15 @@
 * ---------------------------------------------------------------------------
 
 .include build/xschem/ditlok_vco_stage.spice
+.include benches/div8_clock_load.inc
 
 .param vctrl   = 0.8
 .param enstart = 0
+.param code    = 8
+.param bit0    = {code - 2*floor(code/2)}
+.param bit1    = {floor(code/2) - 2*floor(code/4)}
+.param bit2    = {floor(code/4) - 2*floor(code/8)}
+.param bit3    = {floor(code/8)}
 
 * ---- Supplies ---------------------------------------------------------------
 
@@ -30,15 +36,17 @@ vset   vset   0      {vctrl}
 xr1    vset   vctrl  0  sky130_fd_pr__res_high_po_0p69 l=90.4
 xc2    vctrl  0      sky130_fd_pr__cap_mim_m3_1 w=43.2 l=43.2 mf=1
 
-* ---- Code 8 and enable ------------------------------------------------------
+* ---- Code and enable drivers ------------------------------------------------
 
-vlow   dlow  0  0
-vhigh  dhigh 0  {vdd}
+vb0    d0    0  {bit0*vdd}
+vb1    d1    0  {bit1*vdd}
+vb2    d2    0  {bit2*vdd}
+vb3    d3    0  {bit3*vdd}
 ven    den   0  pwl(0 {enstart*vdd} 2n {enstart*vdd} 2.1n {vdd})
-xbuf0  dlow  0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
-xbuf1  dlow  0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
-xbuf2  dlow  0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
-xbuf3  dhigh 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+xbuf0  d0    0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+xbuf1  d1    0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+xbuf2  d2    0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+xbuf3  d3    0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
 xbufen den   0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 * ---- Oscillator and clock load ----------------------------------------------
@@ -47,10 +55,7 @@ xdut vctrl b0 b1 b2 b3 iband ibase en clk vddvco 0 ditlok_vco
 
 xout   clk 0 0 vdd vdd clk64 sky130_fd_sc_hd__clkbuf_4
 xcount clk 0 0 vdd vdd count sky130_fd_sc_hd__clkbuf_1
-xdivn  0   clk 0   0   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+      ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xdivp  vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+      ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345
+xdiv   clk vdd 0 div8_clock_load
 cwclk  clk   0 20f
 cwout  clk64 0 50f
 cwcnt  count 0 10f
@@ -82,6 +87,9 @@ btemp  ttemp 0  v=temper
 rtemp  ttemp 0  1meg
 
 * ---- Analyses ---------------------------------------------------------------
+* The ring runs at the corner's lock band, the code nearest 64 MHz at 0.8 V.
+* Short runs step from code 8 towards 64 MHz until the next code lies
+* farther away.
 * Period, ring-node slope and ramp time come from the running oscillator.
 * The stage noise is integrated from 1/(2 pi^2 tau) up, which for white
 * current noise on a capacitive node equals the noise gathered over one
@@ -93,6 +101,54 @@ rtemp  ttemp 0  1meg
 .control
 set noaskquit
 save clk vdd xdut.n3
+
+* ---- Lock band
+let target = 64e6
+let index = 0
+let code = 8
+let direction = 0
+let best = -1
+let besterror = 1e12
+while index < 16
+  alterparam code = $&code
+  reset
+  tran 100p 150n
+  let half = 0.5*v(vdd)[0]
+  let tfirst = 0
+  let tlast = 0
+  meas tran tfirst when v(clk)=$&half rise=3
+  meas tran tlast  when v(clk)=$&half rise=last
+  let above = v(clk) gt half
+  let samples = length(above)
+  let rising = above[1,samples-1] gt above[0,samples-2]
+  let before = time[0,samples-2]
+  let counted = rising and (before gt tfirst) and (before lt tlast)
+  let cycles = floor(mean(counted)*length(counted) + 0.5)
+  let hertz = cycles/(tlast - tfirst)
+  echo "trial $&code $&hertz"
+  if abs(hertz - target) < besterror
+    let besterror = abs(hertz - target)
+    let best = code
+  else
+    let index = 16
+  end
+  if direction = 0
+    let direction = 1
+    if hertz > target
+      let direction = -1
+    end
+  end
+  let code = code + direction
+  if code < 0
+    let index = 16
+  end
+  if code > 15
+    let index = 16
+  end
+  let index = index + 1
+end
+alterparam code = $&best
+reset
 
 * ---- Running ring
 tran 50p 300n
@@ -154,13 +210,14 @@ let gamma = sqrt(2*pi*pi/(3*eta*eta*eta))/stages^1.5
 let variance = stages*gamma^2*$period^3*$vnoise^2/(4*pi*pi*$tau*$supply^2)
 let period_jitter_ps = 1e12*sqrt(variance)
 let edge_jitter_ps = 1e12*$vnoise/$slope
+let lock_code = best
 let frequency_mhz = 1e-6/$period
 let ramp_ps = 1e12*$tau
 let trip_v = $trip
 let trip_offset_mv = 1e3*$offset
 let stage_noise_uv = 1e6*$vnoise
 let res_noise_ratio = rnoise^2/(4*1.380649e-23*$kelvin*$rtotal/4*1e6)
-print frequency_mhz ramp_ps trip_v trip_offset_mv stage_noise_uv
+print lock_code frequency_mhz ramp_ps trip_v trip_offset_mv stage_noise_uv
 print edge_jitter_ps period_jitter_ps res_noise_ratio
 echo "period_jitter_ps is an estimate from .noise of one stage and an impulse-sensitivity model, not a transient noise simulation"
 .endc

@@ -35,24 +35,43 @@ proc main {} {
     run_deck cp
     set ip [pump_current [read_table [file join $folder cp.dat] 4] 0.8]
 
-    # VCO gain and step of every band
+    # VCO gain where each band runs at 64 MHz inside the sweep
     set table [band_table [run_deck bands]]
-    set gains [lsort -real [band_gains $table]]
-    set kvco_min [lindex $gains 0]
-    set kvco_max [lindex $gains end]
+    band_sweep $table
+    set gains {}
     set least_margin ""
-    foreach kvco $gains {
+    foreach code [lsort -integer [dict keys $table]] {
+        set vband [band_voltage $table $code 64e6]
+        if {$vband eq ""} continue
+        set kvco [band_slope $table $code $vband]
+        lappend gains $kvco
         set margin [phase_margin $impedance $ip $kvco]
         if {$least_margin eq "" || $margin < $least_margin} {set least_margin $margin}
     }
-    set step [band_step $table 0.8]
-    set ipr1 [expr {$ip * [dict get $filter r1]}]
+    if {[llength $gains] == 0} {
+        error "no band reaches 64 MHz inside the sweep"
+    }
+    set gains [lsort -real $gains]
 
-    puts [format "pm_min_deg = %.2f"       $least_margin]
-    puts [format "window_margin_mv = %.1f" [expr {[window_margin $ipr1 $step $kvco_min] * 1e3}]]
-    puts [format "kvco_min_mhz_per_v = %.2f" [expr {$kvco_min / 1e6}]]
-    puts [format "kvco_max_mhz_per_v = %.2f" [expr {$kvco_max / 1e6}]]
-    puts [format "band_step_max_mhz = %.3f"  [expr {$step / 1e6}]]
+    # Window margin with the least gain over the lock band's excursion
+    set ipr1 [expr {$ip * [dict get $filter r1]}]
+    set lock [lock_band $table 0.8 64e6]
+    set vlock [band_voltage $table $lock 64e6]
+    if {$vlock eq ""} {
+        error "the lock band $lock does not reach 64 MHz inside the sweep"
+    }
+    set kvco_window [band_least_gain $table $lock [expr {$vlock - $ipr1}] [expr {$vlock + $ipr1}]]
+    set step [band_step $table 0.8]
+
+    puts [format "pm_min_deg = %.2f"          $least_margin]
+    puts [format "window_margin_mv = %.1f"    [expr {[window_margin $ipr1 $step $kvco_window] * 1e3}]]
+    puts [format "pm_bands = %d"              [llength $gains]]
+    puts [format "kvco_min_mhz_per_v = %.2f"  [expr {[lindex $gains 0] / 1e6}]]
+    puts [format "kvco_max_mhz_per_v = %.2f"  [expr {[lindex $gains end] / 1e6}]]
+    puts [format "lock_band = %d"             $lock]
+    puts [format "vctrl_lock_v = %.4f"        $vlock]
+    puts [format "kvco_window_mhz_per_v = %.2f" [expr {$kvco_window / 1e6}]]
+    puts [format "band_step_max_mhz = %.3f"   [expr {$step / 1e6}]]
     puts [format "ip_ua = %.4f"             [expr {$ip * 1e6}]]
     puts [format "ipr1_v = %.4f"            $ipr1]
     puts [format "r1_kohm = %.3f"           [expr {[dict get $filter r1] / 1e3}]]

@@ -432,6 +432,9 @@ proc ::ditlok::meas::pump_current {rows vout} {
 # ---- Bands -----------------------------------------------------------------------
 
 # Records are "band CODE VCTRL FREQ". Returns a dict code -> {vctrl freq ...}.
+# The bench prints 0 Hz for a point without a whole clock period, so a
+# frequency that is not positive fails, and so does a second record of one
+# point.
 proc ::ditlok::meas::band_table {lines} {
     set table [dict create]
     foreach line $lines {
@@ -443,8 +446,20 @@ proc ::ditlok::meas::band_table {lines} {
         if {![string is integer -strict $code]} {
             error "ditlok_meas: band code '$code' is not an integer"
         }
-        dict lappend table [expr {int($code)}] \
-            [number $vctrl "band record"] [number $freq "band record"]
+        set code  [expr {int($code)}]
+        set vctrl [number $vctrl "band record"]
+        set freq  [number $freq "band record"]
+        if {$freq <= 0} {
+            error "ditlok_meas: band $code has no clock at $vctrl V"
+        }
+        if {[dict exists $table $code]} {
+            foreach {v f} [dict get $table $code] {
+                if {abs($v - $vctrl) < 1e-6} {
+                    error "ditlok_meas: band $code has two records at $vctrl V"
+                }
+            }
+        }
+        dict lappend table $code $vctrl $freq
     }
     if {[dict size $table] == 0} {
         error "ditlok_meas: no band records"
@@ -468,32 +483,167 @@ proc ::ditlok::meas::band_points {table code} {
     return $points
 }
 
-proc ::ditlok::meas::band_ends {table code} {
+# Control voltages of the sweep, which every band must share.
+proc ::ditlok::meas::band_levels {table} {
+    set codes [lsort -integer [dict keys $table]]
+    set first [lindex $codes 0]
+    set levels {}
+    foreach {v f} [band_points $table $first] {lappend levels $v}
+    foreach code [lrange $codes 1 end] {
+        set own {}
+        foreach {v f} [band_points $table $code] {lappend own $v}
+        if {[llength $own] != [llength $levels]} {
+            error "ditlok_meas: band $code has records at [llength $own] levels,\
+                   band $first at [llength $levels]"
+        }
+        foreach v $own reference $levels {
+            if {abs($v - $reference) > 1e-6} {
+                error "ditlok_meas: band $code has a record at $v V where band $first has $reference V"
+            }
+        }
+    }
+    return $levels
+}
+
+# Checks that the table holds the whole sweep: codes 0 to codes - 1, each at
+# the same levels, at least min_levels of them, from low to high V. Returns
+# the levels.
+proc ::ditlok::meas::band_sweep {table {codes 16} {low 0.45} {high 1.15} {min_levels 8}} {
+    for {set code 0} {$code < $codes} {incr code} {
+        if {![dict exists $table $code]} {
+            error "ditlok_meas: band $code has no record"
+        }
+    }
+    if {[dict size $table] != $codes} {
+        error "ditlok_meas: records of [dict size $table] bands, not $codes"
+    }
+    set levels [band_levels $table]
+    if {[llength $levels] < $min_levels} {
+        error "ditlok_meas: only [llength $levels] control voltages, not $min_levels"
+    }
+    if {[lindex $levels 0] > $low + 1e-6 || [lindex $levels end] < $high - 1e-6} {
+        error "ditlok_meas: the sweep spans [lindex $levels 0] to [lindex $levels end] V,\
+               not $low to $high V"
+    }
+    return $levels
+}
+
+# Frequency of one band at a control voltage, interpolated between the
+# records on either side.
+proc ::ditlok::meas::band_at {table code vctrl} {
+    set points [band_points $table $code]
+    foreach {v f} $points {
+        if {abs($v - $vctrl) < 1e-6} {return $f}
+    }
+    foreach {v0 f0} [lrange $points 0 end-2] {v1 f1} [lrange $points 2 end] {
+        if {$v0 < $vctrl && $vctrl < $v1} {
+            return [expr {$f0 + ($f1 - $f0) * ($vctrl - $v0) / ($v1 - $v0)}]
+        }
+    }
+    error "ditlok_meas: band $code has no record at or around $vctrl V"
+}
+
+# Control voltage at which one band runs at a frequency, interpolated, or ""
+# when the band's records do not reach it.
+proc ::ditlok::meas::band_voltage {table code freq} {
+    set points [band_points $table $code]
+    foreach {v0 f0} [lrange $points 0 end-2] {v1 f1} [lrange $points 2 end] {
+        if {$f0 <= $freq && $freq <= $f1} {
+            return [expr {$v0 + ($v1 - $v0) * ($freq - $f0) / ($f1 - $f0)}]
+        }
+    }
+    return ""
+}
+
+# Slopes of one band between neighbouring records, as a flat list of the
+# segment's lower voltage, upper voltage and gain in Hz per volt.
+proc ::ditlok::meas::band_segments {table code} {
     set points [band_points $table $code]
     if {[llength $points] < 4} {
         error "ditlok_meas: band $code needs records at two control voltages"
     }
-    return [list [lindex $points 1] [lindex $points end]]
+    set segments {}
+    foreach {v0 f0} [lrange $points 0 end-2] {v1 f1} [lrange $points 2 end] {
+        lappend segments $v0 $v1 [expr {($f1 - $f0) / ($v1 - $v0)}]
+    }
+    return $segments
 }
 
-proc ::ditlok::meas::band_at {table code vctrl} {
-    foreach {v f} [dict get $table $code] {
-        if {abs($v - $vctrl) < 1e-6} {return $f}
+# Local VCO gain of one band at a control voltage. Each segment's slope is
+# placed at its middle, the gain is interpolated between the middles and
+# held beyond the outer ones.
+proc ::ditlok::meas::band_slope {table code vctrl} {
+    set segments [band_segments $table $code]
+    if {$vctrl < [lindex $segments 0] - 1e-6 || $vctrl > [lindex $segments end-1] + 1e-6} {
+        error "ditlok_meas: band $code has no record at or around $vctrl V"
     }
-    error "ditlok_meas: band $code has no record at $vctrl V"
+    set middles {}
+    foreach {v0 v1 gain} $segments {
+        lappend middles [expr {($v0 + $v1) / 2.0}] $gain
+    }
+    if {$vctrl <= [lindex $middles 0]} {return [lindex $middles 1]}
+    if {$vctrl >= [lindex $middles end-1]} {return [lindex $middles end]}
+    foreach {m0 g0} [lrange $middles 0 end-2] {m1 g1} [lrange $middles 2 end] {
+        if {$m0 <= $vctrl && $vctrl <= $m1} {
+            return [expr {$g0 + ($g1 - $g0) * ($vctrl - $m0) / ($m1 - $m0)}]
+        }
+    }
+}
+
+# Local VCO gains in hertz per volt, one for each pair of neighbouring
+# control voltages of every band.
+proc ::ditlok::meas::band_gains {table} {
+    set gains {}
+    foreach code [lsort -integer [dict keys $table]] {
+        foreach {v0 v1 gain} [band_segments $table $code] {
+            lappend gains $gain
+        }
+    }
+    return $gains
+}
+
+# Least gain of one band over the segments that meet low to high V. Where
+# the range runs past the records, the outer segments stand for it.
+proc ::ditlok::meas::band_least_gain {table code low high} {
+    set segments [band_segments $table $code]
+    if {$low >= $high || $high <= [lindex $segments 0] || $low >= [lindex $segments end-1]} {
+        error "ditlok_meas: band $code has no records between $low and $high V"
+    }
+    set least ""
+    foreach {v0 v1 gain} $segments {
+        if {$v1 <= $low || $v0 >= $high} continue
+        if {$least eq "" || $gain < $least} {set least $gain}
+    }
+    return $least
+}
+
+# The code whose frequency at a control voltage lies nearest the target, the
+# lower code on a tie.
+proc ::ditlok::meas::lock_band {table {vctrl 0.8} {target 64e6}} {
+    set best ""
+    set error ""
+    foreach code [lsort -integer [dict keys $table]] {
+        set gap [expr {abs([band_at $table $code $vctrl] - $target)}]
+        if {$error eq "" || $gap < $error} {
+            set error $gap
+            set best $code
+        }
+    }
+    return $best
 }
 
 # Least overlap of adjacent bands in counts of the search, whose count is
-# one edge in four reference cycles of 125 ns (2 MHz).
-proc ::ditlok::meas::overlap_counts {table {count_hz 2e6}} {
+# one edge in four reference cycles of 125 ns (2 MHz), over the locked window
+# from low to high V: each band's top against the next band's bottom.
+proc ::ditlok::meas::overlap_counts {table low high {count_hz 2e6}} {
     set codes [lsort -integer [dict keys $table]]
     set least ""
     foreach code [lrange $codes 0 end-1] next [lrange $codes 1 end] {
         if {$next != $code + 1} {
             error "ditlok_meas: band [expr {$code + 1}] has no record"
         }
-        set top    [lindex [band_ends $table $code] 1]
-        set bottom [lindex [band_ends $table $next] 0]
+        set top    [band_at $table $code $high]
+        set bottom [band_at $table $next $low]
         set overlap [expr {($top - $bottom) / $count_hz}]
         if {$least eq "" || $overlap < $least} {set least $overlap}
     }
@@ -503,34 +653,22 @@ proc ::ditlok::meas::overlap_counts {table {count_hz 2e6}} {
     return $least
 }
 
-# Local VCO gains in hertz per volt, one for each pair of neighbouring
-# control voltages of every band.
-proc ::ditlok::meas::band_gains {table} {
-    set gains {}
-    foreach code [lsort -integer [dict keys $table]] {
-        set points [band_points $table $code]
-        foreach {v0 f0} [lrange $points 0 end-2] {v1 f1} [lrange $points 2 end] {
-            lappend gains [expr {($f1 - $f0) / ($v1 - $v0)}]
-        }
-    }
-    if {[llength $gains] == 0} {
-        error "ditlok_meas: no band has records at two control voltages"
-    }
-    return $gains
-}
-
-# Largest frequency step between neighbouring bands at one control voltage.
-proc ::ditlok::meas::band_step {table vctrl} {
+# Frequency steps between neighbouring bands at one control voltage.
+proc ::ditlok::meas::band_steps {table vctrl} {
     set codes [lsort -integer [dict keys $table]]
     if {[llength $codes] < 2} {
         error "ditlok_meas: a band step needs at least two bands"
     }
-    set step ""
+    set steps {}
     foreach code [lrange $codes 0 end-1] next [lrange $codes 1 end] {
-        set gap [expr {[band_at $table $next $vctrl] - [band_at $table $code $vctrl]}]
-        if {$step eq "" || $gap > $step} {set step $gap}
+        lappend steps [expr {[band_at $table $next $vctrl] - [band_at $table $code $vctrl]}]
     }
-    return $step
+    return $steps
+}
+
+# Largest frequency step between neighbouring bands at one control voltage.
+proc ::ditlok::meas::band_step {table vctrl} {
+    return [lindex [lsort -real [band_steps $table $vctrl]] end]
 }
 
 # ---- Loop ----------------------------------------------------------------------

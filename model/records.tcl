@@ -64,7 +64,11 @@ proc main {runs target corners} {
             lappend lines [format "%-16s FAILED: %s" $corner [dict get $records($corner) failed]]
             continue
         }
-        foreach voltage {0.65 0.80 0.95} {
+        set voltages {}
+        foreach entry [dict get $records($corner) band] {
+            lappend voltages [format %.2f [lindex $entry 1]]
+        }
+        foreach voltage [lsort -real -unique $voltages] {
             set row [format "%-11s %.2f" $corner $voltage]
             foreach entry [dict get $records($corner) band] {
                 lassign $entry code v f
@@ -74,7 +78,7 @@ proc main {runs target corners} {
         }
     }
     write_table [file join $target bands.txt] \
-        "VCO frequency in MHz of every band code at VCTRL 0.65, 0.80 and 0.95 V" $corners $lines
+        "VCO frequency in MHz of every band code at each VCTRL level of the bands bench" $corners $lines
 
     # Lock range
     set lines [list [format "%-16s %-10s %-10s %-6s %s" corner "low (MHz)" "high (MHz)" band "lock (us)"]]
@@ -91,7 +95,7 @@ proc main {runs target corners} {
     lappend lines "" "The reference was swept from 2 to 14 MHz in 0.1 MHz steps with the search" \
         "and loop in action. The range is eight times the lowest and highest reference" \
         "at which the model locks within 14 us, within 0.1% of eight times the reference," \
-        "and with VCTRL at lock inside the band table's span (0.65 to 0.95 V), beyond" \
+        "and with VCTRL at lock inside the band table's span (0.45 to 1.15 V), beyond" \
         "which the model carries the table on. Band and lock time are those at 8 MHz."
     write_table [file join $target lock_range.txt] "Output lock range of the model" $corners $lines
 
@@ -116,7 +120,7 @@ proc main {runs target corners} {
     lappend lines "" "Margin is the least of (VCTRL at lock - Ip R1 - 0.45 V) and" \
         "(1.15 V - VCTRL at lock - Ip R1), with the loop forced onto each band at 8 MHz." \
         "A dash marks a band that does not lock within 14 us, and a star a lock with VCTRL" \
-        "outside the band table's span (0.65 to 0.95 V), where the model carries the table on."
+        "outside the band table's span (0.45 to 1.15 V), where the model carries the table on."
     write_table [file join $target overload.txt] "Overload margin of the model in every band" $corners $lines
 }
 

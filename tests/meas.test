@@ -409,57 +409,99 @@ test mismatch-5 {a sweep that misses the output range fails} -body {
 
 # ---- Bands ------------------------------------------------------------------------
 
-proc band_lines {narrow} {
+# A whole sweep: 64 MHz at code 8 and 0.8 V, 4 MHz a code and 70 MHz/V,
+# except the narrow code, which has 20 MHz/V.
+proc sweep_lines {{narrow -1} {levels {0.45 0.55 0.65 0.75 0.80 0.85 0.95 1.05 1.15}}} {
     set lines {}
     for {set code 0} {$code < 16} {incr code} {
-        set centre [expr {32e6 + 4e6 * $code}]
-        set span [expr {$code == $narrow ? 3e6 : 10e6}]
-        lappend lines "band $code 0.65 [expr {$centre - $span}]"
-        lappend lines "band $code 0.80 $centre"
-        lappend lines "band $code 0.95 [expr {$centre + $span}]"
+        set gain [expr {$code == $narrow ? 20e6 : 70e6}]
+        foreach v $levels {
+            lappend lines "band $code $v [expr {32e6 + 4e6 * $code + $gain * ($v - 0.8)}]"
+        }
     }
     return $lines
 }
 
-test bands-1 {least overlap in counts of 2 MHz, narrow band low} -body {
-    format %.2f [overlap_counts [band_table [band_lines 3]]]
-} -result 4.50
+proc without {lines pattern} {
+    set kept {}
+    foreach line $lines {
+        if {![string match $pattern $line]} {lappend kept $line}
+    }
+    return $kept
+}
 
-test bands-2 {least overlap in counts of 2 MHz, narrow band high} -body {
-    format %.2f [overlap_counts [band_table [band_lines 12]]]
-} -result 4.50
+test bands-1 {least overlap over the locked window, narrow band low} -body {
+    format %.2f [overlap_counts [band_table [sweep_lines 3]] 0.65 0.95]
+} -result 4.75
 
-test bands-3 {band frequency at the calibration voltage} -body {
-    band_at [band_table [band_lines 3]] 8 0.8
-} -result 64000000.0
+test bands-2 {least overlap over the locked window, narrow band high} -body {
+    format %.2f [overlap_counts [band_table [sweep_lines 12]] 0.65 0.95]
+} -result 4.75
+
+test bands-2b {overlap over a window between levels is interpolated} -body {
+    format %.2f [overlap_counts [band_table [sweep_lines]] 0.70 0.90]
+} -result 5.00
+
+test bands-3 {band frequency at a level and between two} -body {
+    set table [band_table [sweep_lines]]
+    list [band_at $table 8 0.8] [format %.1f [band_at $table 8 0.70]] \
+        [format %.1f [band_at [band_table {{band 0 0.6 1e7} {band 0 0.8 3e7}}] 0 0.65]]
+} -result {64000000.0 57000000.0 15000000.0}
 
 test bands-4 {a missing band fails} -body {
-    overlap_counts [band_table [read_lines [file join $cases bands_missing_code.log]]]
+    overlap_counts [band_table [read_lines [file join $cases bands_missing_code.log]]] 0.65 0.95
 } -returnCodes error -match glob -result {*band 1 has no record*}
 
 test bands-5 {a record with a non-integer code fails} -body {
     band_table {{band x 0.8 6.4e7}}
 } -returnCodes error -match glob -result {*not an integer*}
 
-test bands-6 {local gains of every band in Hz per volt} -body {
-    set gains [lsort -real [band_gains [band_table [band_lines 3]]]]
-    list [llength $gains] [format %.4g [lindex $gains 0]] [format %.4g [lindex $gains end]]
-} -result {32 2e+07 6.667e+07}
+test bands-5b {a garbled record fails} -body {
+    band_table {{band 3 0.8 6.4e7 extra}}
+} -returnCodes error -match glob -result {*not 'band code vctrl freq'*}
+
+test bands-5c {a frequency that is not a number fails} -body {
+    band_table {{band 3 0.8 6.4e7x}}
+} -returnCodes error -match glob -result {*'6.4e7x' is not a number*}
+
+test bands-5d {a point without a whole clock period fails} -body {
+    band_table {{band 3 0.45 0} {band 3 0.55 2.1e7}}
+} -returnCodes error -match glob -result {*band 3 has no clock at 0.45 V*}
+
+test bands-5e {a second record of one point fails} -body {
+    band_table {{band 3 0.80 6.4e7} {band 3 0.8 6.5e7}}
+} -returnCodes error -match glob -result {*band 3 has two records at 0.8 V*}
+
+test bands-6 {local gains of every band in Hz per volt, narrow band low or high} -body {
+    set result {}
+    foreach narrow {0 15} {
+        set gains [lsort -real [band_gains [band_table [sweep_lines $narrow]]]]
+        lappend result [llength $gains] [format %.4g [lindex $gains 0]] [format %.4g [lindex $gains end]]
+    }
+    set result
+} -result {128 2e+07 7e+07 128 2e+07 7e+07}
+
+proc moved {lines code freq} {
+    return [band_table [concat [without $lines "band $code 0.80 *"] [list "band $code 0.80 $freq"]]]
+}
 
 test bands-7 {largest step at the calibration voltage, either end} -body {
-    set low  [band_table [concat {{band 0 0.8 2.9e7}} [lrange [band_lines 3] 3 end]]]
-    set high [band_table [concat [lrange [band_lines 3] 0 end-3] {{band 15 0.8 9.7e7}}]]
-    list [band_step $low 0.8] [band_step $high 0.8]
-} -result {7000000.0 9000000.0}
+    list [band_step [moved [sweep_lines] 0 2.9e7] 0.8] [band_step [moved [sweep_lines] 15 9.4e7] 0.8]
+} -result {7000000.0 6000000.0}
 
-test bands-8 {a band without a record at the voltage fails} -body {
+test bands-7b {least step at the calibration voltage, either end} -body {
+    list [lindex [lsort -real [band_steps [moved [sweep_lines] 0 3.3e7] 0.8]] 0] \
+         [lindex [lsort -real [band_steps [moved [sweep_lines] 15 9.0e7] 0.8]] 0]
+} -result {3000000.0 2000000.0}
+
+test bands-8 {a band without records around the voltage fails} -body {
     band_step [band_table {{band 0 0.65 3e7} {band 1 0.8 3.4e7}}] 0.8
-} -returnCodes error -match glob -result {*band 0 has no record at 0.8 V*}
+} -returnCodes error -match glob -result {*band 0 has no record at or around 0.8 V*}
 
-test bands-9 {band ends from records in any voltage order} -body {
+test bands-9 {band frequencies from records in any voltage order} -body {
     set table [band_table [read_lines [file join $cases bands_scrambled.log]]]
-    list [band_ends $table 0] [band_ends $table 1] [band_ends $table 2]
-} -result {{42000000.0 63000000.0} {54000000.0 75000000.0} {61000000.0 89000000.0}}
+    list [band_at $table 0 0.65] [band_at $table 1 0.95] [band_at $table 2 0.80]
+} -result {42000000.0 75000000.0 77000000.0}
 
 test bands-10 {gains of each band in voltage order} -body {
     set gains {}
@@ -469,21 +511,125 @@ test bands-10 {gains of each band in voltage order} -body {
     set gains
 } -result {53.33 86.67 66.67 73.33 106.67 80.00}
 
-test bands-11 {the bands script reads the calibration voltage, not its neighbours} -setup {
-    set folder [makeDirectory bandsrun]
-    file copy -force [file join $cases bands_scrambled.log] [file join $folder run.log]
-} -body {
-    exec tclsh [file join $root meas bands.tcl] $folder
-} -cleanup {
-    removeDirectory bandsrun
-} -result {overlap_min_counts = 4.50
-band00_mhz = 50.000
-band01_mhz = 64.000
-band02_mhz = 77.000}
-
 test bands-12 {a band with two voltages swapped fails} -body {
-    overlap_counts [band_table [read_lines [file join $cases bands_swapped.log]]]
+    overlap_counts [band_table [read_lines [file join $cases bands_swapped.log]]] 0.65 0.95
 } -returnCodes error -match glob -result {*band 1 does not rise from 0.8 V to 0.95 V*}
+
+test bands-13 {a whole sweep gives its levels} -body {
+    band_sweep [band_table [sweep_lines]]
+} -result {0.45 0.55 0.65 0.75 0.8 0.85 0.95 1.05 1.15}
+
+test bands-14 {a sweep cut short inside a band fails} -body {
+    band_sweep [band_table [lrange [sweep_lines] 0 end-4]]
+} -returnCodes error -match glob -result {*band 15 has records at 5 levels, band 0 at 9*}
+
+test bands-15 {a sweep cut short at a band's end fails} -body {
+    band_sweep [band_table [lrange [sweep_lines] 0 end-9]]
+} -returnCodes error -match glob -result {*band 15 has no record*}
+
+test bands-16 {a sweep that misses a level in one band fails} -body {
+    band_sweep [band_table [without [sweep_lines] {band 6 0.85 *}]]
+} -returnCodes error -match glob -result {*band 6 has records at 8 levels, band 0 at 9*}
+
+test bands-17 {a sweep that stops short of the window fails, either end} -body {
+    set result {}
+    foreach levels {{0.55 0.65 0.75 0.80 0.85 0.95 1.05 1.15} {0.45 0.55 0.65 0.75 0.80 0.85 0.95 1.05}} {
+        lappend result [catch {band_sweep [band_table [sweep_lines -1 $levels]]} message] $message
+    }
+    set result
+} -match glob -result {1 {*spans 0.55 to 1.15 V, not 0.45 to 1.15 V} 1 {*spans 0.45 to 1.05 V, not 0.45 to 1.15 V}}
+
+test bands-18 {a sweep of too few levels fails} -body {
+    band_sweep [band_table [sweep_lines -1 {0.45 0.55 0.65 0.80 0.95 1.05 1.15}]]
+} -returnCodes error -match glob -result {*only 7 control voltages, not 8*}
+
+test bands-19 {a band beyond the sweep fails} -body {
+    band_sweep [band_table [concat [sweep_lines] {{band 16 0.8 9.6e7}}]]
+} -returnCodes error -match glob -result {*records of 17 bands, not 16*}
+
+test bands-20 {voltage at a frequency, inside and outside the band} -body {
+    set table [band_table [sweep_lines]]
+    list [format %.4f [band_voltage $table 8 64e6]] [format %.4f [band_voltage $table 8 60.5e6]] \
+        [band_voltage $table 0 64e6] [band_voltage $table 15 64e6]
+} -result {0.8000 0.7500 {} {}}
+
+# Gains of 50 MHz/V from 0.4 to 0.6 V, 100 from 0.6 to 0.8 and 30 from 0.8 to 1.0
+set curved [band_table {{band 0 0.4 1e7} {band 0 0.6 2e7} {band 0 0.8 4e7} {band 0 1.0 4.6e7}}]
+
+test bands-21 {local gain interpolated between segment middles and held beyond} -body {
+    set gains {}
+    foreach v {0.4 0.45 0.6 0.65 0.7 0.8 0.9 1.0} {
+        lappend gains [format %.1f [expr {[band_slope $curved 0 $v] / 1e6}]]
+    }
+    set gains
+} -result {50.0 50.0 75.0 87.5 100.0 65.0 30.0 30.0}
+
+test bands-22 {a local gain outside the records fails} -body {
+    band_slope $curved 0 1.05
+} -returnCodes error -match glob -result {*band 0 has no record at or around 1.05 V*}
+
+test bands-23 {least gain over an excursion, low or high segment least} -body {
+    list [format %.1f [expr {[band_least_gain $curved 0 0.65 0.75] / 1e6}]] \
+         [format %.1f [expr {[band_least_gain $curved 0 0.55 0.75] / 1e6}]] \
+         [format %.1f [expr {[band_least_gain $curved 0 0.65 0.85] / 1e6}]] \
+         [format %.1f [expr {[band_least_gain $curved 0 0.30 0.62] / 1e6}]]
+} -result {100.0 50.0 30.0 50.0}
+
+test bands-24 {an excursion outside the records fails} -body {
+    band_least_gain $curved 0 1.0 1.2
+} -returnCodes error -match glob -result {*band 0 has no records between 1.0 and 1.2 V*}
+
+test bands-25 {lock band is the code nearest the target, from above or below} -body {
+    list [lock_band [band_table [sweep_lines]]] \
+         [lock_band [band_table {{band 0 0.8 61e6} {band 1 0.8 65e6}}]] \
+         [lock_band [band_table {{band 0 0.8 63e6} {band 1 0.8 67e6}}]] \
+         [lock_band [band_table {{band 0 0.8 62e6} {band 1 0.8 66e6}}]]
+} -result {8 1 0 0}
+
+proc bands_script {lines} {
+    set folder [makeDirectory bandsrun]
+    set handle [open [file join $folder run.log] w]
+    puts $handle [join $lines \n]
+    close $handle
+    set status [catch {exec tclsh [file join $::root meas bands.tcl] $folder} output]
+    removeDirectory bandsrun
+    return [list $status $output]
+}
+
+test bands-11 {the bands script reads the whole sweep} -body {
+    bands_script [concat {{Circuit: bands} {power_uw = 120.0}} [sweep_lines 3]]
+} -result {0 {overlap_min_counts = 4.75
+code_64mhz = 8
+vctrl_64mhz_v = 0.8000
+kvco_lock_mhz_v = 70.00
+kvco_min_mhz_v = 20.00
+kvco_max_mhz_v = 70.00
+step_min_mhz = 4.000
+step_max_mhz = 4.000
+band00_mhz = 32.000
+band01_mhz = 36.000
+band02_mhz = 40.000
+band03_mhz = 44.000
+band04_mhz = 48.000
+band05_mhz = 52.000
+band06_mhz = 56.000
+band07_mhz = 60.000
+band08_mhz = 64.000
+band09_mhz = 68.000
+band10_mhz = 72.000
+band11_mhz = 76.000
+band12_mhz = 80.000
+band13_mhz = 84.000
+band14_mhz = 88.000
+band15_mhz = 92.000}}
+
+test bands-11b {the bands script fails on a sweep cut short} -body {
+    bands_script [lrange [sweep_lines] 0 end-4]
+} -match glob -result {1 {bands.tcl: ditlok_meas: band 15 has records at 5 levels, band 0 at 9*}}
+
+test bands-11c {the bands script fails without records} -body {
+    bands_script {{Circuit: bands} {power_uw = 120.0}}
+} -match glob -result {1 {bands.tcl: ditlok_meas: no band records*}}
 
 test mismatch-6 {pump current is the mean of up and down at one voltage} -body {
     near [pump_current [pump_rows 5.2e-6 5.1e-6] 0.8] 5.025e-6 1e-12

@@ -48,7 +48,7 @@ Parameter          Source                                           Deck
 =================  ===============================================  ===================
 R1, C1, C2         fit to the filter's impedance                    ``lfz.sp``
 Iup, Idn (VCTRL)   up and down current, 0.45 to 1.15 V in 10 mV     ``cp.sp``
-f (code, VCTRL)    every code at VCTRL 0.65, 0.80 and 0.95 V        ``bands.sp``
+f (code, VCTRL)    every code at nine VCTRL levels, 0.45 to 1.15 V  ``bands.sp``
 start_delay        first CLK edge after EN                          ``bands.sp``
 reset_delay        PFD reset pulse                                  ``pfd.sp``
 release_delay      REF edge to RSTB at the PFD and divider          ``lock.sp``

@@ -6,7 +6,7 @@
 # lock_tt, lock_ss, lock_ff (extracted lock runs), model_tt (model bench run),
 # records_tt, records_ss, records_ff (model records runs) and out (folder).
 
-set terminal pngcairo size 640,420 font "DejaVu Sans,9"
+set terminal pngcairo size 640,420 font "DejaVu Sans,9" noenhanced
 set grid lc rgb "#dddddd"
 set key top right box opaque
 
@@ -46,13 +46,13 @@ set autoscale
 # ---- Bands ------------------------------------------------------------------------
 
 set output out."/band_curves.png"
-set title "VCO frequency of every band code (extracted VCO)"
+set title "VCO frequency of every band code (extracted VCO)" noenhanced
 set xlabel "VCTRL (V)"
 set ylabel "frequency (MHz)"
-set xrange [0.6:1.0]
+set xrange [0.45:1.15]
 set yrange [*:*]
-set key top left
-set arrow 1 from 0.6,64 to 1.0,64 nohead dt 3 lc rgb "black"
+set key top left noenhanced
+set arrow 1 from 0.45,64 to 1.15,64 nohead dt 3 lc rgb "black"
 plot for [k=0:15] "< grep '^band' ".records_tt."/records.txt" \
          using 3:($2 == k ? $4 : NaN) with linespoints pt 7 ps 0.4 lc rgb colour(1) \
          title (k == 0 ? "tt_1v80_27" : ""), \
