@@ -9,9 +9,9 @@
 * The schedule is built in the control section. EN stays low with code 15
 * and VCTRL at 0.95 V until toff, the code goes to 8 and VCTRL to 0.8 V, EN
 * rises at ten, and the sweep starts leadin later. A point settles for
-* settle after a level step and for codesettle after a code step, which
-* moves IBAND through the legs' gates. The first point follows a step of
-* eight codes and 0.35 V.
+* settle after a level step and for codesettle after a code step, because
+* the switched legs disturb IBAND through the gates of their mirrors. The
+* first point follows a step of eight codes and 0.35 V.
 
 .param settle      = 30n
 .param codesettle  = 70n
@@ -85,18 +85,20 @@ cwclk  clk   0 20f
 cwout  clk64 0 50f
 cwcnt  count 0 10f
 
-* ---- Schedule and measurements -------------------------------------------------
+* ---- Schedule and measurements ---------------------------------------------
 * Codes 0 to 15 follow in turn, and the nine levels run up in even codes and
 * down in odd ones, so consecutive points differ by one level or one code.
 * After its settling time each point is measured for periods times the
 * longest clock period expected there, 1/(slowest + legstep*code), and for
-* at least wmin, which averages the period-to-period scatter of the 100 ps
-* time step at the top codes. slowest is about 0.8 of code 0 at ss_1v62_m40
-* and legstep about 0.8 of the least step of a code. The frequency is the
-* number of whole periods from the first CLK crossing in the window to the
-* last crossing of the same sense, over their interpolated times. CLK runs
-* near 50% duty, so the first crossing comes within half a period and 1.5
-* periods hold a whole one. A point without a whole period reads 0 Hz.
+* at least wmin. slowest is about 0.8 of code 0 at ss_1v62_m40 and legstep
+* about 0.8 of the least step of a code. CLK runs near 50% duty, so its first
+* crossing comes within half a period and 1.5 periods hold a whole one.
+* The frequency is the number of whole periods between the first and last
+* rising crossings in the window and between the first and last falling
+* ones, over the sum of their spans, with every crossing interpolated. The
+* 100 ps time step scatters single periods by up to 0.1% at the top codes,
+* and the two senses and wmin average that down. A point without a whole
+* period reads 0 Hz.
 
 .control
 set noaskquit
@@ -139,7 +141,7 @@ while index < count
   let index = index + 1
 end
 let start[count] = t
-let tstop = t + 2n
+let tstop = t + 20n
 
 * ---- Sources
 * Each source holds its value until a point starts and then ramps to the
@@ -235,23 +237,31 @@ while index < count
   let level = plevel[index]
   let tfrom = opening[index]
   let tto = start[index + 1]
+  let counted = 0
+  let spanned = 0
   let tfirst = 0
-  let tsecond = 0
   let tlast = 0
-  let hertz = 0
-  meas tran tfirst  when v(clk)=$&half rise=1 td=$&tfrom
-  meas tran tsecond when v(clk)=$&half fall=1 td=$&tfrom
-  set sense = rise
-  if tsecond < tfirst
-    set sense = fall
-    let tfirst = tsecond
+  foreach sense rise fall
+    let tone = 0
+    let ttwo = 0
+    let tend = 0
+    meas tran tone when v(clk)=$&half $sense=1 td=$&tfrom
+    meas tran ttwo when v(clk)=$&half $sense=2 td=$&tfrom
+    let cycles = floor((tto - tone)/(ttwo - tone))
+    if cycles > 0
+      let rank = cycles + 1
+      meas tran tend when v(clk)=$&half $sense=$&rank td=$&tfrom
+      if cycles > counted
+        let tfirst = tone
+        let tlast = tend
+      end
+      let counted = counted + cycles
+      let spanned = spanned + tend - tone
+    end
   end
-  meas tran tsecond when v(clk)=$&half $sense=2 td=$&tfrom
-  let cycles = floor((tto - tfirst)/(tsecond - tfirst))
-  if cycles > 0
-    let rank = cycles + 1
-    meas tran tlast when v(clk)=$&half $sense=$&rank td=$&tfrom
-    let hertz = cycles/(tlast - tfirst)
+  let hertz = 0
+  if counted > 0
+    let hertz = counted/spanned
   end
   echo "band $&code $&level $&hertz"
   if code = 8

@@ -450,7 +450,7 @@ proc ::ditlok::meas::band_table {lines} {
         set vctrl [number $vctrl "band record"]
         set freq  [number $freq "band record"]
         if {$freq <= 0} {
-            error "ditlok_meas: band $code has no clock at $vctrl V"
+            error "ditlok_meas: band $code has no whole clock period at $vctrl V"
         }
         if {[dict exists $table $code]} {
             foreach {v f} [dict get $table $code] {

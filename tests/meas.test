@@ -466,7 +466,7 @@ test bands-5c {a frequency that is not a number fails} -body {
 
 test bands-5d {a point without a whole clock period fails} -body {
     band_table {{band 3 0.45 0} {band 3 0.55 2.1e7}}
-} -returnCodes error -match glob -result {*band 3 has no clock at 0.45 V*}
+} -returnCodes error -match glob -result {*band 3 has no whole clock period at 0.45 V*}
 
 test bands-5e {a second record of one point fails} -body {
     band_table {{band 3 0.80 6.4e7} {band 3 0.8 6.5e7}}
