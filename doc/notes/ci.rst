@@ -38,6 +38,15 @@ from the first second to the last, before the build and ``make test`` (under
 a minute in that run). The 30-minute aim can therefore not be met by
 scheduling alone.
 
+The bands bench now sweeps every code over nine VCTRL levels in one
+transient of 12.26 us (``doc/notes/vco.rst``, section 1.1), in place of 48
+runs of 400 ns at three levels. ``signoff sim signoff/ditlok_vco.toml bands
+--corner tt_1v80_27``, extraction included, took 437.6 s of user time with
+the deck of 28a3a38 and 322.3 s with the new one (both on 2026-12-25, the
+each beside one other simulation on the 8 cores). At ss_1v62_m40 and
+ff_1v98_125 the new deck took 319.6 and 310.0 s. The pm and model benches
+run the same deck, so each of their runs saves about as much.
+
 2. Scheduling
 -------------
 
@@ -76,7 +85,9 @@ A larger time step was tried on the two benches that carry most of the load.
   pm and model figure would move.
 * Bands bench counting over 200 ns in place of 400 ns where the code below
   ran above 45 MHz: the bands read up to 0.32 % higher, because the period
-  still drifts after the first cycles, so the 400 ns window stays.
+  still drifts after the first cycles, so the 400 ns window stays. The
+  drift was the bench's own start-up (``doc/notes/vco.rst``, section 3.10),
+  which the present bench waits out.
 * Moving a quarter of C1 onto VCTRL leaves hold_settle far inside its limit
   (0.08 mV at ss_1v62_m40), so the C1 fault cannot be caught by the short lf
   bench in place of pm.
