@@ -150,3 +150,28 @@ and C2 from the filter's impedance at its corner, so its figures move with
 the slip. The records bench at tt_1v80_27 in the same clone gave a model
 lock time of 7.405 us with its own search, against 6.280 us without
 the slip.
+
+10. Gain where each band runs
+-----------------------------
+
+The pm bench takes each band's Kvco as its slope at the VCTRL where that
+band runs at 64 MHz, interpolated in the bands bench's table (0.45 to
+1.15 V), for every band whose 64 MHz point lies in that window. The window
+margin takes the least slope of the lock band (the code nearest 64 MHz at
+0.8 V) over VCTRL at lock plus and minus Ip R1. The figures below were
+printed by ``signoff sim signoff/ditlok.toml pm --corner NAME`` on
+2026-12-25 (extracted core, schematic filter).
+
+================  ========  =====  ============  ==========  ===========  =========
+Corner            PM (deg)  Bands  Kvco (MHz/V)  Lock band   Kvco, swing  Window
+                                                 (VCTRL)     (MHz/V)      (mV)
+================  ========  =====  ============  ==========  ===========  =========
+tt_1v80_27        54.68     16     38.1 - 83.4   8 (0.809)   65.6         84.4
+ss_1v62_m40       57.99     14     46.2 - 73.6   11 (0.805)  45.6         45.5
+================  ========  =====  ============  ==========  ===========  =========
+
+At tt_1v80_27 code 15 runs at 64 MHz near 0.50 V, where the slope is
+38.1 MHz/V, and that band now sets the least margin. At ss_1v62_m40 the
+lock band's swing reaches down to 0.57 V, where its slope is 45.6 MHz/V,
+so the window margin fell from 58.5 to 45.5 mV. Both come from MV nearing
+cut-off at the bottom of the window (``doc/notes/vco.rst``, section 1).
