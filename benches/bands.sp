@@ -73,7 +73,10 @@ xbufen den  0 0 vdd vdd en  sky130_fd_sc_hd__buf_2
 
 * ---- Oscillator -------------------------------------------------------------
 
-xdut vctrl b0 b1 b2 b3 iband ibase en clk vddvco 0 ditlok_vco
+vcalsrc vcalsrc 0 0.8
+rcal   vcalsrc vcal 200
+ccal   vcal   0      2p
+xdut vctrl b0 b1 b2 b3 iband ibase en vcal vreg vreg vir vir clk vddvco 0 ditlok_vco
 
 * ---- Clock load -------------------------------------------------------------
 * CLK64 buffer, band-search counter buffer and the divider's clock gates.

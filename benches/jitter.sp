@@ -51,7 +51,10 @@ xbufen den   0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 * ---- Oscillator and clock load ----------------------------------------------
 
-xdut vctrl b0 b1 b2 b3 iband ibase en clk vddvco 0 ditlok_vco
+vcalsrc vcalsrc 0 0.8
+rcal   vcalsrc vcal 200
+ccal   vcal   0      2p
+xdut vctrl b0 b1 b2 b3 iband ibase en vcal vreg vreg vir vir clk vddvco 0 ditlok_vco
 
 xout   clk 0 0 vdd vdd clk64 sky130_fd_sc_hd__clkbuf_4
 xcount clk 0 0 vdd vdd count sky130_fd_sc_hd__clkbuf_1
@@ -66,15 +69,15 @@ cwcnt  count 0 10f
 * node's wire. The ring inside xdut cannot serve, because at its operating
 * point every stage sits inside a closed loop. The copy is the stage's
 * schematic, because the extracted VCO is flat, and each node carries the
-* 7 fF that extraction gives a ring node (5.9 to 7.9 fF).
+* 7.8 fF that extraction gives a ring node (7.7 to 8.0 fF).
 
 vtrip  sin  0  dc 0.9 ac 1
-xstage sin  sout xdut.pb xdut.nb vddvco 0 ditlok_vco_stage
-xnext  sout snext xdut.pb xdut.nb vddvco 0 ditlok_vco_stage
-xlast  snext slast xdut.pb xdut.nb vddvco 0 ditlok_vco_stage
-cwout1 sout  0 7f
-cwout2 snext 0 7f
-cwout3 slast 0 7f
+xstage sin  sout xdut.pb xdut.nb vreg 0 ditlok_vco_stage
+xnext  sout snext xdut.pb xdut.nb vreg 0 ditlok_vco_stage
+xlast  snext slast xdut.pb xdut.nb vreg 0 ditlok_vco_stage
+cwout1 sout  0 7.8f
+cwout2 snext 0 7.8f
+cwout3 slast 0 7.8f
 
 * ---- Poly resistor noise check ----------------------------------------------
 * Two res_high_po in series against their expected 4kT(R/2). btemp only

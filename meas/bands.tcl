@@ -5,9 +5,8 @@
 
 source [file join [file dirname [file normalize [info script]]] ditlok_meas.tcl]
 
-# The overlap is judged over the locked window, 0.45 V + Ip R1 to 1.15 V -
-# Ip R1 with Ip R1 taken as 0.2 V. The gains are taken over the whole sweep.
-set locked_window {0.65 0.95}
+# The overlap and the gains are judged over the whole VCTRL window.
+set locked_window {0.45 1.15}
 set calibration   0.8
 set target        64e6
 
