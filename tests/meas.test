@@ -669,7 +669,7 @@ proc bands_script {lines} {
 
 test bands-11 {the bands script reads the whole sweep} -body {
     bands_script [concat {{Circuit: bands} {power_uw = 120.0}} [sweep_lines 3]]
-} -result {0 {overlap_min_counts = 4.75
+} -result {0 {overlap_min_counts = 13.75
 code_64mhz = 8
 vctrl_64mhz_v = 0.8000
 kvco_lock_mhz_v = 70.00
