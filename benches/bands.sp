@@ -11,10 +11,12 @@
 * rises at ten, and the sweep starts leadin later. A point settles for
 * settle after a level step and for codesettle after a code step, because
 * the switched legs disturb IBAND through the gates of their mirrors. The
-* first point follows a step of eight codes and 0.35 V.
+* first point follows a step of eight codes and 0.35 V. A level step moves
+* the ring's current by about 10 uA, and VREG recovers from it with a time
+* constant near 25 ns, so settle is 100 ns.
 
-.param settle      = 30n
-.param codesettle  = 70n
+.param settle      = 100n
+.param codesettle  = 150n
 .param firstsettle = 120n
 .param periods     = 1.5
 .param wmin        = 40n
