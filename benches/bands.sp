@@ -11,9 +11,10 @@
 * rises at ten, and the sweep starts leadin later. A point settles for
 * settle after a level step and for codesettle after a code step, because
 * the switched legs disturb IBAND through the gates of their mirrors. The
-* first point follows a step of eight codes and 0.35 V. A level step moves
-* the ring's current by about 10 uA, and VREG recovers from it with a time
-* constant near 25 ns, so settle is 100 ns.
+* first point follows a step of eight codes and 0.35 V. On the regulated
+* ring the frequency after a level step settles with a time constant near
+* 25 ns (tt_1v80_27, with 30, 60 and 100 ns of settling), so settle is
+* 100 ns.
 
 .param settle      = 100n
 .param codesettle  = 150n
