@@ -303,3 +303,130 @@ d_cosim interface and the transistor top level.
        lay at codes 6 to 11.
      - Logic bench cases (code 0 and code 15 with DONE).
      - As stated.
+
+5. Review of the drawn core
+---------------------------
+
+The drawn core was reviewed after every row had been met in CI. The
+findings below are faults that no row could see, with the fix that the
+design now carries and the bench or row that covers it. Findings marked
+open are planned with the drawn filter, pump and divider, and are not
+covered by any row yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 20 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - From any of the divider's eight illegal states DIV rises three times
+       in eight CLK edges for ever.
+     - serious
+     - Self-correcting feedback in the TSPC counter.
+     - Not covered yet.
+     - Open.
+   * - E2
+     - The ring's frequency followed the supply: -10.9, -19.1 and
+       +9.2 MHz/V at tt_1v80_27, ff_1v98_125 and ss_1v62_m40 (extracted,
+       code 8, VCTRL 0.8 V).
+     - serious
+     - The ring, its starve sources and its restorer run from VREG, 5/3 of
+       VCAL, from a regulator inside the VCO (``doc/notes/vco.rst``,
+       section 1.1). The regulator has rows for its phase margin over the
+       ring's load, its dropout and its start-up from a VDD ramp.
+     - Project rows pushing (push bench, within 2 MHz/V), reg_pm,
+       reg_dropout, reg_start, reg_start_level and vco_start, at every
+       corner.
+     - PUSHSTATUS
+   * - E3
+     - MV carried 0.075 uA at VCTRL 0.45 V at ss_1v62_m40, and the bands
+       bench never looked below 0.65 V or above 0.95 V.
+     - serious
+     - Folded V-to-I (amplifier, PMOS, res_high_po to VSS) whose current
+       is linear in VCTRL over the window (``doc/notes/vco.rst``, section
+       1.2). The bands bench sweeps nine levels from 0.45 to 1.15 V in one
+       transient, overlap and Kvco are judged over the whole window, the
+       phase margin is linearized where each band runs and the window
+       margin takes the least Kvco over the excursion.
+     - Project row vi_pm, locked rows band_overlap and phase_margin,
+       project row window_margin.
+     - KVCOSTATUS
+   * - E4
+     - Ip R1 of 0.216 to 0.257 V spends the overload budget, and the window
+       margin at ss_1v62_125 is 23.1 mV against 20 mV.
+     - serious
+     - Nominal Ip R1 near 0.165 V with fc/fz held by C1.
+     - window_margin at the CI corners only.
+     - Open.
+   * - E5
+     - The pump's mirror sources run in weak inversion, so the signed sigma
+       of the mismatch is 1.0 to 1.25%.
+     - serious
+     - Four times the gate area at the same source drop; the signed sigma
+       printed.
+     - cp_mismatch.
+     - Open.
+   * - E6
+     - Switching lines run beside bias lines in the drawn pump, so UP and
+       DN deliver unequal charge in short pulses.
+     - serious
+     - Switches at the input edge, short complement lines, a supply track
+       between every switching line and a bias line.
+     - Not covered yet.
+     - Open.
+   * - E7
+     - The pump's taps reach metal only at the dummies.
+     - minor
+     - A tap contact and an m1 rail on every unit. The redrawn VCO has
+       them on every device.
+     - Layout scripts, DRC and LVS.
+     - Fixed in the VCO (``doc/notes/vco.rst``, section 4); open in the
+       pump.
+   * - E8
+     - Extracted ring nodes carried 6.49 to 7.85 fF (32% spread) with
+       padded tracks.
+     - minor
+     - Stages in the order 2 4 1 3 5 give every node the same route and a
+       track of 11.05 um, with no padding.
+     - ``make layout`` prints each node's extracted capacitance and fails
+       above a 5% spread.
+     - RINGSTATUS
+   * - E9
+     - The model's agreement is one draw of the VCO's start phase.
+     - serious
+     - The model starts from the transistors' phase at release; the spread
+       is printed.
+     - model_agree.
+     - Open.
+   * - E10
+     - Measurement functions accept broken records.
+     - serious
+     - Each function refuses a record that does not cover what it judges.
+     - tests/meas.test.
+     - Open for the functions that this revision did not touch. The band
+       functions refuse missing codes, missing levels and cut sweeps
+       (cases bands-1 to bands-25 in tests/meas.test).
+   * - E11
+     - The cp and cpbuf benches loaded IBAND and IBASE with 6 and 8
+       receivers while the VCO has 5 and 9. The bands and jitter benches
+       loaded CLK with one gate pair, the jitter estimate sat at code 8,
+       and the band plot's legend was garbled.
+     - minor
+     - One include, ``benches/vco_receivers.inc``, in cp, cpbuf, cpq and
+       lf. The divider's sixteen clock gates (``benches/div8_clock_load.inc``)
+       on CLK. The jitter bench searches the lock band. The plot sets
+       noenhanced and spans 0.45 to 1.15 V.
+     - The benches themselves; tests/benches.test checks the clock load
+       against the divider's netlist.
+     - Fixed.
+
+The plan's next steps were reviewed as well (P1 to P5 of the review).
+P2 (no headroom for an NMOS V-to-I) is answered by the folded V-to-I
+above, and P4 (CI above its budget) by the changes in
+``doc/notes/ci.rst``. P1, P3 and P5 belong to the filter, the pump and
+the model and are open.
