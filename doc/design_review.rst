@@ -337,7 +337,7 @@ covered by any row yet.
      - serious
      - The ring, its starve sources and its restorer run from VREG, 5/3 of
        VCAL, from a regulator inside the VCO (``doc/notes/vco.rst``,
-       section 1.1). The regulator has rows for its phase margin over the
+       section 7.1). The regulator has rows for its phase margin over the
        ring's load, its dropout and its start-up from a VDD ramp.
      - Project rows pushing (push bench, within 2 MHz/V), reg_pm,
        reg_dropout, reg_start, reg_start_level and vco_start, at every
@@ -349,7 +349,7 @@ covered by any row yet.
      - serious
      - Folded V-to-I (amplifier, PMOS, res_high_po to VSS) whose current
        is linear in VCTRL over the window (``doc/notes/vco.rst``, section
-       1.2). The bands bench sweeps nine levels from 0.45 to 1.15 V in one
+       7.2). The bands bench sweeps nine levels from 0.45 to 1.15 V in one
        transient, overlap and Kvco are judged over the whole window, the
        phase margin is linearized where each band runs and the window
        margin takes the least Kvco over the excursion.
