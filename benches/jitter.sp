@@ -103,7 +103,7 @@ rtemp  ttemp 0  1meg
 
 .control
 set noaskquit
-save clk vdd xdut.n3
+save clk vdd vreg xdut.n3
 
 * ---- Lock band
 let target = 64e6
@@ -157,8 +157,13 @@ reset
 tran 50p 300n
 let supply = v(vdd)[0]
 let half = 0.5*supply
-let lower = 0.4*supply
-let upper = 0.6*supply
+
+* The ring swings between VSS and VREG, so its ramp is taken there.
+let ring = 0
+meas tran ring avg v(vreg) from=100n to=300n
+let ringhalf = 0.5*ring
+let lower = 0.4*ring
+let upper = 0.6*ring
 let tfirst = 0
 let tlast = 0
 let trise1 = 0
@@ -175,9 +180,9 @@ let counted = rising and (before gt tfirst) and (before lt tlast)
 let cycles = floor(mean(counted)*length(counted) + 0.5)
 let period = (tlast - tfirst)/cycles
 let slope = (upper - lower)/(trise2 - trise1)
-let tau = half/slope
+let tau = ringhalf/slope
 let flow = 1/(2*pi*pi*tau)
-set supply = "$&supply"
+set swing = "$&ring"
 set period = "$&period"
 set slope = "$&slope"
 set tau = "$&tau"
@@ -210,7 +215,7 @@ let rnoise = onoise_total
 let stages = 5
 let eta = 0.75
 let gamma = sqrt(2*pi*pi/(3*eta*eta*eta))/stages^1.5
-let variance = stages*gamma^2*$period^3*$vnoise^2/(4*pi*pi*$tau*$supply^2)
+let variance = stages*gamma^2*$period^3*$vnoise^2/(4*pi*pi*$tau*$swing^2)
 let period_jitter_ps = 1e12*sqrt(variance)
 let edge_jitter_ps = 1e12*$vnoise/$slope
 let lock_code = best
