@@ -342,7 +342,11 @@ covered by any row yet.
      - Project rows pushing (push bench, within 2 MHz/V), reg_pm,
        reg_dropout, reg_start, reg_start_level and vco_start, at every
        corner.
-     - PUSHSTATUS
+     - Met with the extracted VCO in the CI run of 50bfbaf: pushing +0.16,
+       +0.61, +0.23 and +1.86 MHz/V at tt_1v80_27, ss_1v62_m40,
+       ff_1v98_125 and ss_1v62_125_rl; regulator margin 65.3 to 72.0 deg,
+       dropout 0.049 to 0.142 V, VREG settled 0.03 to 0.07 us after the
+       ramp.
    * - E3
      - MV carried 0.075 uA at VCTRL 0.45 V at ss_1v62_m40, and the bands
        bench never looked below 0.65 V or above 0.95 V.
@@ -355,7 +359,10 @@ covered by any row yet.
        margin takes the least Kvco over the excursion.
      - Project row vi_pm, locked rows band_overlap and phase_margin,
        project row window_margin.
-     - KVCOSTATUS
+     - Met in the CI run of 50bfbaf: Kvco over all codes 43.1 to 66.4 MHz/V,
+       48.9 MHz/V from 0.45 to 0.55 V in the lock band at ss_1v62_m40, V-to-I
+       margin 66.7 to 83.1 deg, least overlap 14.9 counts, least phase
+       margin 56.1 deg, least window margin 60.8 mV.
    * - E4
      - Ip R1 of 0.216 to 0.257 V spends the overload budget, and the window
        margin at ss_1v62_125 is 23.1 mV against 20 mV.
@@ -395,7 +402,8 @@ covered by any row yet.
        track of 11.05 um, with no padding.
      - ``make layout`` prints each node's extracted capacitance and fails
        above a 5% spread.
-     - RINGSTATUS
+     - Met: 7.73 to 7.99 fF, 3.3% spread (``make layout``), DRC and LVS
+       clean in the CI run of 50bfbaf.
    * - E9
      - The model's agreement is one draw of the VCO's start phase.
      - serious

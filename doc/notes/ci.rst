@@ -45,7 +45,9 @@ runs of 400 ns at three levels. ``signoff sim signoff/ditlok_vco.toml bands
 the deck of 28a3a38 and 322.3 s with the new one (both on 2026-12-25, the
 each beside one other simulation on the 8 cores). At ss_1v62_m40 and
 ff_1v98_125 the new deck took 319.6 and 310.0 s. The pm and model benches
-run the same deck, so each of their runs saves about as much.
+run the same deck, so each of their runs saves about as much. On the
+regulated VCO the deck settles longer and costs more than the old one
+(section 6).
 
 2. Scheduling
 -------------
@@ -129,3 +131,51 @@ locked rows set (the pump's samples and the bands runs are judged in two
 configurations each), or an order of the rows in which the model bench
 comes before the pump's samples.
 
+
+6. Core time
+------------
+
+``.ci/run`` now prints the user and system time of everything that it ran.
+The clean-clone CI run of commit 50bfbaf (regulated VCO, the C1 fault on
+the lfz bench, the pump's configuration on cpbuf, the band sweep in one
+transient) exited 0 in 2985 s on 8 cores with SIGNOFF PASS on all three
+configurations, and printed 383.6 minutes of user time and 2.2 of system
+time, 385.9 core-minutes against the budget of 180.
+
+signoff reports no processor time per run, so the split below is taken
+from runs of one bench at one corner made while the design was worked on,
+each beside a few other simulations, and is an estimate. The counts are
+those of that CI run.
+
+==============================================  ==============  ===========  ============
+Run                                             One run         Runs in CI   Core-minutes
+==============================================  ==============  ===========  ============
+lock, 16.2 us on the extracted core             about 18 min    4            about 72
+bands, 22.4 us on the extracted VCO (KLU)       10.6 min        4 + 3        about 74
+pm (lfz, cp and the bands deck)                 about 12 min    4            about 48
+model bench (lock beside its block decks)       about 30 min    1            about 30
+pump mismatch sample (cp)                       12.6 s          93           about 20
+push, 2.9 us on the extracted VCO               about 4 min     4            about 16
+regstart, jitter, reg, vi, lf, lfz, cpbuf       under 2 min     28           about 20
+flow, logic, build and tests                    \-              \-           about 6
+==============================================  ==============  ===========  ============
+
+The estimates add up to about 290 core-minutes, so about a quarter of the
+printed time is not accounted for by them. Runs that share the cores two or
+three to one each take more processor time than alone, which may explain
+part of it. No run measured the split directly.
+
+The bands bench took 437.6 s of user time at tt_1v80_27 as 48 separate runs
+of 400 ns on the earlier VCO (``signoff sim signoff/ditlok_vco.toml bands``),
+322.3 s as one transient of 12.26 us with 30 ns of settling, and 634 s as
+one transient of 22.4 us with the 100 and 150 ns of settling that the
+regulated ring needs (``doc/notes/vco.rst``, section 3.15), with KLU, against
+766 s with the default solver. The sweep over the whole window therefore
+costs about 1.45 times the old one, not less. The three bands decks of each
+corner (the bands bench, pm and, at typical, the model bench) and the four
+lock runs now make up most of the load.
+
+CI's core time is listed in ``signoff/pending`` as ci-time. Measures not yet
+tried are a regulator with a faster recovery from load steps, which would
+let the band sweep settle for about 30 ns again, and fewer duplicate band
+sweeps, which needs pm and the model bench to reuse one sweep per corner.

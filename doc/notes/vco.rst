@@ -28,101 +28,109 @@ in section 3 are marked as schematic or extracted.
 1. Results at the corners
 -------------------------
 
-The figures below were printed by ``signoff sim signoff/ditlok_vco.toml
-bands --corner CORNER`` on the extracted VCO on 2026-12-25. The bench
-sweeps every code over nine VCTRL levels from 0.45 to 1.15 V (section 1.1)
-with the divider's sixteen clock gates on CLK. Kvco is the slope between
-neighbouring levels. Over all codes it is the least and largest such slope
-from 0.45 to 1.15 V, and at the code nearest 64 MHz it is the slope where
-that code runs at 64 MHz. The band step is taken at 0.80 V, and the overlap
-over the locked window of 0.65 to 0.95 V (0.45 V + Ip R1 to 1.15 V - Ip R1
-with Ip R1 taken as 0.2 V).
+The figures below come from the bands bench of the clean-clone CI run of
+commit 50bfbaf (``signoff run signoff/ditlok_vco.toml``, extracted VCO,
+2026-12-25). The bench sweeps every code over nine VCTRL levels from 0.45
+to 1.15 V in one transient (section 1.1), with the divider's sixteen clock
+gates on CLK. Kvco is the slope between neighbouring levels. Over all codes
+it is the least and largest such slope from 0.45 to 1.15 V, and at the code
+nearest 64 MHz it is the slope where that code runs at 64 MHz. The band
+step is taken at 0.80 V, and the overlap over the whole window.
 
 ==========================================  ==========  ===========  ===========
 Figure                                      tt_1v80_27  ss_1v62_m40  ff_1v98_125
 ==========================================  ==========  ===========  ===========
-f at code 8 (MHz)                           63.29       56.14        62.86
-Code nearest 64 MHz                         8           11           8
-VCTRL where that code runs at 64 MHz (V)    0.809       0.805        0.815
-Kvco there (MHz/V)                          75.3        63.8         74.6
-Kvco over all codes (MHz/V)                 37.5-91.6   16.7-84.4    50.3-85.2
-Band step (MHz)                             2.40-3.24   2.30-3.17    2.26-2.87
-Least overlap of adjacent bands (counts)    8.59        7.63         8.77
-VCO supply power at code 8 (uW)             122.8       83.8         183.7
-First CLK edge after EN (ns)                8.0         11.0         6.8
-VCO supply current with EN low (nA)         1.2         0.02         1153
+f at code 8 (MHz)                           64.72       56.07        64.64
+Code nearest 64 MHz                         8           12           8
+VCTRL where that code runs at 64 MHz (V)    0.788       0.783        0.789
+Kvco there (MHz/V)                          58.4        45.4         61.0
+Kvco over all codes (MHz/V)                 52.7-66.4   43.1-57.6    55.7-66.2
+Band step (MHz)                             2.36-2.71   2.04-2.44    2.37-2.60
+Least overlap of adjacent bands (counts)    18.13       14.89        19.44
+VCO supply power at code 8 (uW)             153.1       115.7        198.4
+First CLK edge after EN (ns)                14.5        19.9         11.1
+VCO supply current with EN low (uA)         32.2        29.1         35.6
 ==========================================  ==========  ===========  ===========
 
 The slope between neighbouring levels is listed below in MHz/V for codes
-0 and 15 at every corner and for code 11, the lock band at ss_1v62_m40
-(same runs).
+0 and 15 at every corner and for the lock bands, code 8 at tt_1v80_27 and
+code 12 at ss_1v62_m40 (same runs).
 
-=========  ======  ======  ======  ======  ======  ======  ======
-VCTRL (V)  tt 0    tt 15   ss 0    ss 11   ss 15   ff 0    ff 15
-=========  ======  ======  ======  ======  ======  ======  ======
-0.45-0.55  54.5    37.5    28.0    18.5    16.7    62.5    50.3
-0.55-0.65  80.5    55.9    66.0    45.8    41.6    76.7    60.7
-0.65-0.75  90.0    63.0    81.8    59.1    54.9    83.0    65.0
-0.75-0.80  91.6    65.6    84.4    63.5    58.5    84.9    65.8
-0.80-0.85  91.3    64.0    84.2    63.9    59.5    85.2    66.2
-0.85-0.95  89.5    66.3    82.6    64.7    60.3    84.6    65.5
-0.95-1.05  86.4    63.9    79.7    63.8    59.6    82.6    64.2
-1.05-1.15  82.6    62.4    76.7    62.5    58.7    80.1    62.3
-=========  ======  ======  ======  ======  ======  ======  ======
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+VCTRL (V)  tt 0    tt 8    tt 15   ss 0    ss 12   ss 15   ff 0    ff 15
+=========  ======  ======  ======  ======  ======  ======  ======  ======
+0.45-0.55  66.4    62.7    58.6    57.6    48.9    47.4    65.6    62.4
+0.55-0.65  65.3    61.0    56.8    55.1    47.0    45.8    65.7    60.7
+0.65-0.75  64.1    59.8    55.6    53.6    46.4    45.4    65.4    59.6
+0.75-0.80  63.2    58.4    54.5    52.7    45.3    44.6    64.9    58.6
+0.80-0.85  62.8    58.4    54.3    52.1    45.7    43.1    65.0    58.1
+0.85-0.95  62.3    57.5    53.6    52.0    45.4    43.9    64.1    57.2
+0.95-1.05  60.9    56.6    52.7    51.4    45.6    43.5    63.4    56.5
+1.05-1.15  61.0    55.9    52.9    51.7    46.0    46.5    63.1    55.7
+=========  ======  ======  ======  ======  ======  ======  ======  ======
 
-Below 0.65 V the slope falls at every corner, and most at ss_1v62_m40,
-where MV nears cut-off and code 11 gives 18.5 MHz/V from 0.45 to 0.55 V.
-This is finding E3 of the design review, which the folded V-to-I of the
-plan is to remove. Above 0.65 V Kvco falls with the code at every corner,
-because the frequency grows less than linearly with the starving current.
+The slope now holds within about 12% over the window in every band, and
+the lock band at ss_1v62_m40 gives 48.9 MHz/V from 0.45 to 0.55 V, where
+the earlier VCO gave 18.5 MHz/V (finding E3). Kvco is lower than before
+(58.4 against 75.3 MHz/V at the typical lock point), because the V-to-I
+carries about half of the starving current at 0.8 V (section 7.3).
 
 The band frequencies at VCTRL = 0.80 V are listed below in MHz (same runs).
 
 ====  ==========  ===========  ===========
 Code  tt_1v80_27  ss_1v62_m40  ff_1v98_125
 ====  ==========  ===========  ===========
-0     39.48       33.11        41.21
-1     42.72       36.28        44.08
-2     45.88       39.35        46.90
-3     48.95       42.34        49.68
-4     51.96       45.24        52.40
-5     54.90       48.07        55.08
-6     57.76       50.82        57.72
-7     60.56       53.51        60.32
-8     63.29       56.14        62.86
-9     65.98       58.70        65.37
-10    68.59       61.21        67.83
-11    71.15       63.70        70.26
-12    73.64       66.12        72.64
-13    76.12       68.48        74.96
-14    78.52       70.80        77.28
-15    80.92       73.10        79.54
+0     43.74       37.48        44.26
+1     46.44       39.84        46.87
+2     49.14       42.28        49.46
+3     51.78       44.60        52.05
+4     54.42       46.97        54.61
+5     57.03       49.22        57.15
+6     59.63       51.54        59.70
+7     62.18       53.76        62.20
+8     64.72       56.07        64.64
+9     67.24       58.23        67.20
+10    69.73       60.46        69.67
+11    72.19       62.59        72.11
+12    74.67       64.75        74.54
+13    77.03       66.83        76.95
+14    79.44       69.00        79.33
+15    81.80       71.04        81.70
 ====  ==========  ===========  ===========
 
-The power now includes the divider's clock gates on CLK, which the
-output buffer drives (120.4, 81.6 and 180.4 uW with one gate pair).
+The pushing at code 8 and 0.8 V, from the push bench of the same CI run
+(``signoff/ditlok.toml``), is listed below in MHz/V, the larger of the
+slopes over 50 mV steps down and up. The earlier VCO on VDD moved by
+-10.9, +9.2 and -19.1 MHz/V at the first three corners.
+
+==============  ==============
+Corner          Pushing (MHz/V)
+==============  ==============
+tt_1v80_27      +0.16
+ss_1v62_m40     +0.61
+ff_1v98_125     +0.23
+ss_1v62_125_rl  +1.86
+==============  ==============
+
+With EN low the ring stops, but the regulator, its divider and the V-to-I
+stay biased from IBASE and draw about 30 uA, where the earlier VCO drew
+leakage alone (1.2 nA at tt_1v80_27). No row limits it.
 
 The jitter bench probes the stage subcircuit, which the flat extracted
-netlist does not contain, so it runs on the schematic only. It runs at the
-corner's lock band, the code nearest 64 MHz at 0.8 V, which short runs find
-by stepping from code 8 towards 64 MHz. On the bare schematic (``signoff
-sim signoff/ditlok.toml jitter --corner CORNER --schematic``) that is code
-3, 5 and 4 at tt_1v80_27, ss_1v62_m40 and ff_1v98_125, where the ring runs
-at 62.35, 63.60 and 64.67 MHz, and the period jitter estimate is 8.58,
-5.32 and 10.35 ps. At code 8 (80.6, 74.2 and 77.7 MHz) it was 6.9, 5.5
-and 9.0 ps. With the earlier sizing and the 2 fF estimates, at 64 MHz, it
-was 10.3, 7.8 and 13.8 ps.
+netlist does not contain, so it copies the stage from its schematic onto
+the extracted VCO's PB, NB and VREG, at the corner's lock band. With the
+ramp and swing taken on VREG (``signoff sim signoff/ditlok.toml jitter
+--corner CORNER`` after the CI run) the period jitter estimate is
+JITTERFIG ps at tt_1v80_27, ss_1v62_m40, ff_1v98_125 and ss_1v62_125_rl.
+The CI run itself still took the ramp between 40 and 60% of VDD, which at
+ff_1v98_125 lies near the top of the ring's swing, and printed 7.2, 9.5,
+3.2 and 9.0 ps.
 
 The MSB step (code 7 to 8 at 0.80 V) was run over 30 fixed-seed mismatch
-samples at tt_1v80_27 with the bands deck cut down to those two codes, on
-the schematic with the earlier sizing (legs of IBAND/6, 2 fF wire
-estimates). It averaged 2.82 MHz with a sigma of 0.24 MHz and stayed
-between 2.34 and 3.25 MHz. The leg devices are unchanged since, so the
-relative sigma (8.5%) is expected to hold.
-
-The supply current with EN low is subthreshold leakage of the W 8
-low-threshold PMOS devices at zero Vgs, which rises to about 1.2 uA at
-125 C. No row limits it.
+samples at tt_1v80_27 on the schematic with an earlier sizing (legs of
+IBAND/6, 2 fF wire estimates). It averaged 2.82 MHz with a sigma of
+0.24 MHz. The leg devices are unchanged since, but the sample run has not
+been repeated on the regulated ring.
 
 1.1 Sweep in one transient
     The bands bench (``benches/bands.sp``) holds code 15 and VCTRL at

@@ -30,9 +30,10 @@ then locks.
 The pump steers its currents into a dump node that a unity-gain buffer holds
 at VCTRL (VTRK). The filter is R1 (res_high_po) in series with C1
 (cap_mim_m3_1), with C2 across both, and T-shaped hold switches whose middle
-nodes follow VTRK. The VCO is a five-stage current-starved ring whose
-starving current is the sum of a V-to-I current degenerated with
-res_high_po, a fixed base current and four binary band legs. The divider is
+nodes follow VTRK. The VCO is a five-stage current-starved ring on its own regulated
+supply, VREG (5/3 of VCAL), whose starving current is the sum of a folded
+V-to-I current (VCTRL across res_high_po), a fixed base current and four
+binary band legs. The divider is
 a TSPC divide-by-8 whose first rising edge after release is the eighth VCO
 edge.
 
@@ -171,8 +172,8 @@ prints. The configurations are listed below.
 | Configuration              | Kind   | Judges                                                        |
 |----------------------------|--------|---------------------------------------------------------------|
 | `signoff/ditlok.toml`      | models | every row of the whole PLL, with the drawn core extracted, at the three corners and ss_1v62_125_rl |
-| `signoff/ditlok_vco.toml`  | analog | DRC, LVS and extraction of the VCO and the pump, and band_overlap on the extracted VCO |
-| `signoff/ditlok_cp.toml`   | analog | DRC, LVS and extraction of the pump, and cp_mismatch on the extracted pump |
+| `signoff/ditlok_vco.toml`  | analog | DRC, LVS and extraction of the VCO and the pump, and band_overlap on the extracted VCO over 0.45 to 1.15 V |
+| `signoff/ditlok_cp.toml`   | analog | DRC, LVS and extraction of the pump, and cp_buffer_pm on the extracted pump, its VTRK loaded by kit copies of the hold switches |
 
 Planted faults are `tests/faults/*.patch`, each caught by the row named:
 a hold switch of the filter drawn ten times too long (hold_settle), a
