@@ -121,10 +121,11 @@ netlist does not contain, so it copies the stage from its schematic onto
 the extracted VCO's PB, NB and VREG, at the corner's lock band. With the
 ramp and swing taken on VREG (``signoff sim signoff/ditlok.toml jitter
 --corner CORNER`` after the CI run) the period jitter estimate is
-JITTERFIG ps at tt_1v80_27, ss_1v62_m40, ff_1v98_125 and ss_1v62_125_rl.
+13.4, 14.5, 15.0 and 13.7 ps at tt_1v80_27, ss_1v62_m40, ff_1v98_125 and ss_1v62_125_rl.
 The CI run itself still took the ramp between 40 and 60% of VDD, which at
 ff_1v98_125 lies near the top of the ring's swing, and printed 7.2, 9.5,
-3.2 and 9.0 ps.
+3.2 and 9.0 ps. The estimate is higher than the earlier VCO's (7.3 to
+9.3 ps), with L 0.35 switches and a 1.33 V swing.
 
 The MSB step (code 7 to 8 at 0.80 V) was run over 30 fixed-seed mismatch
 samples at tt_1v80_27 on the schematic with an earlier sizing (legs of

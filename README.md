@@ -47,22 +47,28 @@ simulated from its schematic and no wire loads (the Ip·R1 probe then still
 ran inside the transient). The extracted columns come from the whole
 `signoff run signoff/ditlok.toml` of a clean-clone CI run, with the drawn VCO
 and pump simulated from their extracted netlists and the rest from their
-schematics. All runs are of 2026-12-24.
+schematics. The extracted columns are of the clean-clone CI run of commit
+50bfbaf (2026-12-25), with the VCO on its regulated supply. The schematic
+columns are of 2026-12-24 and of the earlier VCO on VDD, and were not run
+again.
 
 | Figure                         | Schematic tt | Schematic ss | Schematic ff | Extracted tt | Extracted ss | Extracted ff | Extracted ss_1v62_125_rl | Limit |
 |--------------------------------|-----:|-----:|-----:|-----:|-----:|-----:|-----:|----------------|
-| Output frequency (MHz)         | 64.00048 | 63.99952 | 64.00016 | 64.00016 | 64.00048 | 64.00016 | 63.99984 | 63.936–64.064 |
-| Lock time from EN (us)         | 7.28 | 5.41 | 7.03 | 6.28 | 6.78 | 6.53 | 6.16 | 14 (8 at tt, stretch) |
-| Band chosen                    | 3    | 5    | 3    | 8    | 11   | 8    | 8    |               |
-| VCTRL at lock (V)              | 0.815 | 0.803 | 0.827 | 0.809 | 0.805 | 0.815 | 0.814 |             |
-| VCTRL − Ip·R1 (V)              | 0.600 | 0.569 | 0.629 | 0.594 | 0.570 | 0.617 | 0.623 | ≥ 0.45      |
-| VCTRL + Ip·R1 (V)              | 1.031 | 1.038 | 1.025 | 1.025 | 1.039 | 1.013 | 1.006 | ≤ 1.15      |
-| VCTRL ripple, p-p (mV)         | 0.17 | 0.19 | 0.15 | 0.31 | 0.56 | 0.31 | 0.38 | ≤ 12          |
-| Static offset (ns)             | 0.04 | 0.06 | 0.03 | 0.10 | 0.04 | 0.10 | 0.02 | ≤ 0.4         |
-| First pulse after release (ns) | 6.1  | 5.9  | 4.7  | 1.5  | 12.0 | 2.5  | 1.7  | ≤ 25          |
-| Supply power (mW)              | 0.240 | 0.178 | 0.318 | 0.270 | 0.207 | 0.355 | 0.238 | ≤ 0.6 at tt |
+| Output frequency (MHz) | 64.00048 | 63.99952 | 64.00016 | 64.00016 | 64.00016 | 64.00016 | 64.00048 | 63.936–64.064 |
+| Lock time from EN (us) | 7.28 | 5.41 | 7.03 | 7.66 | 8.16 | 4.78 | 6.53 | 14 (8 at tt, stretch) |
+| Band chosen | 3 | 5 | 3 | 7 | 11 | 8 | 6 |  |
+| VCTRL at lock (V) | 0.815 | 0.803 | 0.827 | 0.831 | 0.831 | 0.788 | 0.808 |  |
+| VCTRL − Ip·R1 (V) | 0.600 | 0.569 | 0.629 | 0.615 | 0.596 | 0.590 | 0.616 | ≥ 0.45 |
+| VCTRL + Ip·R1 (V) | 1.031 | 1.038 | 1.025 | 1.046 | 1.065 | 0.987 | 0.999 | ≤ 1.15 |
+| VCTRL ripple, p-p (mV) | 0.17 | 0.19 | 0.15 | 0.34 | 0.60 | 0.29 | 0.40 | ≤ 12 |
+| Static offset (ns) | 0.04 | 0.06 | 0.03 | 0.08 | 0.07 | 0.11 | 0.03 | ≤ 0.4 |
+| First pulse after release (ns) | 6.1 | 5.9 | 4.7 | 2.0 | 2.5 | 14.1 | 7.3 | ≤ 25 |
+| Supply power (mW) | 0.240 | 0.178 | 0.318 | 0.297 | 0.234 | 0.365 | 0.273 | ≤ 0.6 at tt |
 
-Several figures moved by more than 10% between the views. The bare
+Several figures moved by more than 10% between the views. The extracted
+runs of the regulated VCO lock more slowly than before (7.66 against 6.28 us
+at typical), because its Kvco is lower (58 against 75 MHz/V where the lock
+band runs). Between the earlier views the bare
 schematic carries no wire capacitance on the ring nodes, while the drawn
 ring carries 6 to 8 fF on each, so the VCO's currents were set for the
 extracted ring (`doc/notes/vco.rst`). The schematic VCO therefore runs fast
@@ -75,21 +81,29 @@ larger offsets of the extracted runs are put down to the steering nodes'
 wire capacitance in the drawn pump. No run separates that cause from the
 others.
 
-The block rows of the same extracted CI run are listed below.
+The block rows of the same extracted CI run are listed below. The jitter
+row comes from `signoff sim signoff/ditlok.toml jitter` at each corner
+after that run, with the ring's ramp taken on VREG (the CI run took it on
+VDD and printed 3.2 to 9.5 ps).
 
 | Figure                              | Bench  | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 | ss_1v62_125_rl | Limit |
 |-------------------------------------|--------|-----------:|------------:|------------:|---------------:|----------------|
 | Up/down mismatch, worst of 30 (%)   | cp     | 2.86       | 3.37        | 2.45        |                | ≤ 5            |
-| Dump buffer phase margin (deg)      | cpbuf  | 73.0       | 75.4        | 71.3        | 72.7           | ≥ 60           |
+| Dump buffer phase margin (deg) | cpbuf | 73.0 | 75.4 | 71.3 | 72.7 | ≥ 60 |
 | Dump buffer unity gain, ends (MHz)  | cpbuf  | 10.4       | 7.8         | 12.3        | 10.7           | ≥ 5            |
-| Loop phase margin, least band (deg) | pm     | 58.3       | 57.2        | 57.2        | 54.2           | ≥ 50           |
-| Window margin (mV)                  | pm     | 83.3       | 58.6        | 107.3       | 102.5          | ≥ 20           |
-| Kvco over all bands (MHz/V)         | pm     | 64–91      | 56–83       | 66–85       | 52–88          |                |
+| Loop phase margin, least band (deg) | pm | 58.1 | 58.3 | 56.7 | 56.1 | ≥ 50 |
+| Window margin (mV) | pm | 86.3 | 60.8 | 107.5 | 116.7 | ≥ 20 |
+| Kvco where each band runs at 64 MHz (MHz/V) | pm | 58–61 | 46–51 | 62–63 | 62–69 |  |
 | Ip·R1 (V)                           | pm     | 0.216      | 0.235       | 0.199       | 0.193          |                |
-| Least band overlap (counts)         | bands  | 8.6        | 7.7         | 8.8         | 7.1            | ≥ 1            |
+| Least band overlap (counts) | bands | 18.1 | 14.9 | 19.4 | 19.6 | ≥ 1 |
+| Pushing at code 8 (MHz/V)           | push   | +0.16      | +0.61       | +0.23       | +1.86          | within ±2      |
+| Regulator phase margin (deg)        | reg    | 65.6       | 71.2        | 72.0        | 65.3           | ≥ 60           |
+| Regulator dropout (V)               | reg    | 0.079      | 0.049       | 0.142       | 0.107          | ≤ 0.22         |
+| VREG settling after a VDD ramp (us) | regstart | 0.038    | 0.031       | 0.039       | 0.065          | ≤ 1            |
+| V-to-I phase margin (deg)           | vi     | 74.7       | 83.1        | 66.7        | 70.1           | ≥ 60           |
 | Hold settling (mV)                  | lf     | 0.0009     | 0.72        | 0.0007      | 0.0033         | ≤ 2            |
 | Hold leakage (nA)                   | lf     | 0.0009     | 0.0007      | 0.18        | 0.18           | ≤ 10           |
-| Period jitter, estimate (ps rms)    | jitter | 7.3        | 6.6         | 9.3         | 7.6            | ≤ 20 (stretch) |
+| Period jitter, estimate (ps rms)    | jitter | 13.4       | 14.5        | 15.0        | 13.7           | ≤ 20 (stretch) |
 
 The drawn pump is 17,482 um² and the drawn VCO 4,961 um² (`signoff run`
 on `signoff/ditlok_cp.toml` and `signoff/ditlok_vco.toml`, which also judge
@@ -101,7 +115,7 @@ mismatch samples per corner.
 The jitter figure is an estimate from `.noise` of one delay stage and an
 impulse-sensitivity factor, because ngspice has no periodic noise analysis.
 The stage is a copy from its schematic, biased by the extracted VCO, with
-the 7 fF that extraction gives a ring node.
+the 7.8 fF that extraction gives a ring node, on the extracted VCO's VREG.
 The power figure contains the transistor-level circuit, its bench
 reference current and the std-cell buffers, but not the band search, which
 runs as RTL in d_cosim and draws nothing in the simulation.
@@ -109,8 +123,9 @@ runs as RTL in d_cosim and draws nothing in the simulation.
 The event-driven model (`model/ditlok_model.sv`, `doc/notes/model.rst`)
 takes its parameters from the block benches at the same corner and runs
 the band search's own RTL in its loop. At tt_1v80_27, started on the
-transistors' band, its lock time was 6.280 us against 6.280 us for the
-transistors with the extracted core (`make model-compare`, 2026-12-24).
+transistors' band, its lock time was 8.030 us against 7.655 us for the
+transistors with the extracted core, 4.9% apart (model bench of the CI run
+of 50bfbaf, 2026-12-25).
 Its long records at every corner and crossing are in `doc/records/`
 (`make records`). The band search passes its self-checking bench (796
 checks, no failure, no unknown output after reset) and the stock OpenROAD
@@ -181,7 +196,7 @@ quarter of C1 wired to VCTRL (filter_lead, the filter's peak phase lead
 from the short lfz bench, and the phase margin and the model's figures move
 with the filter they read), a band leg's switch left off SUM in the VCO's
 layout (LVS) and the band search's count target set to 31 (logic_bench).
-CI aims at 30 minutes on 8 cores, but its runs need about 238 core-minutes, and the last clean-clone run took 2436 s. The load, the scheduling in `.ci/run` and the wall time of each clean-clone run are given in `doc/notes/ci.rst`.
+CI aims at 30 minutes on 8 cores and at 180 core-minutes, but the clean-clone run of 50bfbaf took 2985 s and printed 385.9 core-minutes, which stands in `signoff/pending`. The load, the scheduling in `.ci/run` and the wall time of each clean-clone run are given in `doc/notes/ci.rst`.
 
 ## 5. Folders
 
