@@ -14,7 +14,7 @@ every corner from 1.62 to 1.98 V and -40 to 125 C.
 
 Its features are listed below.
 
-* 64 MHz from 8 MHz, locked within 6.2 to 6.8 us of EN with the drawn core
+* 64 MHz from 8 MHz, locked within 4.8 to 8.2 us of EN with the drawn core
   extracted (14 us required).
 * Band search in 24 REF cycles (3.0 us), a binary search over 16 bands
   that counts VCO edges in four REF cycles against a target of 32.
@@ -23,8 +23,10 @@ Its features are listed below.
 * Tri-state PFD, cascoded current-steering pump of 5 uA with a dump node
   held at VCTRL by a unity-gain buffer, passive filter of res_high_po and
   cap_mim_m3_1, five-stage current-starved ring VCO, TSPC divide-by-8.
-* 0.27 mW at typical, PLL and its bench reference current together.
-* Core (VCO and pump) drawn in 21,920 um².
+* 0.30 mW at typical, PLL and its bench reference current together.
+* Core (VCO and pump) drawn in 22,443 um².
+* Ring on its own regulated supply: pushing within 1.9 MHz/V at every
+  corner.
 
 2. Block diagram
 ================
@@ -53,9 +55,11 @@ The pump steers its currents into a dump node that the buffer holds at
 VCTRL, so the steering nodes do not swing between pulses. The filter is R1
 in series with C1 (four 11.25 pF plates), with C2 = C1/12 across both. Two
 T-switches hold VCTRL and the C1 node at VCAL while CAL is high. The VCO's
-starving current is the sum of a V-to-I current degenerated with
-res_high_po, a base current from IREF, and 15 unit legs of IBAND/5 in
-binary groups. The pump and VCO schematics are shown in figures 5 and 6.
+ring runs from VREG, which a regulator inside the VCO holds at 5/3 of VCAL
+(1.33 V), so its frequency does not follow VDD. Its starving current is the
+sum of a folded V-to-I current (VCTRL forced across res_high_po), a base
+current from IREF, and 15 unit legs of IBAND/5 in binary groups. With EN
+low the regulator and the V-to-I stay biased and draw about 30 uA. The pump and VCO schematics are shown in figures 5 and 6.
 
 3. Pins
 =======
@@ -107,8 +111,13 @@ extracted layouts and the rest from their schematics. Model figures come
 from the event-driven model (section 6.4), with its block parameters from
 the extracted core at the same corner: at tt_1v80_27 from ``make
 model-compare``, forced onto the transistors' band, and at the other two
-corners from ``make records``, with the model's own search. Every run is of
-2026-12-24. Corners are named process_supply_temperature.
+corners from ``make records``, with the model's own search. The extracted
+figures are of the clean-clone CI run of commit 50bfbaf (2026-12-25), with
+the VCO on its regulated supply, and the jitter estimate of runs of the
+jitter bench after it. The schematic and model figures are of 2026-12-24
+and of the earlier VCO on VDD, except the model's lock time at typical
+(8.030 us, model bench of the same CI run), and were not run again.
+Corners are named process_supply_temperature.
 
 The whole-loop characteristics are listed below, one row for each view.
 A dash marks a figure that the model does not produce.
@@ -132,7 +141,7 @@ A dash marks a figure that the model does not produce.
    * -
      - extracted
      - 64.00016
-     - 64.00048
+     - 64.00016
      - 64.00016
      -
    * -
@@ -149,13 +158,13 @@ A dash marks a figure that the model does not produce.
      - 14 (8 at tt, stretch)
    * -
      - extracted
-     - 6.28
-     - 6.78
-     - 6.53
+     - 7.66
+     - 8.16
+     - 4.78
      -
    * -
      - model
-     - 6.28
+     - 8.030
      - 7.155
      - 6.530
      -
@@ -167,7 +176,7 @@ A dash marks a figure that the model does not produce.
      -
    * -
      - extracted
-     - 8
+     - 7
      - 11
      - 8
      -
@@ -185,9 +194,9 @@ A dash marks a figure that the model does not produce.
      -
    * -
      - extracted
-     - 0.809
-     - 0.805
-     - 0.815
+     - 0.831
+     - 0.831
+     - 0.788
      -
    * -
      - model
@@ -203,9 +212,9 @@ A dash marks a figure that the model does not produce.
      - 0.45 to 1.15
    * -
      - extracted
-     - 0.594, 1.025
-     - 0.570, 1.039
-     - 0.617, 1.013
+     - 0.615 / 1.046
+     - 0.596 / 1.065
+     - 0.590 / 0.987
      -
    * -
      - model
@@ -221,9 +230,9 @@ A dash marks a figure that the model does not produce.
      - 12 at most
    * -
      - extracted
-     - 0.31
-     - 0.56
-     - 0.31
+     - 0.34
+     - 0.60
+     - 0.29
      -
    * - Static phase offset (ns)
      - schematic
@@ -233,9 +242,9 @@ A dash marks a figure that the model does not produce.
      - 0.4 at most
    * -
      - extracted
-     - 0.10
-     - 0.04
-     - 0.10
+     - 0.08
+     - 0.07
+     - 0.11
      -
    * - First PFD pulse after release (ns)
      - schematic
@@ -245,9 +254,9 @@ A dash marks a figure that the model does not produce.
      - 25 at most
    * -
      - extracted
-     - 1.5
-     - 12.0
+     - 2.0
      - 2.5
+     - 14.1
      -
    * - Supply power (mW)
      - schematic
@@ -257,9 +266,9 @@ A dash marks a figure that the model does not produce.
      - 0.6 at most at tt
    * -
      - extracted
-     - 0.270
-     - 0.207
-     - 0.355
+     - 0.297
+     - 0.234
+     - 0.365
      -
 
 The model at tt_1v80_27 was forced onto the transistors' band and timed
@@ -302,24 +311,24 @@ The block figures of the same extracted CI run are listed below.
      - 5 at least
    * - Loop phase margin, least band (deg)
      - pm
+     - 58.1
      - 58.3
-     - 57.2
-     - 57.2
-     - 54.2
+     - 56.7
+     - 56.1
      - 50 at least
    * - Window margin (mV)
      - pm
-     - 83.3
-     - 58.6
-     - 107.3
-     - 102.5
+     - 86.3
+     - 60.8
+     - 107.5
+     - 116.7
      - 20 at least
-   * - Kvco over all bands (MHz/V)
+   * - Kvco where each band runs at 64 MHz (MHz/V)
      - pm
-     - 64 to 91
-     - 56 to 83
-     - 66 to 85
-     - 52 to 88
+     - 58 to 61
+     - 46 to 51
+     - 62 to 63
+     - 62 to 69
      -
    * - Ip·R1 (V)
      - pm
@@ -330,11 +339,46 @@ The block figures of the same extracted CI run are listed below.
      -
    * - Least band overlap (counts of 2 MHz)
      - bands
-     - 8.6
-     - 7.7
-     - 8.8
-     - 7.1
+     - 18.1
+     - 14.9
+     - 19.4
+     - 19.6
      - 1 at least
+   * - Pushing at code 8 and 0.8 V (MHz/V)
+     - push
+     - +0.16
+     - +0.61
+     - +0.23
+     - +1.86
+     - within 2 either way
+   * - Ring regulator phase margin (deg)
+     - reg
+     - 65.6
+     - 71.2
+     - 72.0
+     - 65.3
+     - 60 at least
+   * - Ring regulator dropout (V)
+     - reg
+     - 0.079
+     - 0.049
+     - 0.142
+     - 0.107
+     - 0.22 at most
+   * - VREG settling after a 2 us VDD ramp (us)
+     - regstart
+     - 0.038
+     - 0.031
+     - 0.039
+     - 0.065
+     - 1 at most
+   * - V-to-I phase margin (deg)
+     - vi
+     - 74.7
+     - 83.1
+     - 66.7
+     - 70.1
+     - 60 at least
    * - Hold settling (mV)
      - lf
      - 0.0009
@@ -351,10 +395,10 @@ The block figures of the same extracted CI run are listed below.
      - 10 at most
    * - Period jitter, estimate (ps rms)
      - jitter
-     - 7.3
-     - 6.6
-     - 9.3
-     - 7.6
+     - 13.4
+     - 14.5
+     - 15.0
+     - 13.7
      - 20 at most (stretch)
 
 The jitter figure is an estimate from ``.noise`` of one delay stage and an
@@ -363,8 +407,11 @@ The power figure contains the transistor circuit, the bench's reference
 current and the std-cell buffers, but not the band search, which runs as
 RTL in d_cosim and draws nothing in the simulation.
 
-Several figures differ between the schematic and the extracted view. The
-drawn ring carries 6 to 8 fF on each node against none in the schematic, so
+The extracted runs of the regulated VCO lock more slowly than the earlier
+VCO did (7.66 against 6.28 us at typical), because Kvco where the lock band
+runs fell from 75 to 58 MHz/V. Several figures differ between the schematic
+and the extracted view. The drawn ring carries about 8 fF on each node
+against none in the schematic, so
 the VCO's currents were set for the extracted ring. The schematic VCO
 therefore runs fast and locks in bands 3 to 5, which changes Kvco and the
 phase at release, and with them the lock time and the first pulse.

@@ -126,7 +126,8 @@ the band search's own RTL in its loop. At tt_1v80_27, started on the
 transistors' band, its lock time was 8.030 us against 7.655 us for the
 transistors with the extracted core, 4.9% apart (model bench of the CI run
 of 50bfbaf, 2026-12-25).
-Its long records at every corner and crossing are in `doc/records/`
+Its long records at every corner and crossing, made with the earlier VCO on
+VDD and not run again, are in `doc/records/`
 (`make records`). The band search passes its self-checking bench (796
 checks, no failure, no unknown output after reset) and the stock OpenROAD
 flow on sky130hd with no violation and positive setup and hold slack at
