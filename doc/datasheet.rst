@@ -438,8 +438,10 @@ settles within about 3.5 us.
 
 Figure 2 shows the VCO frequency of every band code against VCTRL at the
 three corners (extracted VCO, band bench of ``make records``). The dotted
-line is 64 MHz. The full tables at every corner and crossing are in
-``doc/records/bands.txt``.
+line is 64 MHz. The figure and the full tables at every corner and crossing
+in ``doc/records/bands.txt`` are of the earlier VCO on VDD and were not made
+again. The regulated VCO's band frequencies at 0.8 V are listed in
+``doc/notes/vco.rst``, section 1.
 
 .. figure:: plots/band_curves.png
 
