@@ -147,7 +147,10 @@ been repeated on the regulated ring.
     (``firstsettle``), and is then measured for 1.5 times the longest period
     expected there and at least 40 ns. The frequency counts whole periods
     of the rising and of the falling CLK crossings in that window. The sweep
-    lasts 12.26 us, against 48 runs of 400 ns before.
+    lasted 12.26 us, against 48 runs of 400 ns before. On the regulated
+    VCO the bench settles 100 ns after a level step and 150 ns after a code
+    step (section 3.15), and the sweep lasts 22.4 us. The checks below were
+    made on the earlier VCO.
 
     In a one-off run with long points (codes 14 and 15, tt_1v80_27), the
     frequency was within 0.02% of its final value 22 ns after a level step.
