@@ -55,11 +55,7 @@ proc main {} {
 
     # Window margin with the least gain over the lock band's excursion
     set ipr1 [expr {$ip * [dict get $filter r1]}]
-    set lock [lock_band $table 0.8 64e6]
-    set vlock [band_voltage $table $lock 64e6]
-    if {$vlock eq ""} {
-        error "the lock band $lock does not reach 64 MHz inside the sweep"
-    }
+    lassign [lock_point $table 0.8 64e6] lock vlock
     set kvco_window [band_least_gain $table $lock [expr {$vlock - $ipr1}] [expr {$vlock + $ipr1}]]
     set step [band_step $table 0.8]
 

@@ -6,26 +6,22 @@
 source [file join [file dirname [file normalize [info script]]] ditlok_meas.tcl]
 
 # The overlap and the gains are judged over the whole VCTRL window.
-set locked_window {0.45 1.15}
+set window        {0.45 1.15}
 set calibration   0.8
 set target        64e6
 
 ::ditlok::meas::run_script bands.tcl $argv {
     namespace import ::ditlok::meas::*
-    global locked_window calibration target
+    global window calibration target
     set table [band_table [read_lines [file join $folder run.log]]]
     band_sweep $table
 
     # Lock band and its gain at 64 MHz
-    set lock [lock_band $table $calibration $target]
-    set vlock [band_voltage $table $lock $target]
-    if {$vlock eq ""} {
-        error "band $lock does not reach [expr {$target / 1e6}] MHz in the sweep"
-    }
+    lassign [lock_point $table $calibration $target] lock vlock
     set gains [lsort -real [band_gains $table]]
     set steps [lsort -real [band_steps $table $calibration]]
 
-    puts [format "overlap_min_counts = %.2f" [overlap_counts $table {*}$locked_window]]
+    puts [format "overlap_min_counts = %.2f" [overlap_counts $table {*}$window]]
     puts [format "code_64mhz = %d"           $lock]
     puts [format "vctrl_64mhz_v = %.4f"      $vlock]
     puts [format "kvco_lock_mhz_v = %.2f"    [expr {[band_slope $table $lock $vlock] / 1e6}]]

@@ -632,6 +632,17 @@ proc ::ditlok::meas::lock_band {table {vctrl 0.8} {target 64e6}} {
     return $best
 }
 
+# Lock band and the control voltage at which it runs at the target, which
+# the band's records must reach.
+proc ::ditlok::meas::lock_point {table {vctrl 0.8} {target 64e6}} {
+    set code [lock_band $table $vctrl $target]
+    set voltage [band_voltage $table $code $target]
+    if {$voltage eq ""} {
+        error "ditlok_meas: the lock band $code does not reach [expr {$target / 1e6}] MHz in the sweep"
+    }
+    return [list $code $voltage]
+}
+
 # Least overlap of adjacent bands in counts of the search, whose count is
 # one edge in four reference cycles of 125 ns (2 MHz), over the locked window
 # from low to high V: each band's top against the next band's bottom.

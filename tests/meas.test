@@ -657,6 +657,15 @@ test bands-25 {lock band is the code nearest the target, from above or below} -b
          [lock_band [band_table {{band 0 0.8 62e6} {band 1 0.8 66e6}}]]
 } -result {8 1 0 0}
 
+test bands-26 {lock point is the lock band and where it runs at the target} -body {
+    lassign [lock_point [band_table [sweep_lines]]] code voltage
+    list $code [format %.4f $voltage]
+} -result {8 0.8000}
+
+test bands-26b {a lock band that does not reach the target fails} -body {
+    lock_point [band_table {{band 0 0.6 61e6} {band 0 0.8 62e6} {band 1 0.6 66e6} {band 1 0.8 67e6}}]
+} -returnCodes error -match glob -result {*lock band 0 does not reach 64.0 MHz*}
+
 proc bands_script {lines} {
     set folder [makeDirectory bandsrun]
     set handle [open [file join $folder run.log] w]
