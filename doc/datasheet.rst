@@ -81,6 +81,11 @@ DONE       output     high once the search has ended
 BAND3..0   output     band code chosen by the search
 =========  =========  ========================================================
 
+The top level loads the band search from
+``$ROOT/build/cosim/ditlok_bandcal.so``, which ``make cosim`` builds.
+ngspice does not expand ``$ROOT``, so a deck used outside sign-off must give
+that path in full.
+
 4. Operating conditions
 =======================
 
@@ -463,8 +468,10 @@ extracted pump with a 5 uA reference, cp bench of ``make records``).
 ``model/ditlok_model.sv`` advances the reference and VCO phases from one
 PFD event to the next through the filter's exact state equations, with the
 search's own RTL in the loop (``doc/notes/model.rst``). At typical, forced
-onto the transistors' band, its lock time agrees with the transistors'
-within 0.00% (6.280 us each) (15% required). Its long records are listed below.
+onto the transistors' band, its lock time was 8.030 us against 7.655 us for
+the transistors with the extracted core, 4.9% apart (15% required; model
+bench of the CI run of 50bfbaf, 2026-12-25). Its long records, made with the
+earlier VCO on VDD, are listed below.
 
 The tables are ``doc/records/lock_range.txt`` (output lock range 22.4 to 99.2 MHz at the widest and 34.4 to 80.0 MHz at the narrowest corner, model lock time 4.53 to 8.53 us at 8 MHz), ``doc/records/bands.txt`` and ``doc/records/overload.txt``, all written by ``make records`` on 2026-12-24.
 
@@ -501,7 +508,9 @@ The following conditions of use must be kept.
 * The search has no out-of-range flag. When 64 MHz lies outside every
   band, it ends at code 0 or 15 with DONE high (cases in the logic bench).
   The system must treat a final code of 0 or 15 as a possible range error.
-  At every corner and crossing simulated, 64 MHz lay at codes 6 to 11.
+  At every corner and crossing simulated, 64 MHz lay at codes 6 to 12
+  (code 12 at ss_1v62_m40, bands bench of the CI run of 50bfbaf). The
+  crossings were simulated with the earlier VCO on VDD only.
 
 8. Layout
 =========
@@ -544,12 +553,14 @@ Liberty corner (ss_100C_1v60) and 3.988 and 0.157 ns at the fast one
 ======================
 
 ``bash .ci/run`` builds everything and runs ``signoff run`` on the three
-configurations in ``signoff/``. The last clean-clone CI run (commit
-dc7684e, 2436 s on 8 cores, exit 0) signed off all three configurations
-(SIGNOFF PASS). All 26 rows of the whole PLL were met at their corners,
-among them model_agree (0.00 %), logic_bench (0), logic_reset (0) and the six
-flow rows, the four planted faults were caught and 133 tests passed. CI takes longer than its 30-minute aim, which is recorded in
-``doc/notes/ci.rst`` and listed as pending.
+configurations in ``signoff/``. The last clean-clone CI run that the
+README names (commit 50bfbaf, 2026-12-25, regulated VCO, 2985 s on 8 cores,
+exit 0) signed off all three configurations (SIGNOFF PASS). All 36 rows of
+the whole PLL's configuration (22 of the specification and 14 of the
+project) were met at their corners, among them model_agree (4.9 %), the
+four planted faults were caught and 175 tests passed. CI takes longer than
+its 30-minute aim and printed 385.9 core-minutes against a budget of 180,
+which is recorded in ``doc/notes/ci.rst`` and listed as pending.
 
 Four planted faults (``tests/faults/``) are run by sign-off, and each must
 be caught. They are listed below.
@@ -558,11 +569,21 @@ be caught. They are listed below.
 Fault                            Slip                                     Caught by
 ===============================  =======================================  ===================
 lf_hold_switch_length            a hold switch drawn ten times too long   hold_settle
-lf_c1_quarter_on_vctrl           a quarter of C1 wired to VCTRL           phase_margin
+lf_c1_quarter_on_vctrl           a quarter of C1 wired to VCTRL           filter_lead
 vco_leg_via                      a band leg's switch left off SUM         LVS of ditlok_vco
 bandcal_count_target             the count target set to 31               logic_bench
 ===============================  =======================================  ===================
 
-The rows and parts still open are those of ``signoff/pending``. At the time
-of writing it held one item, the CI time (ci-time), and no row of the
-specification. The relock after EN and after 2 us and 5 us REF gaps on the extracted core, outside CI, is recorded in ``doc/notes/lock.rst`` (section 7).
+The rows and parts still open are those of ``signoff/pending``, which
+holds five items:
+
+* ci-time: CI's core time is above its budget of 180 core-minutes.
+* lf-drawn, pfd-drawn and div8-drawn: the filter, the PFD and the divider
+  have no layout yet, so their block limits have no configuration.
+* vco-crossings: the regulated VCO's block benches have not been run at the
+  crossings of the corner ranges (``crossings/ditlok_crossings.toml``).
+  Section 2 of ``doc/notes/vco.rst`` still holds the earlier VCO's figures.
+
+The relock after EN and after 2 us and 5 us REF gaps on the extracted core
+with the earlier VCO on VDD (2026-12-24, outside CI) is recorded in
+``doc/notes/lock.rst`` (section 7).

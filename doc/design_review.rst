@@ -73,7 +73,9 @@ latest result, with the run that produced it.
      - The model bench starts the model's loop on the transistors' band and
        prints whether its own search agrees.
      - Locked row model_agree.
-     - Met: at tt_1v80_27 the model, forced onto the transistors' band 8, locked in 6.280 us against 6.280 us (0.00%), and its own search also chose band 8 (``make model-compare``, extracted core, 2026-12-24).
+     - Met: at tt_1v80_27 the model, forced onto the transistors' band,
+       locked in 8.030 us against 7.655 us for the extracted core, 4.9%
+       apart (model bench of the CI run of 50bfbaf).
    * - R8
      - The overload rule has no margin and no row checks it.
      - serious
@@ -300,7 +302,7 @@ d_cosim interface and the transistor top level.
      - minor
      - The datasheet tells the system to treat a final code of 0 or 15 as a
        possible range error. At every corner and crossing simulated 64 MHz
-       lay at codes 6 to 11.
+       lay at codes 6 to 12 (the crossings with the earlier VCO on VDD).
      - Logic bench cases (code 0 and code 15 with DONE).
      - As stated.
 
