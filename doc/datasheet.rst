@@ -555,10 +555,11 @@ Liberty corner (ss_100C_1v60) and 3.988 and 0.157 ns at the fast one
 ``bash .ci/run`` builds everything and runs ``signoff run`` on the three
 configurations in ``signoff/``. The last clean-clone CI run that the
 README names (commit 50bfbaf, 2026-12-25, regulated VCO, 2985 s on 8 cores,
-exit 0) signed off all three configurations (SIGNOFF PASS). All 36 rows of
-the whole PLL's configuration (22 of the specification and 14 of the
-project) were met at their corners, among them model_agree (4.9 %), the
-four planted faults were caught and 175 tests passed. CI takes longer than
+exit 0) signed off all three configurations (SIGNOFF PASS). The 34 judged
+rows of the whole PLL's configuration (20 of the specification and 14 of
+the project) were met at their corners, among them model_agree (4.9 %), as
+were the two stretch rows, jitter and t_lock_fast. The four planted faults
+were caught and 175 tests passed. CI takes longer than
 its 30-minute aim and printed 385.9 core-minutes against a budget of 180,
 which is recorded in ``doc/notes/ci.rst`` and listed as pending.
 
