@@ -69,7 +69,10 @@ stops as an overload when VCTRL leaves the pump's swept range by more than
 -----------------------
 
 The figures below are printed by ``make model-compare`` (bench ``model`` at
-tt_1v80_27, transistor lock with the extracted core).
+tt_1v80_27, transistor lock with the extracted core), with the earlier VCO
+on VDD, and were not made again. With the regulated VCO the model bench of
+the CI run of 50bfbaf gave 8.030 us for the model against 7.655 us for the
+transistors, 4.9% apart; its other figures were not recorded.
 
 ====================================  ===========  ==========================
 Figure                                Model        Transistors (extracted)
