@@ -19,8 +19,17 @@
 * ring the frequency after a level step settles with a time constant near
 * 25 ns (tt_1v80_27, with 30, 60 and 100 ns of settling), so settle is
 * 100 ns.
+*
+* The bench sweeps nine levels for the gains (pm and model benches) or,
+* with nlevels = 3, only 0.45, 0.8 and 1.15 V for the overlap at the window's
+* ends and the band table at the calibration voltage (bands bench). Those
+* steps are 0.35 V, and 100 ns of settling left the frequency 0.3 to 0.7 %
+* off at tt_1v80_27, so the three-level sweep settles 150 ns after a level
+* step (about six time constants).
 
+.param nlevels     = 3
 .param settle      = 100n
+.param widesettle  = 150n
 .param codesettle  = 150n
 .param firstsettle = 120n
 .param periods     = 1.5
@@ -30,7 +39,9 @@
 .param ten         = 130n
 .param leadin      = 40n
 
+.csparam nlevels     = {nlevels}
 .csparam settle      = {settle}
+.csparam widesettle  = {widesettle}
 .csparam codesettle  = {codesettle}
 .csparam firstsettle = {firstsettle}
 .csparam periods     = {periods}
@@ -105,16 +116,23 @@ cwcnt  count 0 10f
 * crossing comes within half a period and 1.5 periods hold a whole one.
 * The frequency is the number of whole periods between the first and last
 * rising crossings in the window and between the first and last falling
-* ones, over the sum of their spans, with every crossing interpolated. The
-* 100 ps time step scatters single periods by up to 0.1% at the top codes,
-* and the two senses and wmin average that down. A point without a whole
-* period reads 0 Hz.
+* ones, over the sum of their spans, with every crossing interpolated. A
+* point without a whole period reads 0 Hz. The time step is held to 200 ps:
+* against 100 ps the nine-level sweep read 0.11 % lower on average (0.45 %
+* lower to 0.21 % higher) at tt_1v80_27 and took about half the processor
+* time. A 400 ps step read 0.6 % low on the pushing bench and is not used.
 
 .control
 set noaskquit
 save clk vdd i(vvco)
-compose levels  values 0.45 0.55 0.65 0.75 0.80 0.85 0.95 1.05 1.15
-compose slowest values 9e6  11e6 16e6 23e6 26e6 30e6 36e6 43e6 49e6
+if nlevels = 3
+  compose levels  values 0.45 0.80 1.15
+  compose slowest values 9e6  26e6 49e6
+  let settle = widesettle
+else
+  compose levels  values 0.45 0.55 0.65 0.75 0.80 0.85 0.95 1.05 1.15
+  compose slowest values 9e6  11e6 16e6 23e6 26e6 30e6 36e6 43e6 49e6
+end
 let legstep = 2.2e6
 let count = 16*length(levels)
 
@@ -226,7 +244,7 @@ alter @vb1[pwl] = b1pwl
 alter @vb2[pwl] = b2pwl
 alter @vb3[pwl] = b3pwl
 
-tran 100p $&tstop
+tran 200p $&tstop
 let half = 0.5*v(vdd)[0]
 
 * ---- Power-down

@@ -77,6 +77,13 @@ proc overload_margin {output} {
 
 # ---- Block runs ------------------------------------------------------------------
 
+# Parameters of a block deck: the model interpolates each band's curve, so
+# the band sweep has nine levels.
+proc block_deck_parameters {name} {
+    if {$name eq "bands"} {return {nlevels 9}}
+    return {}
+}
+
 proc block_parameters {folder logs} {
     upvar $logs block_logs
     set impedance {}
@@ -106,7 +113,7 @@ proc compare {folder header netlist} {
     bench_deck $root $folder lock $header $netlist [list trun $lock_run]
     set lock [start_ngspice $folder lock]
     foreach name {lfz cp bands pfd} {
-        bench_deck $root $folder $name $header $netlist
+        bench_deck $root $folder $name $header $netlist [block_deck_parameters $name]
         set block_logs($name) [run_ngspice $folder $name]
     }
     set lock_log [finish_ngspice $lock $folder lock {tedge}]
@@ -169,7 +176,7 @@ proc model_locked {output edges ref_period bands code} {
 proc records {folder header netlist} {
     global root lock_timing
     foreach name {lfz cp bands pfd} {
-        bench_deck $root $folder $name $header $netlist
+        bench_deck $root $folder $name $header $netlist [block_deck_parameters $name]
         set block_logs($name) [run_ngspice $folder $name]
     }
     set blocks [block_parameters $folder block_logs]

@@ -9,10 +9,10 @@ namespace import ::ditlok::meas::*
 
 # ---- Deck runs ----------------------------------------------------------------
 
-proc run_deck {name} {
+proc run_deck {name {parameters {}}} {
     global root env
     set folder $env(SIGNOFF_DIR)
-    bench_deck $root $folder $name $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
+    bench_deck $root $folder $name $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $parameters
     return [run_ngspice $folder $name]
 }
 
@@ -35,8 +35,8 @@ proc main {} {
     run_deck cp
     set ip [pump_current [read_table [file join $folder cp.dat] 4] 0.8]
 
-    # VCO gain where each band runs at 64 MHz inside the sweep
-    set table [band_table [run_deck bands]]
+    # VCO gain where each band runs at 64 MHz inside the sweep of nine levels
+    set table [band_table [run_deck bands {nlevels 9}]]
     band_sweep $table
     set gains {}
     set least_margin ""

@@ -62,11 +62,18 @@ cwcnt  count 0 10f
 * Each level gets 0.5 us to settle, then 20 whole cycles are timed from the
 * first rising CLK edge after that. A missing edge gives a negative
 * frequency, which fails the row.
+*
+* KLU and a 100 ps step limit: against 50 ps with the default solver, at
+* tt_1v80_27, every frequency read 0.02 % low, the pushing 0.18 against
+* 0.16 MHz/V, for a quarter of the processor time. A 200 ps limit read
+* 0.48 MHz/V and is not used.
+
+.option klu
 
 .control
 set noaskquit
 save clk vdd
-tran 50p 2.9u
+tran 100p 2.9u
 
 let starts = vector(3)
 let starts[0] = 0.5u

@@ -53,6 +53,9 @@ cwclk    clk      0        20f
 * The final VREG is its mean over the last 0.5 us. The settling time is the
 * last moment that VREG is outside 1% of it, counted from the end of the
 * ramp, so a supply that settles during the ramp reads below zero.
+* KLU only changes the linear solver.
+.option klu
+
 .control
 save vdd vreg clk
 tran 100p 4u

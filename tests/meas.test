@@ -676,14 +676,10 @@ proc bands_script {lines} {
     return [list $status $output]
 }
 
-test bands-11 {the bands script reads the whole sweep} -body {
-    bands_script [concat {{Circuit: bands} {power_uw = 120.0}} [sweep_lines 3]]
+test bands-11 {the bands script reads the sweep of three levels} -body {
+    bands_script [concat {{Circuit: bands} {power_uw = 120.0}} [sweep_lines 3 {0.45 0.80 1.15}]]
 } -result {0 {overlap_min_counts = 13.75
 code_64mhz = 8
-vctrl_64mhz_v = 0.8000
-kvco_lock_mhz_v = 70.00
-kvco_min_mhz_v = 20.00
-kvco_max_mhz_v = 70.00
 step_min_mhz = 4.000
 step_max_mhz = 4.000
 band00_mhz = 32.000
@@ -706,6 +702,14 @@ band15_mhz = 92.000}}
 test bands-11b {the bands script fails on a sweep cut short} -body {
     bands_script [lrange [sweep_lines] 0 end-4]
 } -match glob -result {1 {bands.tcl: ditlok_meas: band 15 has records at 5 levels, band 0 at 9*}}
+
+test bands-11d {the bands script fails on a sweep without the calibration voltage} -body {
+    bands_script [sweep_lines 3 {0.45 0.70 1.15}]
+} -match glob -result {1 {bands.tcl: ditlok_meas: the sweep has no record at 0.8 V*}}
+
+test bands-11e {the bands script fails on a sweep short of the window's top} -body {
+    bands_script [sweep_lines 3 {0.45 0.80 1.10}]
+} -match glob -result {1 {bands.tcl: ditlok_meas: the sweep spans 0.45 to 1.1 V, not 0.45 to 1.15 V*}}
 
 test bands-11c {the bands script fails without records} -body {
     bands_script {{Circuit: bands} {power_uw = 120.0}}
