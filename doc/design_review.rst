@@ -236,9 +236,11 @@ was drawn.
        other crossings.
      - serious
      - R1 raised to 43 kOhm and C2 lowered to C1/12. The crossing joined
-       the corners of ``signoff/ditlok.toml``.
-     - Locked row phase_margin at ss_1v62_125_rl in CI, with every other
-       row.
+       the corners of ``signoff/ditlok.toml``, and since the CI core time
+       was cut (C1 below) it has a configuration of its own.
+     - Rows phase_margin_rl and window_margin_rl at ss_1v62_125_rl in CI
+       (``signoff/ditlok_pm_rl.toml``, the locked row's limit); every
+       bench there in ``crossings/ditlok_crossings.toml``.
      - Met on the schematic: 55.44 degrees at ss_1v62_125_rl, at least
        55.4 degrees at the five corners run (pm bench by ``signoff sim``).
    * - D8
@@ -440,3 +442,29 @@ P2 (no headroom for an NMOS V-to-I) is answered by the folded V-to-I
 above, and P4 (CI above its budget) by the changes in
 ``doc/notes/ci.rst``. P1, P3 and P5 belong to the filter, the pump and
 the model and are open.
+
+6. Findings from CI
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 20 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - On a machine of two cores CI failed after 5478 s (472.7
+       core-minutes): the lock run at tt_1v80_27 passed its 90-minute
+       time-out, and pm, bands and the model bench there their 60.
+     - serious
+     - Crossing ss_1v62_125_rl judged by its pm rows alone; the bands
+       bench at three levels, 200 ps steps in the band sweeps, trtol 7 in
+       the lock bench, KLU in push and regstart; one worker a core and no
+       niceness (``doc/notes/ci.rst``, section 7).
+     - The core time that ``.ci/run`` prints.
+     - Fixed in the benches; the clean-clone run is in
+       ``doc/notes/ci.rst``, section 7.

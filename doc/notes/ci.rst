@@ -179,3 +179,53 @@ CI's core time is listed in ``signoff/pending`` as ci-time. Measures not yet
 tried are a regulator with a faster recovery from load steps, which would
 let the band sweep settle for about 30 ns again, and fewer duplicate band
 sweeps, which needs pm and the model bench to reuse one sweep per corner.
+
+
+7. A machine of two cores
+-------------------------
+
+The CI run of 4490fb8 on a machine of two cores failed (exit 1 after
+5478 s, 472.7 core-minutes). Nine signoff workers shared the two cores
+(four for the whole PLL, three and two at niceness 10 for the drawn
+blocks), so the lock run at tt_1v80_27 had not finished after its 90
+minutes, and pm, bands and the model bench at that corner and the VCO's
+bands runs ran past their 60 minutes. Every figure of those runs was then
+missing. Cause: the core time, about 2.6 times the budget, and the
+scheduling, which starved the niced runs on two cores.
+
+The measures below were each taken from one bench at one corner, run with
+``signoff sim`` or as ngspice on a copy of a run folder, on 2026-12-25 on
+this machine with at most eight simulations at once. Processor times grow
+with the machine's load (the nine-level bands deck took 1398 s beside
+eight other runs and 505 s with a 200 ps step beside three), so each
+comparison below was run under the same load.
+
+=======================================  ==============================  ===========================
+Measure                                  Figures moved (tt_1v80_27)      Processor time of one run
+=======================================  ==============================  ===========================
+ss_1v62_125_rl judged by its two pm      none at the three corners; pm   a lock, a bands, a push and
+rows in ``signoff/ditlok_pm_rl.toml``    at the crossing 56.08 deg and   the short benches less
+instead of a corner of every row         116.4 mV (56.1 and 116.7)
+bands bench at 0.45, 0.8 and 1.15 V      overlap 18.05 against 18.12     178 s against about 960
+(150 ns settling), 200 ps step           counts; bands at 0.8 V within
+                                         0.2 %
+pm and model sweep: nine levels at       frequencies 0.11 % lower on     505 s against about 960
+200 ps                                   average; pm 58.03 against       for the sweep
+                                         58.1 deg
+lock bench: ``set xtrtol = 7``           t_lock 7.53 against 7.66 us,    789 s against about 960
+                                         same band, ripple 0.37 against
+                                         0.34 mV
+push bench: KLU, 100 ps step             pushing 0.18 against 0.16       126 s against 457
+                                         MHz/V
+regstart bench: KLU                      none                            87 s against 129
+=======================================  ==============================  ===========================
+
+Tried and not taken: ngspice's device bypass (``bypass=1``) on the lock
+bench, which left 2.4 mV of VCTRL ripple against 0.34 and fout 0.003 %
+low, and on the push bench, which doubled the pushing figure; a 0.2 ns step
+on the lock bench with trtol 7 and bypass, which did not lock within the
+run (fout 62.49 MHz); a 400 ps step on the push bench, which read every
+frequency 0.6 % low.
+
+``.ci/run`` now gives the whole PLL one worker a core and every other
+configuration one worker, all at the same priority.

@@ -108,9 +108,11 @@ ss_1v62_m40_rl      56.18       2.3 - 3.1   0.176       130.8          74.6 - 10
 The fc ratio is the crossover over the zero for the lowest and highest
 Kvco, computed from the bench's R1, C1, C2, Ip and Kvco with the loop gain
 above. At typical and ss_1v62_m40 the least margin now belongs to the band
-with the highest Kvco, whose crossover lies past the peak. ss_1v62_125_rl stays in CI as a corner
-of ``signoff/ditlok.toml``, so every row, the phase margin among them, is
-judged there on every landing.
+with the highest Kvco, whose crossover lies past the peak. ss_1v62_125_rl is
+judged in CI on every landing by its phase margin and window margin rows,
+in ``signoff/ditlok_pm_rl.toml`` (it was a corner of every row of
+``signoff/ditlok.toml`` until the CI core time was cut, ``doc/notes/ci.rst``
+section 7).
 
 
 7. Planted fault that moved nothing

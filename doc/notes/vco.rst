@@ -37,6 +37,13 @@ it is the least and largest such slope from 0.45 to 1.15 V, and at the code
 nearest 64 MHz it is the slope where that code runs at 64 MHz. The band
 step is taken at 0.80 V, and the overlap over the whole window.
 
+Since then, to cut CI's core time (``doc/notes/ci.rst``, section 7), the
+bands bench sweeps every code at 0.45, 0.8 and 1.15 V only, with a 200 ps
+step, and prints the overlap, the code nearest 64 MHz, the band steps and
+the band table at 0.8 V. The nine-level sweep at 200 ps runs inside the pm
+and model benches, and pm prints the Kvco figures. The table below is of
+the nine-level bench at 100 ps.
+
 ==========================================  ==========  ===========  ===========
 Figure                                      tt_1v80_27  ss_1v62_m40  ff_1v98_125
 ==========================================  ==========  ===========  ===========

@@ -81,6 +81,10 @@ larger offsets of the extracted runs are put down to the steering nodes'
 wire capacitance in the drawn pump. No run separates that cause from the
 others.
 
+Since then CI judges the crossing ss_1v62_125_rl by its pm rows alone
+(`signoff/ditlok_pm_rl.toml`), so its columns here stay those of the run of
+50bfbaf, when it was a corner of every row.
+
 The block rows of the same extracted CI run are listed below. The jitter
 row comes from `signoff sim signoff/ditlok.toml jitter` at each corner
 after that run, with the ring's ramp taken on VREG (the CI run took it on
@@ -187,8 +191,9 @@ prints. The configurations are listed below.
 
 | Configuration              | Kind   | Judges                                                        |
 |----------------------------|--------|---------------------------------------------------------------|
-| `signoff/ditlok.toml`      | models | every row of the whole PLL, with the drawn core extracted, at the three corners and ss_1v62_125_rl |
-| `signoff/ditlok_vco.toml`  | analog | DRC, LVS and extraction of the VCO and the pump, and band_overlap on the extracted VCO over 0.45 to 1.15 V |
+| `signoff/ditlok.toml`      | models | every row of the whole PLL, with the drawn core extracted, at the three corners |
+| `signoff/ditlok_pm_rl.toml` | models | the phase margin and the window margin (pm bench) at crossing ss_1v62_125_rl, where the phase margin was once lost |
+| `signoff/ditlok_vco.toml`  | analog | DRC, LVS and extraction of the VCO and the pump, and band_overlap on the extracted VCO at the window's ends, 0.45 and 1.15 V |
 | `signoff/ditlok_cp.toml`   | analog | DRC, LVS and extraction of the pump, and cp_buffer_pm on the extracted pump, its VTRK loaded by kit copies of the hold switches |
 
 Planted faults are `tests/faults/*.patch`, each caught by the row named:
