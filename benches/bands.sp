@@ -117,10 +117,11 @@ cwcnt  count 0 10f
 * The frequency is the number of whole periods between the first and last
 * rising crossings in the window and between the first and last falling
 * ones, over the sum of their spans, with every crossing interpolated. A
-* point without a whole period reads 0 Hz. The time step is held to 200 ps:
-* against 100 ps the nine-level sweep read 0.11 % lower on average (0.45 %
-* lower to 0.21 % higher) at tt_1v80_27 and took about half the processor
-* time. A 400 ps step read 0.6 % low on the pushing bench and is not used.
+* point without a whole period reads 0 Hz. The time step is held to 150 ps:
+* against 100 ps the nine-level sweep read 0.04 % lower on average (0.19 %
+* lower to 0.10 % higher) at ff_1v98_125, for 0.73 of the processor time.
+* With 200 ps, code 12 at 0.8 V read 2 % low there, between smooth
+* neighbours, so 200 ps is not used.
 
 .control
 set noaskquit
@@ -244,7 +245,7 @@ alter @vb1[pwl] = b1pwl
 alter @vb2[pwl] = b2pwl
 alter @vb3[pwl] = b3pwl
 
-tran 200p $&tstop
+tran 150p $&tstop
 let half = 0.5*v(vdd)[0]
 
 * ---- Power-down

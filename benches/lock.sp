@@ -59,8 +59,8 @@ xb0load   band0 0 0 vddb vddb band0load sky130_fd_sc_hd__buf_1
 * The band search is an XSPICE device, for which ngspice lowers the
 * truncation tolerance trtol of the whole circuit from 7 to 1. xtrtol keeps
 * the default 7. The step stays at most 0.1 ns, so the run takes about as
-* many points, with fewer rejected and fewer iterations: 789 against about
-* 960 s of processor time at tt_1v80_27, with the same band (7), t_lock
+* many points, with fewer rejected and fewer iterations: 789 against 1077 s
+* of processor time at tt_1v80_27, with the same band (7), t_lock
 * 7.53 against 7.66 us, VCTRL within 1 mV, ripple 0.37 against 0.34 mV,
 * offset 0.03 against 0.08 ns and fout 63.99984 against 64.00016 MHz.
 * The option bypass = 1 was tried too and left 2.4 mV of ripple.

@@ -206,19 +206,23 @@ Measure                                  Figures moved (tt_1v80_27)      Process
 ss_1v62_125_rl judged by its two pm      none at the three corners; pm   a lock, a bands, a push and
 rows in ``signoff/ditlok_pm_rl.toml``    at the crossing 56.08 deg and   the short benches less
 instead of a corner of every row         116.4 mV (56.1 and 116.7)
-bands bench at 0.45, 0.8 and 1.15 V      overlap 18.05 against 18.12     178 s against about 960
-(150 ns settling), 200 ps step           counts; bands at 0.8 V within
-                                         0.2 %
-pm and model sweep: nine levels at       frequencies 0.11 % lower on     505 s against about 960
-200 ps                                   average; pm 58.03 against       for the sweep
-                                         58.1 deg
-lock bench: ``set xtrtol = 7``           t_lock 7.53 against 7.66 us,    789 s against about 960
+bands bench at 0.45, 0.8 and 1.15 V      overlap 18.12 against 18.12     203 s, against 1398 s for
+(150 ns settling), 150 ps step           counts; band steps 2.33 to      the nine-level sweep at
+                                         2.72 against 2.36 to 2.70 MHz   100 ps beside more runs
+nine-level sweep of pm and model at      at ff_1v98_125 0.04 % lower on  400 s against 548
+150 ps                                   average, 0.19 % at most
+lock bench: ``set xtrtol = 7``           t_lock 7.53 against 7.66 us,    789 s against 1077
                                          same band, ripple 0.37 against
                                          0.34 mV
 push bench: KLU, 100 ps step             pushing 0.18 against 0.16       126 s against 457
                                          MHz/V
 regstart bench: KLU                      none                            87 s against 129
 =======================================  ==============================  ===========================
+
+The bands bench then took 150 ps too. At 200 ps the nine-level
+sweep of pm read code 12 at 0.8 V 2 % low at ff_1v98_125, between smooth
+neighbours, and printed a band step of 3.8 MHz and a window margin of 85.7
+against 107.5 mV; 150 ps and 100 ps read that point smoothly.
 
 Tried and not taken: ngspice's device bypass (``bypass=1``) on the lock
 bench, which left 2.4 mV of VCTRL ripple against 0.34 and fout 0.003 %
