@@ -280,7 +280,10 @@ The model at tt_1v80_27 was forced onto the transistors' band and timed
 with their REF and EN edges. At ss_1v62_m40 and ff_1v98_125 it chose its
 own band with the lock bench's timing.
 
-The block figures of the same extracted CI run are listed below.
+The block figures of the same extracted CI run are listed below. Since
+then CI judges the crossing ss_1v62_125_rl by its pm rows alone
+(``signoff/ditlok_pm_rl.toml``), so its column stays that of the run of
+50bfbaf, when it was a corner of every row.
 
 .. list-table::
    :header-rows: 1
@@ -552,16 +555,20 @@ Liberty corner (ss_100C_1v60) and 3.988 and 0.157 ns at the fast one
 9. Verification status
 ======================
 
-``bash .ci/run`` builds everything and runs ``signoff run`` on the three
-configurations in ``signoff/``. The last clean-clone CI run that the
-README names (commit 50bfbaf, 2026-12-25, regulated VCO, 2985 s on 8 cores,
-exit 0) signed off all three configurations (SIGNOFF PASS). The 34 judged
-rows of the whole PLL's configuration (20 of the specification and 14 of
-the project) were met at their corners, among them model_agree (4.9 %), as
-were the two stretch rows, jitter and t_lock_fast. The four planted faults
-were caught and 175 tests passed. CI takes longer than
-its 30-minute aim and printed 385.9 core-minutes against a budget of 180,
-which is recorded in ``doc/notes/ci.rst`` and listed as pending.
+``bash .ci/run`` builds everything and runs ``signoff run`` on the four
+configurations in ``signoff/``. The last clean-clone CI run (commit
+8b5b00e, 2026-12-25, on two cores, 86.8 minutes, exit 0) signed off all
+four (SIGNOFF PASS). The 34 judged rows of the whole PLL's configuration
+(20 of the specification and 14 of the project) were met at the three
+corners, among them model_agree (4.98 %), as were the two stretch rows,
+jitter and t_lock_fast (7.53 us), and the crossing's two pm rows
+(56.11 deg and 117.1 mV at ss_1v62_125_rl). The four planted faults were
+caught and 179 tests passed. CI printed 171.8 core-minutes against its
+budget of 180. That run's benches differ from those of 50bfbaf, whose
+figures fill the tables above, in their time steps and trtol
+(``doc/notes/ci.rst``, section 7, which lists the figures that moved, for
+example t_lock at tt_1v80_27, 7.53 against 7.66 us, and the offset at
+ss_1v62_m40, 0.03 against 0.07 ns).
 
 Four planted faults (``tests/faults/``) are run by sign-off, and each must
 be caught. They are listed below.
@@ -576,9 +583,8 @@ bandcal_count_target             the count target set to 31               logic_
 ===============================  =======================================  ===================
 
 The rows and parts still open are those of ``signoff/pending``, which
-holds five items:
+holds four items:
 
-* ci-time: CI's core time is above its budget of 180 core-minutes.
 * lf-drawn, pfd-drawn and div8-drawn: the filter, the PFD and the divider
   have no layout yet, so their block limits have no configuration.
 * vco-crossings: the regulated VCO's block benches have not been run at the

@@ -233,3 +233,24 @@ frequency 0.6 % low.
 
 ``.ci/run`` now gives the whole PLL one worker a core and every other
 configuration one worker, all at the same priority.
+
+The clean-clone CI run of 8b5b00e, with these measures, ran on two cores
+(``taskset -c 0,1``, so ``nproc`` gave 2, an empty HOME and ``../shared``
+beside the clone) and exited 0 after 86.8 minutes. All four
+configurations signed off (SIGNOFF PASS), 179 tests passed and the four
+planted faults were caught. ``.ci/run`` printed 170.6 minutes of user time
+and 1.2 of system time, 171.8 core-minutes against the budget of 180, so
+ci-time left ``signoff/pending``. The margin is 8 core-minutes, about one
+lock run's half. The 30-minute aim on 8 cores was not measured with these
+changes.
+
+Figures that moved in that run against the run of 50bfbaf, extracted core:
+t_lock 7.53, 8.28 and 4.78 us at tt_1v80_27, ss_1v62_m40 and ff_1v98_125
+(7.66, 8.16, 4.78), model_agree 4.98 % (model 7.905 us against 7.530),
+offset 0.10, 0.03 and 0.13 ns (0.08, 0.07, 0.11), first pulse 1.9, 2.6 and
+13.9 ns (2.0, 2.5, 14.1), ripple 0.41, 0.45 and 0.28 mV (0.34, 0.60, 0.29),
+window margin 84.8, 61.0 and 107.3 mV (86.3, 60.8, 107.5), pushing 0.20,
+0.61 and 0.24 MHz/V (0.16, 0.61, 0.23). The lock band, the phase margins
+(58.09, 58.3, 56.6 deg) and the overlap (18.12, 14.93, 19.35 counts) are
+within 0.1 of their earlier values. At ss_1v62_125_rl pm printed 56.11 deg
+and 117.1 mV.

@@ -202,7 +202,7 @@ quarter of C1 wired to VCTRL (filter_lead, the filter's peak phase lead
 from the short lfz bench, and the phase margin and the model's figures move
 with the filter they read), a band leg's switch left off SUM in the VCO's
 layout (LVS) and the band search's count target set to 31 (logic_bench).
-CI aims at 30 minutes on 8 cores and at 180 core-minutes, but the clean-clone run of 50bfbaf took 2985 s and printed 385.9 core-minutes, which stands in `signoff/pending`. The load, the scheduling in `.ci/run` and the wall time of each clean-clone run are given in `doc/notes/ci.rst`.
+CI aims at 30 minutes on 8 cores and at 180 core-minutes. The clean-clone run of 8b5b00e on two cores exited 0 after 86.8 minutes and printed 171.8 core-minutes; the 8-core wall time of that commit was not measured. The load, the scheduling in `.ci/run` and the wall time of each clean-clone run are given in `doc/notes/ci.rst`.
 
 ## 5. Folders
 
